@@ -1,0 +1,78 @@
+# =============================================================================
+# Makefile      Imatra-Lock netlists, logic and runs
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+SCHEMATICS := $(wildcard analog/*/*.sch)
+NETLISTS   := $(addprefix build/netlist/,$(notdir $(SCHEMATICS:.sch=.spice)))
+RTL        := $(wildcard rtl/*.sv)
+
+vpath %.sch $(sort $(dir $(SCHEMATICS)))
+
+.PHONY: all netlist logic lock check clean
+
+all: netlist logic
+
+# -----------------------------------------------------------------------------
+# Leaf-cell netlists from xschem
+# -----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: %.sch | build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
+
+build/netlist:
+	mkdir -p $@
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+# -----------------------------------------------------------------------------
+# Logic for d_cosim (Icarus)
+# -----------------------------------------------------------------------------
+
+logic: build/logic/imatra_logic.vvp
+
+build/logic/imatra_logic.vvp: $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ -s imatra_logic $(RTL)
+
+LOGIC_BENCHES := tdc_decode pi_filter reset imatra_logic
+
+.PHONY: logic-test
+
+# Icarus unit benches, then the d_cosim smoke run on kit cells
+logic-test: build/logic/imatra_logic.vvp
+	@for bench in $(LOGIC_BENCHES); do \
+	  iverilog -g2012 -o build/logic/tb_$$bench.vvp -s tb_$$bench $(RTL) tb/tb_$$bench.sv || exit 1; \
+	  vvp -n build/logic/tb_$$bench.vvp > build/logic/tb_$$bench.log; \
+	  echo "tb_$$bench: $$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/logic/tb_$$bench.log)"; \
+	  grep -qE '^[1-9][0-9]* passed, 0 failed$$' build/logic/tb_$$bench.log || exit 1; \
+	done
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/logic/
+	@cd build/logic && { PDK=ihp-sg13g2 ngspice -b ../../tests/dcosim/dcosim_smoke.sp > dcosim_smoke.log 2>&1; \
+	  status=$$?; grep -E '^[a-z_]+ = ' dcosim_smoke.log; exit $$status; }
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+# typical-corner lock of the whole transistor loop, with its plot
+lock: all
+	signoff sim signoff/imatra.toml loop_phase --corner typ
+
+# the check that CI runs
+check: all
+	signoff run signoff/imatra.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,92 @@
+# =============================================================================
+# loop_behavioural.tcl      Development loop with behavioural stand-ins
+# =============================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here .. .. ..]]
+source [file join $root bench loop loop_measure.tcl]
+source [file join $root bench loop loop_deck.tcl]
+source [file join $root bench loop loop_run.tcl]
+source [file join $root bench loop loop_blocks.tcl]
+
+# Blocks named after -real, as in "-real dco,divider", run as transistors and
+# the rest as the stand-ins here; -name is the folder under build/loop/behavioural.
+array set option {-real "" -name standins}
+array set option $argv
+set real [split $option(-real) ,]
+
+# -----------------------------------------------------------------------------
+# Typical corner header
+# -----------------------------------------------------------------------------
+
+set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set header [join [list \
+    ".lib $models/cornerMOSlv.lib mos_tt" \
+    ".lib $models/cornerMOShv.lib mos_tt" \
+    ".lib $models/cornerRES.lib res_typ" \
+    ".lib $models/cornerCAP.lib cap_typ" \
+    ".lib $models/cornerHBT.lib hbt_typ" \
+    ".lib $models/cornerDIO.lib dio_tt" \
+    ".option method=trap reltol=1e-4" \
+    ".temp 27" \
+    ".param vdd=1.2" \
+    ".param fref_mhz=240" \
+    ".include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"] \n]
+
+set dir [file join $root build loop behavioural $option(-name)]
+file mkdir $dir
+loop::write_file [file join $dir header.spice] "* typ\n$header\n"
+
+# -----------------------------------------------------------------------------
+# Blocks
+# -----------------------------------------------------------------------------
+
+set includes [list [file join $dir header.spice] [file join $root analog top imatra_top.spice]]
+foreach block $loop::blocks {
+    if {$block in $real} {
+        foreach path [loop::block_files $root $block] {
+            if {$path ni $includes} {
+                lappend includes $path
+            }
+        }
+    } else {
+        lappend includes [file join $here [lindex [dict get $loop::block_levels $block] end]]
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+# The stand-in DCO sits at 7.68 GHz on coarse 32, fine 128, 250 kHz a code.
+set presets [dict create coarse 32 fine 128 khz_per_fine 250]
+if {"dco" in $real} {
+    set presets $loop::dco_presets_typ
+}
+lassign [loop::gains [dict get $presets khz_per_fine]] kp ki
+
+set settings [dict create \
+    includes      $includes \
+    vdd           1.2 \
+    period_s      [expr {1.0 / 240e6}] \
+    preset_state  {0 0 0} \
+    kp            $kp \
+    ki            $ki \
+    preset_fine   [dict get $presets fine] \
+    preset_coarse [dict get $presets coarse] \
+    logic_vvp     [file join $root build logic imatra_logic.vvp] \
+    initial       [loop::initial_state [expr {"replica" in $real}] [expr {"dco" in $real}] 1.2] \
+    tmax_s        $loop::time_step_s]
+
+set result [loop::lock_run $dir $settings [dict get $presets khz_per_fine]]
+dict for {name value} [dict get $result figures] {
+    puts "$name = $value"
+}
+set alignment [dict get $result alignment]
+set lock      [dict get $result lock]
+puts [format "align_lag_ps = %.2f" [expr {[dict get $alignment lag_s] * 1e12}]]
+puts [format "dco_preset_ghz = %.5f" [expr {1e-9 / [dict get $alignment dco_period_s]}]]
+puts "fine_trim = [dict get $alignment trim]"
+puts [format "align_wall_s = %.1f" [dict get $alignment wall_s]]
+puts [format "lock_wall_s = %.1f" [dict get $lock wall_s]]
+puts [format "lock_simulated_ns = %.1f" [expr {[dict get $lock simulated_s] * 1e9}]]

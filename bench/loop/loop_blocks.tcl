@@ -1,0 +1,94 @@
+# =============================================================================
+# loop_blocks.tcl      Blocks of the loop, presets and loop gains
+# =============================================================================
+
+namespace eval loop {}
+
+# -----------------------------------------------------------------------------
+# Blocks and their SPICE levels
+# -----------------------------------------------------------------------------
+
+set loop::blocks {bias replica tdc dco divider cml_buf}
+
+# A leaf block's level is its own netlist. The last name is also the file of
+# the block's stand-in.
+set loop::block_levels [dict create \
+    bias    {build netlist bias_core.spice} \
+    replica {analog replica replica.spice} \
+    tdc     {analog tdc tdc_core.spice} \
+    dco     {analog dco dco.spice} \
+    divider {analog divider divider.spice} \
+    cml_buf {build netlist cml_buf.spice}]
+
+# The block's level followed by every leaf netlist below it, found by
+# reading the instances.
+proc loop::block_files {root block} {
+    set level [file join $root {*}[dict get $loop::block_levels $block]]
+    set files [list $level]
+    set pending [list $level]
+    while {[llength $pending] > 0} {
+        set path [lindex $pending end]
+        set pending [lrange $pending 0 end-1]
+        dict for {name instances} [loop::subckt_bodies [list $path]] {
+            foreach words $instances {
+                set cell ""
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} {
+                        break
+                    }
+                    set cell $word
+                }
+                set netlist [file join $root build netlist $cell.spice]
+                if {[file exists $netlist] && $netlist ni $files} {
+                    lappend files $netlist
+                    lappend pending $netlist
+                }
+            }
+        }
+    }
+    return $files
+}
+
+# -----------------------------------------------------------------------------
+# Loop gains
+# -----------------------------------------------------------------------------
+
+# Kp Kdco is 420 kHz per step of error and word. The filter takes the pair
+# sum of two words in half steps, so Kp per unit of pair sum is
+# 420 kHz / (2 Kdco) fine codes; kp carries 9 fractional bits, ki 15, and
+# Ki = Kp / 55 puts the zero at 0.34 MHz.
+proc loop::gains {khz_per_fine} {
+    set kp_codes [expr {420.0 / (2.0 * $khz_per_fine)}]
+    set kp [expr {round($kp_codes * 512)}]
+    set ki [expr {round($kp_codes / 55.0 * 32768)}]
+    if {$kp < 1 || $kp > 1023 || $ki < 1 || $ki > 1023} {
+        error "gains kp $kp, ki $ki do not fit 10 bits for $khz_per_fine kHz a code"
+    }
+    return [list $kp $ki]
+}
+
+# -----------------------------------------------------------------------------
+# Preset state
+# -----------------------------------------------------------------------------
+
+# The tank starts from a 0.4 V differential kick about its centre tap.
+proc loop::initial_state {replica dco vdd} {
+    set state [dict create]
+    if {$replica} {
+        dict set state xtop.xreplica.vctrl_s [dict get $loop::replica_presets_typ vctrl_s]
+        dict set state xtop.xreplica.vctrl_f [dict get $loop::replica_presets_typ vctrl_f]
+    }
+    if {$dco} {
+        dict set state xtop.tankp [expr {$vdd + 0.2}]
+        dict set state xtop.tankn [expr {$vdd - 0.2}]
+    }
+    return $state
+}
+
+# -----------------------------------------------------------------------------
+# Time step
+# -----------------------------------------------------------------------------
+
+# The DCO bench sets its presets at this step, and trap integration runs an
+# LC tank (omega h)^2 / 12 slow, 0.1 % here, so the loop keeps the same step.
+set loop::time_step_s 2.4e-12

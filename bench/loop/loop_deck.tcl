@@ -1,0 +1,352 @@
+# =============================================================================
+# loop_deck.tcl      Whole-loop deck writer and ngspice runner
+# =============================================================================
+
+namespace eval loop {}
+
+# -----------------------------------------------------------------------------
+# Kit figures at the logic boundary
+# -----------------------------------------------------------------------------
+
+# The d_cosim logic launches its outputs 200 ps after REF, the clock-to-Q
+# of sg13g2_dfrbp_1 into a light load at typ. Bridges take the intrinsic
+# delay of sg13g2_inv_1 and edges of 30 ps instead of their 1 ns defaults.
+set loop::clock_to_q_s      200e-12
+set loop::input_delay_s     20e-12
+set loop::output_edge_s     30e-12
+set loop::ref_edge_s        30e-12
+set loop::ref_source_ohm    50
+set loop::stimulus_ohm      1000
+
+# Logic write port addresses
+set loop::address_kp            1
+set loop::address_ki            2
+set loop::address_preset_fine   3
+set loop::address_preset_coarse 4
+
+# -----------------------------------------------------------------------------
+# Logic sequence in REF edges
+# -----------------------------------------------------------------------------
+
+# Edge 0 is the first REF rise. The logic leaves reset after its two-flop
+# synchroniser and takes one write a cycle on edges 3 to 6. The presets go
+# first, so the codes are final from edge 5 and the divider can be released
+# anywhere in the following 11 ns. Four hold edges after the last write the
+# logic captures the first word of a pair on edge 11. That word is the
+# conversion of edge 9, read at edge 10.
+set loop::edge_first_write  3
+set loop::edge_codes_final  5
+set loop::edge_first_word   9
+
+proc loop::ref_edge_time {settings n} {
+    return [expr {[dict get $settings ref_delay_s] + $n * [dict get $settings period_s]}]
+}
+
+# -----------------------------------------------------------------------------
+# Stimulus
+# -----------------------------------------------------------------------------
+
+# A PWL level that steps at the given times, with real edges.
+proc loop::pwl_steps {name node vdd steps} {
+    set points [list 0 0]
+    set level 0
+    foreach {time value} $steps {
+        set target [expr {$value ? $vdd : 0}]
+        if {$target == $level} {
+            continue
+        }
+        lappend points [format %.6e $time] $level \
+                       [format %.6e [expr {$time + $loop::ref_edge_s}]] $target
+        set level $target
+    }
+    return "v$name ${node}_source 0 pwl($points)\nr$name ${node}_source $node $loop::stimulus_ohm"
+}
+
+# Write port words, each set half a REF period before the edge that takes it.
+proc loop::config_writes {settings} {
+    set writes [list \
+        $loop::address_preset_coarse [dict get $settings preset_coarse] \
+        $loop::address_preset_fine   [dict get $settings preset_fine] \
+        $loop::address_kp            [dict get $settings kp] \
+        $loop::address_ki            [dict get $settings ki]]
+    set half [expr {[dict get $settings period_s] / 2.0}]
+    set edge $loop::edge_first_write
+    set words {}
+    foreach {address data} $writes {
+        lappend words [expr {[loop::ref_edge_time $settings $edge] - $half}] $address $data
+        incr edge
+    }
+    lappend words [expr {[loop::ref_edge_time $settings $edge] - $half}] 0 0
+    return $words
+}
+
+proc loop::stimulus_lines {settings} {
+    set vdd [dict get $settings vdd]
+    set lines {}
+
+    # logic reset
+    set release [expr {[loop::ref_edge_time $settings 0] + [dict get $settings period_s] / 2.0}]
+    lappend lines [loop::pwl_steps logic_rst_n logic_rst_n $vdd [list $release 1]]
+
+    # write port
+    set words [loop::config_writes $settings]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set steps {}
+        foreach {time address data} $words {
+            lappend steps $time [expr {($address >> $bit) & 1}]
+        }
+        lappend lines [loop::pwl_steps config_address$bit config_address$bit $vdd $steps]
+    }
+    for {set bit 0} {$bit < 12} {incr bit} {
+        set steps {}
+        foreach {time address data} $words {
+            lappend steps $time [expr {($data >> $bit) & 1}]
+        }
+        lappend lines [loop::pwl_steps config_data$bit config_data$bit $vdd $steps]
+    }
+
+    # divider release
+    lappend lines [loop::pwl_steps div_rst_n div_rst_n $vdd [list [dict get $settings release_s] 1]]
+    return [join $lines \n]
+}
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+proc loop::range_nodes {prefix count {first 0}} {
+    set nodes {}
+    for {set i [expr {$count - 1}]} {$i >= $first} {incr i -1} {
+        lappend nodes $prefix$i
+    }
+    return $nodes
+}
+
+# settings: title includes vdd period_s ref_delay_s release_s preset_state
+# kp ki preset_fine preset_coarse logic_vvp initial tstop_s tmax_s
+# first_rise last_rise samples_path control
+proc loop::deck_text {settings} {
+    set vdd    [dict get $settings vdd]
+    set period [dict get $settings period_s]
+    set half   [expr {$vdd / 2.0}]
+    set text   "[dict get $settings title]\n\n"
+
+    append text "* models, cells and blocks\n"
+    foreach path [dict get $settings includes] {
+        append text ".include $path\n"
+    }
+
+    append text "\n* supplies\nvdd vdd 0 {vdd}\nvss vss 0 0\n"
+
+    set width [expr {$period / 2.0 - $loop::ref_edge_s}]
+    append text "\n* reference through its source impedance\n"
+    append text [format "vref ref_source 0 pulse(0 {vdd} %.6e %.3e %.3e %.6e %.6e)\n" \
+        [dict get $settings ref_delay_s] $loop::ref_edge_s $loop::ref_edge_s $width $period]
+    append text "rref ref_source ref_in $loop::ref_source_ohm\n"
+
+    lassign [dict get $settings preset_state] p0 p1 p2
+    append text "\n* analog top\n"
+    append text "xtop ref_in ref_logic [join [loop::range_nodes therm 15] { }]\n"
+    append text "+ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7\n"
+    append text "+ div_rst_n [expr {$p0 ? {vdd} : {vss}}] [expr {$p1 ? {vdd} : {vss}}] [expr {$p2 ? {vdd} : {vss}}]\n"
+    append text "+ vss vss vss ring17_logic ring19_logic clkout_p clkout_n\n"
+    append text "+ vdd vdd vdd vdd vdd vdd vss imatra_top\n"
+
+    # The output buffer drives a CML load off the macro: 50 fF a side.
+    append text "\n* output buffer load\n"
+    append text "xload_p clkout_p vss cparasitic C=50f\nxload_n clkout_n vss cparasitic C=50f\n"
+
+    append text "\n* stimulus of the logic\n[loop::stimulus_lines $settings]\n"
+
+    set config_nodes [concat [loop::range_nodes config_address 3] [loop::range_nodes config_data 12]]
+    set therm_nodes  [loop::range_nodes therm 15]
+    set din  [concat [loop::range_nodes din_address 3] [loop::range_nodes din_data 12] \
+                     [loop::range_nodes din_therm 15] din_rst_n din_ref]
+    set dout [concat word_valid [loop::range_nodes word 5] \
+                     [loop::range_nodes fine_bit 8] [loop::range_nodes coarse_bit 6]]
+    set code_nodes [concat [loop::range_nodes f 8] [loop::range_nodes c 6]]
+
+    append text "\n* logic in d_cosim\n"
+    append text "aref_in \[ref_logic\] \[din_ref\] input_bridge\n"
+    append text "atherm_in \[$therm_nodes\]\n+ \[[loop::range_nodes din_therm 15]\] input_bridge\n"
+    append text "acontrol_in \[logic_rst_n $config_nodes\]\n"
+    append text "+ \[din_rst_n [loop::range_nodes din_address 3] [loop::range_nodes din_data 12]\] input_bridge\n"
+    append text "alogic \[$din\]\n+ \[$dout\] logic\n"
+    append text "acode_out \[[lrange $dout 6 end]\]\n+ \[$code_nodes\] output_bridge\n"
+    append text [format ".model input_bridge adc_bridge in_low=%g in_high=%g rise_delay=%.3e fall_delay=%.3e\n" \
+        $half $half $loop::input_delay_s $loop::input_delay_s]
+    append text [format ".model output_bridge dac_bridge out_low=0 out_high=%g t_rise=%.3e t_fall=%.3e\n" \
+        $vdd $loop::output_edge_s $loop::output_edge_s]
+    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings logic_vvp]\"\] delay=[format %.3e $loop::clock_to_q_s]\n"
+
+    if {[dict size [dict get $settings initial]] > 0} {
+        append text "\n* preset state\n.ic"
+        dict for {node value} [dict get $settings initial] {
+            append text " v($node)=$value"
+        }
+        append text "\n"
+    }
+
+    set saved [list ref_in xtop.ref_core xtop.div xtop.tankp xtop.tankn div_rst_n \
+                    xtop.vreg_s xtop.vreg_f]
+    for {set k 0} {$k < 15} {incr k} {
+        lappend saved xtop.q$k
+    }
+    set saved [concat $saved f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5]
+
+    set columns {}
+    for {set k 0} {$k < 15} {incr k} {
+        lappend columns "v(xtop.q$k)"
+    }
+    set columns [concat $columns v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) \
+                                 v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)]
+
+    append text "\n.control\nset num_threads=1\n"
+    append text "save [join $saved { }]\n"
+    append text [format "tran %.4e %.6e 0 %.4e\n" \
+        [dict get $settings tmax_s] [dict get $settings tstop_s] [dict get $settings tmax_s]]
+    append text "rusage time\n"
+
+    if {[dict get $settings samples_path] eq ""} {
+        append text "[dict get $settings control]\n.endc\n.end\n"
+        return $text
+    }
+
+    # samples at REF rises
+    append text "\n* one row a REF rise: time, q0 to q14, f0 to f7, c0 to c5\n"
+    append text "echo \"# time q0-q14 f0-f7 c0-c5\" > [dict get $settings samples_path]\n"
+    append text "let rise = [dict get $settings first_rise]\n"
+    append text "while rise <= [dict get $settings last_rise]\n"
+    append text "  meas tran ref_rise when v(xtop.ref_core)=$half rise=\$&rise\n"
+    set row "\$&ref_rise"
+    set i 0
+    foreach column $columns {
+        append text "  meas tran level$i find $column at=\$&ref_rise\n"
+        append row " \$&level$i"
+        incr i
+    }
+    append text "  echo \"$row\" >> [dict get $settings samples_path]\n"
+    append text "  let rise = rise + 1\nend\n"
+
+    append text "[dict get $settings control]\n.endc\n.end\n"
+    return $text
+}
+
+# -----------------------------------------------------------------------------
+# Run folder and ngspice
+# -----------------------------------------------------------------------------
+
+proc loop::write_spiceinit {dir} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    foreach library {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi [file join $osdi $library.osdi]"
+    }
+    close $channel
+}
+
+proc loop::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc loop::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs one deck in dir; returns the wall time in seconds. ngspice can exit 0
+# after an aborted transient, so its log is read as well.
+proc loop::run_ngspice {dir deck} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $dir
+    set start [clock milliseconds]
+    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
+    set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
+    cd $here
+    set text ""
+    if {[file exists [file join $dir $log]]} {
+        set text [loop::read_file [file join $dir $log]]
+    }
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    foreach pattern {{simulation(s) aborted} {Timestep too small} {doAnalyses: } {fatal}} {
+        if {[string first $pattern $text] >= 0} {
+            error "ngspice reports '$pattern' in $log"
+        }
+    }
+    return $wall_s
+}
+
+# -----------------------------------------------------------------------------
+# Device count
+# -----------------------------------------------------------------------------
+
+# Subcircuit bodies of the given files, continuation lines joined.
+proc loop::subckt_bodies {files} {
+    set bodies [dict create]
+    foreach path $files {
+        set lines {}
+        foreach line [split [loop::read_file $path] \n] {
+            if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        set name ""
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            if {[lindex $words 0] eq ".subckt"} {
+                set name [lindex $words 1]
+                dict set bodies $name {}
+            } elseif {[lindex $words 0] eq ".ends"} {
+                set name ""
+            } elseif {$name ne "" && [string index [lindex $words 0] 0] eq "x"} {
+                dict lappend bodies $name $words
+            }
+        }
+    }
+    return $bodies
+}
+
+# Kit device instances below the top subcircuit, by kind. A standard cell
+# counts its transistors.
+proc loop::device_count {files top} {
+    set kinds [dict create \
+        sg13_lv_nmos mos sg13_lv_pmos mos sg13_hv_nmos mos sg13_hv_pmos mos \
+        npn13g2 hbt npn13g2l hbt npn13g2v hbt \
+        rsil resistor rhigh resistor rppd resistor \
+        cap_cmim capacitor cparasitic capacitor isolbox diode]
+    set bodies [loop::subckt_bodies $files]
+    set counts [dict create mos 0 hbt 0 resistor 0 capacitor 0 diode 0]
+    set pending [list [string tolower $top]]
+    while {[llength $pending] > 0} {
+        set name [lindex $pending end]
+        set pending [lrange $pending 0 end-1]
+        if {![dict exists $bodies $name]} {
+            error "subcircuit $name is not in the deck's files"
+        }
+        foreach words [dict get $bodies $name] {
+            set cell ""
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                set cell $word
+            }
+            if {[dict exists $kinds $cell]} {
+                dict incr counts [dict get $kinds $cell]
+            } else {
+                lappend pending $cell
+            }
+        }
+    }
+    return $counts
+}

@@ -1,0 +1,89 @@
+# =============================================================================
+# loop_phase.tcl      Whole transistor loop locking from a phase step
+# =============================================================================
+
+set root [pwd]
+source [file join $root bench loop loop_measure.tcl]
+source [file join $root bench loop loop_deck.tcl]
+source [file join $root bench loop loop_run.tcl]
+source [file join $root bench loop loop_blocks.tcl]
+
+proc fail {message} {
+    puts stderr "loop_phase: $message"
+    exit 1
+}
+
+# -----------------------------------------------------------------------------
+# Corner and deck files
+# -----------------------------------------------------------------------------
+
+set dir    $env(SIGNOFF_DIR)
+set vdd    $env(SIGNOFF_VDD)
+set corner $env(SIGNOFF_CORNER)
+if {$corner ne "typ"} {
+    fail "the presets are those of the typical corner, not $corner"
+}
+
+set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+                   [file join $root analog top imatra_top.spice]]
+foreach block $loop::blocks {
+    set level [file join $root {*}[dict get $loop::block_levels $block]]
+    if {[lindex [file split $level] end-2] eq "analog"} {
+        lappend includes $level
+    }
+}
+
+set logic_vvp [file join $root build logic imatra_logic.vvp]
+if {![file exists $logic_vvp]} {
+    fail "$logic_vvp is missing; make logic builds it"
+}
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+lassign [loop::gains [dict get $loop::dco_presets_typ khz_per_fine]] kp ki
+
+set settings [dict create \
+    includes      $includes \
+    vdd           $vdd \
+    period_s      [expr {1.0 / ($env(SIGNOFF_FREF_MHZ) * 1e6)}] \
+    preset_state  $loop::divider_preset_state \
+    kp            $kp \
+    ki            $ki \
+    preset_fine   [dict get $loop::dco_presets_typ fine] \
+    preset_coarse [dict get $loop::dco_presets_typ coarse] \
+    logic_vvp     $logic_vvp \
+    initial       [loop::initial_state 1 1 $vdd] \
+    tmax_s        $loop::time_step_s]
+
+set start [clock milliseconds]
+if {[catch {loop::lock_run $dir $settings [dict get $loop::dco_presets_typ khz_per_fine]} result]} {
+    fail $result
+}
+set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+set figures   [dict get $result figures]
+set alignment [dict get $result alignment]
+set lock      [dict get $result lock]
+set devices   [loop::device_count [lrange $includes 1 end] imatra_top]
+set simulated_ns [expr {[dict get $lock simulated_s] * 1e9}]
+
+foreach name {error_lsb start_error_lsb words settle_words bubbles} {
+    puts "$name = [dict get $figures $name]"
+}
+puts [format "wall_s = %.0f" $wall_s]
+puts [format "align_wall_s = %.0f" [dict get $alignment wall_s]]
+puts [format "lock_wall_s = %.0f" [dict get $lock wall_s]]
+puts [format "lock_simulated_ns = %.1f" $simulated_ns]
+puts [format "s_per_ns = %.2f" [expr {[dict get $lock wall_s] / $simulated_ns}]]
+puts [format "align_lag_ps = %.2f" [expr {[dict get $alignment lag_s] * 1e12}]]
+puts [format "dco_preset_ghz = %.5f" [expr {1e-9 / [dict get $alignment dco_period_s]}]]
+puts "fine_trim = [dict get $alignment trim]"
+dict for {kind count} $devices {
+    puts "devices_$kind = $count"
+}

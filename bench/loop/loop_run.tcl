@@ -1,0 +1,190 @@
+# =============================================================================
+# loop_run.tcl      Alignment and lock passes of the whole loop
+# =============================================================================
+
+namespace eval loop {}
+
+# -----------------------------------------------------------------------------
+# Run plan
+# -----------------------------------------------------------------------------
+
+# Words are fixed in advance: 40 to settle and the 32-word window.
+set loop::words_total      72
+set loop::start_lag_steps  3.5
+set loop::first_ref_s      1e-9
+
+# The divider leaves reset near edge 6.5. Shifted by up to 16 DCO periods
+# either way it stays after the final codes and early enough for DIV to run
+# at edge 9.
+set loop::release_edge     6.5
+
+# The tank is timed over 64 periods from 0.5 ns after the codes are final.
+set loop::tank_periods     64
+set loop::tank_settle_s    0.5e-9
+
+# -----------------------------------------------------------------------------
+# Alignment pass
+# -----------------------------------------------------------------------------
+
+# Runs the deck to just past the first word's REF edge. Returns the lag of
+# the DIV rise nearest that edge and the DCO period at the preset codes.
+proc loop::align_pass {dir settings} {
+    set period  [dict get $settings period_s]
+    set half    [expr {[dict get $settings vdd] / 2.0}]
+    set edge    $loop::edge_first_word
+    set t_edge  [loop::ref_edge_time $settings $edge]
+    set t_tank  [expr {[loop::ref_edge_time $settings $loop::edge_codes_final] + $loop::tank_settle_s}]
+    set t_stop  [expr {max($t_edge + 0.6 * $period, $t_tank + $loop::tank_periods * 140e-12)}]
+
+    set control [join [list \
+        "meas tran align_ref when v(xtop.ref_core)=$half rise=[expr {$edge + 1}]" \
+        "meas tran align_div when v(xtop.div)=$half rise=1 td=[format %.6e [expr {$t_edge - $period / 2.0}]]" \
+        "let tank = v(xtop.tankp) - v(xtop.tankn)" \
+        "meas tran tank_first when tank=0 rise=1 td=[format %.6e $t_tank]" \
+        "meas tran tank_last when tank=0 rise=[expr {$loop::tank_periods + 1}] td=[format %.6e $t_tank]" \
+        "echo \"\$&align_ref \$&align_div \$&tank_first \$&tank_last\" > align.txt"] \n]
+
+    dict set settings title        "Imatra-Lock whole loop, alignment pass"
+    dict set settings tstop_s      $t_stop
+    dict set settings samples_path ""
+    dict set settings control      $control
+
+    file delete [file join $dir align.txt]
+    loop::write_file [file join $dir align.cir] [loop::deck_text $settings]
+    set wall_s [loop::run_ngspice $dir align.cir]
+
+    set values [string trim [loop::read_file [file join $dir align.txt]]]
+    if {[llength $values] != 4} {
+        error "alignment pass measured '$values'"
+    }
+    lassign $values t_ref t_div t_first t_last
+    set lag_s [expr {$t_div - $t_ref}]
+    set dco_period_s [expr {($t_last - $t_first) / $loop::tank_periods}]
+    if {abs($lag_s) > $period / 2.0 || $dco_period_s < 100e-12 || $dco_period_s > 160e-12} {
+        error "alignment pass: DIV lag $lag_s s, DCO period $dco_period_s s"
+    }
+    return [dict create lag_s $lag_s dco_period_s $dco_period_s t_div_s $t_div \
+                        wall_s $wall_s simulated_s $t_stop]
+}
+
+# Trims the fine preset by the measured tank frequency, because a tenth of a
+# femtofarad or a change of integration step moves the tank by a code. The
+# trim shifts DIV from the fine code's load on edge 5 onwards, which the lag
+# takes into account to first order.
+#
+# Then moves the divider release by whole DCO periods, so the divider starts
+# at the same tank phase, and REF later by less than one DCO period, which
+# leaves the logic's code steps where they were to a small fraction of a ps.
+proc loop::aligned_settings {settings alignment khz_per_fine} {
+    set period_s [dict get $settings period_s]
+    set target_hz [expr {32.0 / $period_s}]
+    set dco_hz [expr {1.0 / [dict get $alignment dco_period_s]}]
+    set hz_per_fine [expr {$khz_per_fine * 1e3}]
+
+    set trim [expr {round(($dco_hz - $target_hz) / $hz_per_fine)}]
+    set fine [expr {[dict get $settings preset_fine] + $trim}]
+    if {$fine < 0 || $fine > 255} {
+        error "the fine preset trimmed by $trim codes leaves the bank"
+    }
+    set t_fine_load [expr {[loop::ref_edge_time $settings $loop::edge_codes_final] \
+                           + $loop::clock_to_q_s}]
+    set trimmed_hz [expr {$dco_hz - $trim * $hz_per_fine}]
+    set lag_s [expr {[dict get $alignment lag_s] + ($dco_hz / $trimmed_hz - 1.0) \
+                     * ([dict get $alignment t_div_s] - $t_fine_load)}]
+
+    set step_s   [expr {$period_s / 323.0}]
+    set target_s [expr {$loop::start_lag_steps * $step_s}]
+    set dco_s    [expr {1.0 / $trimmed_hz}]
+    set periods  [expr {int(ceil(($target_s - $lag_s) / $dco_s))}]
+    set ref_shift_s [expr {$lag_s + $periods * $dco_s - $target_s}]
+
+    dict set settings preset_fine $fine
+    dict set settings release_s   [expr {[dict get $settings release_s] + $periods * $dco_s}]
+    dict set settings ref_delay_s [expr {[dict get $settings ref_delay_s] + $ref_shift_s}]
+    return [dict create settings $settings trim $trim predicted_lag_s $target_s \
+                        release_periods $periods ref_shift_s $ref_shift_s]
+}
+
+# -----------------------------------------------------------------------------
+# Lock pass
+# -----------------------------------------------------------------------------
+
+proc loop::lock_pass {dir settings} {
+    set period [dict get $settings period_s]
+    set first  $loop::edge_first_word
+    set last   [expr {$first + $loop::words_total - 1}]
+
+    # Conversion of edge n is read at edge n + 1, which is rise n + 2.
+    dict set settings title        "Imatra-Lock whole loop, phase step"
+    dict set settings first_rise   [expr {$first + 2}]
+    dict set settings last_rise    [expr {$last + 2}]
+    dict set settings tstop_s      [expr {[loop::ref_edge_time $settings [expr {$last + 1}]] + 0.3e-9}]
+    dict set settings samples_path samples.txt
+    dict set settings control      ""
+
+    file delete [file join $dir samples.txt]
+    loop::write_file [file join $dir lock.cir] [loop::deck_text $settings]
+    set wall_s [loop::run_ngspice $dir lock.cir]
+
+    set rows [loop::read_samples [file join $dir samples.txt] [dict get $settings vdd] $period]
+    if {[llength $rows] != $loop::words_total} {
+        error "lock pass sampled [llength $rows] words, not $loop::words_total"
+    }
+    return [dict create samples [loop::decode_samples $rows [dict get $settings vdd]] \
+                        wall_s $wall_s simulated_s [dict get $settings tstop_s]]
+}
+
+# -----------------------------------------------------------------------------
+# Records
+# -----------------------------------------------------------------------------
+
+proc loop::write_records {dir samples} {
+    set words [open [file join $dir loop_words.txt] w]
+    set codes [open [file join $dir loop_codes.txt] w]
+    puts $words "# index  time_ns  word  bubble"
+    puts $codes "# time_ns  fine  coarse"
+    set index 0
+    foreach sample $samples {
+        set time_ns [expr {[dict get $sample time_s] * 1e9}]
+        puts $words [format "%5d  %9.3f  %3d  %d" $index $time_ns \
+            [dict get $sample word] [dict get $sample bubble]]
+        puts $codes [format "%9.3f  %3d  %2d" $time_ns \
+            [dict get $sample fine] [dict get $sample coarse]]
+        incr index
+    }
+    close $words
+    close $codes
+}
+
+# -----------------------------------------------------------------------------
+# Both passes
+# -----------------------------------------------------------------------------
+
+# settings as for loop::deck_text, less the timing that this procedure sets.
+# Returns the figures with the alignment, run times and sample records.
+proc loop::lock_run {dir settings khz_per_fine} {
+    set period [dict get $settings period_s]
+    dict set settings ref_delay_s $loop::first_ref_s
+    dict set settings release_s   [loop::ref_edge_time $settings $loop::release_edge]
+    dict set settings first_rise  0
+    dict set settings last_rise   -1
+
+    loop::write_spiceinit $dir
+    set alignment [loop::align_pass $dir $settings]
+    set aligned   [loop::aligned_settings $settings $alignment $khz_per_fine]
+    set settings  [dict get $aligned settings]
+    set lock      [loop::lock_pass $dir $settings]
+
+    set samples [dict get $lock samples]
+    loop::write_records $dir $samples
+    set words {}
+    set bubbles 0
+    foreach sample $samples {
+        lappend words [dict get $sample word]
+        incr bubbles [dict get $sample bubble]
+    }
+    set figures [loop::figures $words]
+    dict set figures bubbles $bubbles
+    return [dict create figures $figures alignment [dict merge $alignment $aligned] \
+                        lock $lock settings $settings]
+}

@@ -1,0 +1,151 @@
+.. ============================================================================
+.. design_review.rst      faults found in the plan and their cover
+.. ============================================================================
+
+=====================================
+Imatra-Lock design review of the plan
+=====================================
+
+1. First review
+===============
+
+The plan was reviewed before design work by reading and hand calculation, in three passes that each
+looked for one kind of failure: ordinary operation in lock, limits and mode changes, and the budgets.
+No simulation was run in that review. The faults below were fixed in the plan before the first cells
+were drawn. A run named in the last column covers the fault where it exists today. Where the part
+that covers it is not built yet, the column says so and the item stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - DR-1
+     - Slow corner at 244 MHz and slow-and-cold. A short-channel follower tops out at 0.46 to 0.64 V
+       while VREG_F needs 0.66 to 0.77 V, so ring19's control rails.
+     - high
+     - Isolated long-channel NMOS follower with its bulk on its source (ceiling near 0.7 V). Line cell
+       sized so that the fast cell at slow and 244 MHz needs the ceiling less 50 mV. Row tdc_reg_margin.
+     - tdc bench, every corner and REF (tdc_reg_margin, tdc_step). Follower Vgs and cell delay
+       against supply measured at the corners and the slow-and-cold crossing (section 3).
+   * - DR-2
+     - Cold start from discharged controls. A ring at 120 or 360 MHz gives one aligned edge per
+       window, so the PFD sees lock. A false ring19 lock inverts the TDC's sign.
+     - high
+     - replica_ctrl counts each ring against REF over 64 cycles and drives count-based pulses until
+       both read 64 +-1, then hands over to the PFD, and checks again on wake.
+     - The replica has the rep_up, rep_dn and rep_fll ports. replica_ctrl and the discharged-start
+       case are not built yet (pending).
+   * - DR-3
+     - Every corner. A minimum cmim switched alone moves the tank by 3.6 to 4.6 MHz against a
+       150 to 400 kHz fine LSB.
+     - high
+     - Fine cells switch a cmim behind a series cmim into a node held by fixed cmim (division near
+       1/100). Fractional bits in Kp and Ki.
+     - dco bench, Hz per fine code at every corner (kdco_khz).
+   * - DR-4
+     - Slow corner, mid-tread word. The zero code is a 13 ps dead zone and the phase walks across it
+       (3.3 to 3.6 ps rms).
+     - high
+     - Mid-rise word (zero error on arbiter 7's threshold, w = 2 ones - 15), latency within one
+       update, jitter computed cycle by cycle in the model.
+     - tdc_decode unit bench; loop_phase (in lock only w = +-1 occurs). The model's jitter row is not
+       built yet (pending).
+   * - DR-5
+     - 244 MHz, divider leading. Fourteen arbiters on taps 1 to 14 reach only -82.5 ps, and offset
+       chains driven by 1.2 V edges move the window to about -67 ps.
+     - high
+     - REF through an entry cell and 10 slow cells, DIV through an entry cell and 12 fast cells, each
+       on its own rail. Arbiter on tap 0, so 15 thresholds at -7 to +7 steps.
+     - tdc bench at every corner and REF (tdc_reach_early, tdc_reach_late, tdc_range).
+   * - DR-6
+     - Every corner after calibration. Crossover 1.55 MHz gives 2.37 MHz, and saturated calibration
+       legs raise the gains 1.15 to 1.96 times.
+     - high
+     - Crossover 1.35 MHz, zero 0.34 MHz. Calibration legs about the locked phase, ended at
+       |w| = 11, fitted on unsaturated words. LOL masked during calibration.
+     - pi_filter gains follow the new crossover. gain_cal, its logic bench cases and the model's
+       bandwidth row are not built yet (pending).
+   * - DR-7
+     - Wake with +130 ps and +1 MHz. The TDC saturates, LOL trips and the integrator winds up, so
+       the words leave +-1 only at cycle 117 to 167.
+     - high
+     - Wake gear (Kp x3 to x4, integrator frozen), LOL masked in the wake window, second release
+       with the next preset if the first word saturates.
+     - Not built yet (standby, wake and the model's relock row are pending).
+   * - DR-8
+     - Typical, standby. Ring nodes and 100 or more clocked flops draw about 1.7 mW.
+     - high
+     - Clock gates on every branch but at most 16 always-on flops. Ring nodes at most 100 fF.
+     - Ring node load is held by the line cell's sizing. The power bench is not built yet (pending).
+   * - DR-9
+     - Fast corner at 236 MHz. A 0.5 V ring swing never crosses the PFD flip-flop's threshold.
+     - medium
+     - One identical level shifter on each ring output ahead of the mux, sized for 0.45 V input at
+       ff, -20 C, 1.26 V.
+     - tdc bench at the fast corner and 236 MHz (replica lock, lock_s and lock_f).
+   * - DR-10
+     - The whole-transistor loop takes about 49 minutes a run at the plan's rate, beyond the default
+       time-out.
+     - medium
+     - Device-step cost and every bench's run time measured. Loop runs start from the settled state
+       and end 32 words after settling. Benches set minutes.
+     - Datasheet, section on run cost.
+
+2. Second review
+================
+
+A second reading of the plan against the specification raised four more cases. They were found by
+reading only. Each was worked through by hand against the plan's figures, and all four hold for the
+plan as written. The plan's rules below are carried by the parts named. Where that part is not built
+yet the case stands in the pending list under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - SR-1
+     - Lock hot, standby, cool by 26 K, wake. At 50 ppm/K the DCO has moved by 10 MHz. With the
+       integrator frozen, the wake gear's proportional path gives 3.4 MHz per steady step, so a
+       standing error of 3 steps (w of 5 or 7) remains and the exit test of |w| <= 3 for 4 words is
+       never met. The relock row tried only +-1 MHz.
+     - high
+     - Before it leaves the wake gear, the sequencer moves the settled proportional correction into
+       the integrator. Fine acquisition gets a time-out. The relock row takes its frequency error
+       from the DCO's simulated drift over temperature and supply.
+     - Not built yet. Wake, the DCO drift bench and the relock row are pending (case-wake-drift).
+   * - SR-2
+     - In lock with about 1 ps of jitter only w = +-1 occurs. The mean word then has a slope of about
+       0.4 steps per ps against the linear 0.078, so the loop gain is about 5 times the design value,
+       crossover moves near 6.9 MHz and the margin falls near 42 deg. Gain calibration cannot see it.
+     - high
+     - Bandwidth and phase margin are measured in the model with a small modulation in lock, with the
+       quantisers and the device noise active, not from the linear formula alone.
+     - Not built yet. The model's bandwidth and phase-margin rows are pending (case-bang-bang-gain).
+   * - SR-3
+     - Wake enables the TDC. A single follower per rail that feeds 17 ring cells in standby feeds
+       17 + 24 cells at wake, so its rail drops by about 30 mV, the cells slow by about 13 % and both
+       replica loops must reacquire while the TDC step moves.
+     - high
+     - Each regulator has a ring follower and a line follower on one control voltage, each scaled to
+       its load and decoupled on its own, so enabling the lines does not load the ring's rail.
+     - Built in the replica (rep_follower). The wake transient of the TDC enable in the relock model
+       is pending with the model.
+   * - SR-4
+     - The wake sequence runs the replica check over 64 REF cycles before DCO start, so the divider
+       is released near cycle 72, beyond the 64-cycle relock limit, while a model started at DCO
+       start passes.
+     - high
+     - The DCO starts at once on wake and the replica check runs in parallel with relock. Relock
+       cycles are counted from STANDBY release with every sequencer delay, in the model and in the
+       logic bench alike.
+     - Not built yet. Wake, replica_ctrl and the relock row are pending (case-wake-replica-check).

@@ -1,0 +1,64 @@
+// =============================================================================
+// config_regs.sv      Gains and preset codes behind a narrow write port
+// =============================================================================
+
+`timescale 1ps/1ps
+
+module config_regs #(
+  parameter logic [9:0] KpReset           = 10'd215,
+  parameter logic [9:0] KiReset           = 10'd250,
+  parameter logic [7:0] PresetFineReset   = 8'd128,
+  parameter logic [5:0] PresetCoarseReset = 6'd32
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic  [2:0] address_i,
+  input  logic [11:0] data_i,
+  output logic        write_o,
+  output logic  [9:0] kp_o,
+  output logic  [9:0] ki_o,
+  output logic  [7:0] preset_fine_o,
+  output logic  [5:0] preset_coarse_o
+);
+
+  typedef enum logic [2:0] {
+    ADDR_IDLE          = 3'd0,
+    ADDR_KP            = 3'd1,
+    ADDR_KI            = 3'd2,
+    ADDR_PRESET_FINE   = 3'd3,
+    ADDR_PRESET_COARSE = 3'd4
+  } address_e;
+
+  logic [9:0] kp_q;
+  logic [9:0] ki_q;
+  logic [7:0] preset_fine_q;
+  logic [5:0] preset_coarse_q;
+
+  // ---------------------------------------------------------------------------
+  // Write decode
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      kp_q            <= KpReset;
+      ki_q            <= KiReset;
+      preset_fine_q   <= PresetFineReset;
+      preset_coarse_q <= PresetCoarseReset;
+    end else begin
+      case (address_e'(address_i))
+        ADDR_KP:            kp_q            <= data_i[9:0];
+        ADDR_KI:            ki_q            <= data_i[9:0];
+        ADDR_PRESET_FINE:   preset_fine_q   <= data_i[7:0];
+        ADDR_PRESET_COARSE: preset_coarse_q <= data_i[5:0];
+        default: ;
+      endcase
+    end
+  end
+
+  assign write_o         = (address_i != ADDR_IDLE);
+  assign kp_o            = kp_q;
+  assign ki_o            = ki_q;
+  assign preset_fine_o   = preset_fine_q;
+  assign preset_coarse_o = preset_coarse_q;
+
+endmodule

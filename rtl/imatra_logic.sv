@@ -1,0 +1,127 @@
+// =============================================================================
+// imatra_logic.sv      Lock-time logic top for d_cosim
+// =============================================================================
+
+`timescale 1ps/1ps
+
+module imatra_logic (
+  input  logic [31:0] din,
+  output logic [19:0] dout
+);
+
+  // ---------------------------------------------------------------------------
+  // Input and output vectors
+  // ---------------------------------------------------------------------------
+
+  // ngspice's Icarus shim keeps each port in one 32-bit word, so a wider
+  // vector loses its upper bits. The configuration comes in through a write
+  // port to stay within 32 inputs.
+  logic        ref_clk;
+  logic        rst_n;
+  logic [14:0] therm;
+  logic [11:0] config_data;
+  logic  [2:0] config_address;
+
+  logic              word_valid;
+  logic signed [4:0] word;
+  logic        [7:0] fine;
+  logic        [5:0] coarse;
+
+  assign ref_clk        = din[0];
+  assign rst_n          = din[1];
+  assign therm          = din[16:2];
+  assign config_data    = din[28:17];
+  assign config_address = din[31:29];
+
+  assign dout = {word_valid, word, fine, coarse};
+
+  // ---------------------------------------------------------------------------
+  // Reset synchroniser
+  // ---------------------------------------------------------------------------
+
+  logic rst_meta_q;
+  logic rst_sync_q;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta_q <= 1'b0;
+      rst_sync_q <= 1'b0;
+    end else begin
+      rst_meta_q <= 1'b1;
+      rst_sync_q <= rst_meta_q;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Configuration
+  // ---------------------------------------------------------------------------
+
+  logic       config_write;
+  logic [9:0] kp;
+  logic [9:0] ki;
+  logic [7:0] preset_fine;
+  logic [5:0] preset_coarse;
+
+  config_regs u_config_regs (
+    .clk_i           (ref_clk),
+    .rst_ni          (rst_sync_q),
+    .address_i       (config_address),
+    .data_i          (config_data),
+    .write_o         (config_write),
+    .kp_o            (kp),
+    .ki_o            (ki),
+    .preset_fine_o   (preset_fine),
+    .preset_coarse_o (preset_coarse)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+
+  logic load;
+  logic capture_first;
+  logic update;
+
+  sequencer u_sequencer (
+    .clk_i           (ref_clk),
+    .rst_ni          (rst_sync_q),
+    .config_write_i  (config_write),
+    .load_o          (load),
+    .capture_first_o (capture_first),
+    .update_o        (update)
+  );
+
+  assign word_valid = update;
+
+  // ---------------------------------------------------------------------------
+  // TDC word and PI filter
+  // ---------------------------------------------------------------------------
+
+  logic signed [5:0] pair_sum;
+
+  tdc_decode u_tdc_decode (
+    .clk_i            (ref_clk),
+    .rst_ni           (rst_sync_q),
+    .therm_i          (therm),
+    .capture_first_i  (capture_first),
+    .word_o           (word),
+    .saturated_high_o (),
+    .saturated_low_o  (),
+    .pair_sum_o       (pair_sum)
+  );
+
+  pi_filter u_pi_filter (
+    .clk_i           (ref_clk),
+    .rst_ni          (rst_sync_q),
+    .load_i          (load),
+    .update_i        (update),
+    .pair_sum_i      (pair_sum),
+    .kp_i            (kp),
+    .ki_i            (ki),
+    .preset_fine_i   (preset_fine),
+    .preset_coarse_i (preset_coarse),
+    .fine_o          (fine),
+    .coarse_o        (coarse)
+  );
+
+endmodule

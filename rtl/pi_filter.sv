@@ -1,0 +1,116 @@
+// =============================================================================
+// pi_filter.sv      Tracking PI filter to the DCO bank codes
+// =============================================================================
+
+`timescale 1ps/1ps
+
+module pi_filter #(
+  parameter logic [7:0] FineReset   = 8'd128,
+  parameter logic [5:0] CoarseReset = 6'd32
+) (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+  input  logic              load_i,
+  input  logic              update_i,
+  input  logic signed [5:0] pair_sum_i,
+  input  logic        [9:0] kp_i,
+  input  logic        [9:0] ki_i,
+  input  logic        [7:0] preset_fine_i,
+  input  logic        [5:0] preset_coarse_i,
+  output logic        [7:0] fine_o,
+  output logic        [5:0] coarse_o
+);
+
+  // ---------------------------------------------------------------------------
+  // Number formats
+  // ---------------------------------------------------------------------------
+
+  // The integrator holds fine LSB with 15 fractional bits. kp carries 9
+  // fractional bits and ki 15, both per unit of the pair sum.
+  localparam int unsigned FracBits   = 15;
+  localparam int unsigned KpFracBits = 9;
+
+  localparam logic signed [25:0] IntegratorMax = 26'sd255 <<< FracBits;
+  localparam logic signed [25:0] RoundHalf     = 26'sd1 <<< (FracBits - 1);
+
+  logic        [22:0] integrator_d, integrator_q;
+  logic         [7:0] fine_d, fine_q;
+  logic         [5:0] coarse_d, coarse_q;
+
+  logic signed [16:0] proportional;
+  logic signed [16:0] integral_step;
+  logic signed [25:0] integrator_sum;
+  logic signed [25:0] integrator_clamped;
+  logic signed [25:0] fine_sum;
+  logic        [22:0] integrator_next;
+  logic         [7:0] fine_rounded;
+
+  // ---------------------------------------------------------------------------
+  // Proportional and integral paths
+  // ---------------------------------------------------------------------------
+
+  // A positive pair sum means DIV lags REF and the DCO is slow. A higher code
+  // adds capacitance, so both paths subtract.
+  assign proportional  = $signed({1'b0, kp_i}) * pair_sum_i;
+  assign integral_step = $signed({1'b0, ki_i}) * pair_sum_i;
+
+  assign integrator_sum = $signed({3'b000, integrator_q}) - 26'(integral_step);
+
+  always_comb begin
+    if (integrator_sum < 0) begin
+      integrator_clamped = '0;
+    end else if (integrator_sum > IntegratorMax) begin
+      integrator_clamped = IntegratorMax;
+    end else begin
+      integrator_clamped = integrator_sum;
+    end
+  end
+
+  assign fine_sum = integrator_clamped
+                  - (26'(proportional) <<< (FracBits - KpFracBits))
+                  + RoundHalf;
+
+  assign integrator_next = integrator_clamped[22:0];
+  assign fine_rounded    = fine_sum[22:15];
+
+  // ---------------------------------------------------------------------------
+  // Next state
+  // ---------------------------------------------------------------------------
+
+  always_comb begin
+    integrator_d = integrator_q;
+    fine_d       = fine_q;
+    coarse_d     = coarse_q;
+
+    if (load_i) begin
+      integrator_d = {preset_fine_i, 15'd0};
+      fine_d       = preset_fine_i;
+      coarse_d     = preset_coarse_i;
+    end else if (update_i) begin
+      integrator_d = integrator_next;
+      if (fine_sum < 0) begin
+        fine_d = 8'd0;
+      end else if (fine_sum > IntegratorMax) begin
+        fine_d = 8'd255;
+      end else begin
+        fine_d = fine_rounded;
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      integrator_q <= {FineReset, 15'd0};
+      fine_q       <= FineReset;
+      coarse_q     <= CoarseReset;
+    end else begin
+      integrator_q <= integrator_d;
+      fine_q       <= fine_d;
+      coarse_q     <= coarse_d;
+    end
+  end
+
+  assign fine_o   = fine_q;
+  assign coarse_o = coarse_q;
+
+endmodule

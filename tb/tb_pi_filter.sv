@@ -1,0 +1,173 @@
+// =============================================================================
+// tb_pi_filter.sv      Self-checking bench of decoder and PI filter
+// =============================================================================
+
+`timescale 1ps/1ps
+
+module tb_pi_filter;
+
+  localparam int unsigned RefHalfPeriod = 2083;
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic       [14:0] therm = '0;
+  logic              capture_first = 1'b0;
+  logic              load = 1'b0;
+  logic              update = 1'b0;
+  logic        [9:0] kp = '0;
+  logic        [9:0] ki = '0;
+  logic        [7:0] preset_fine = '0;
+  logic        [5:0] preset_coarse = '0;
+  logic signed [4:0] word;
+  logic signed [5:0] pair_sum;
+  logic        [7:0] fine;
+  logic        [5:0] coarse;
+
+  int passed = 0;
+  int failed = 0;
+
+  tdc_decode u_tdc_decode (
+    .clk_i            (clk),
+    .rst_ni           (rst_n),
+    .therm_i          (therm),
+    .capture_first_i  (capture_first),
+    .word_o           (word),
+    .saturated_high_o (),
+    .saturated_low_o  (),
+    .pair_sum_o       (pair_sum)
+  );
+
+  pi_filter u_pi_filter (
+    .clk_i           (clk),
+    .rst_ni          (rst_n),
+    .load_i          (load),
+    .update_i        (update),
+    .pair_sum_i      (pair_sum),
+    .kp_i            (kp),
+    .ki_i            (ki),
+    .preset_fine_i   (preset_fine),
+    .preset_coarse_i (preset_coarse),
+    .fine_o          (fine),
+    .coarse_o        (coarse)
+  );
+
+  always #RefHalfPeriod clk = !clk;
+
+  // ---------------------------------------------------------------------------
+  // Helpers
+  // ---------------------------------------------------------------------------
+
+  task automatic check(input string what, input int got, input int expected);
+    if (got === expected) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s: got %0d, expected %0d", what, got, expected);
+    end
+  endtask
+
+  function automatic logic [14:0] thermometer_of(input int word_value);
+    return 15'((32'd1 << ((word_value + 15) / 2)) - 1);
+  endfunction
+
+  task automatic cycle(input logic [14:0] pattern, input logic capture, input logic enable);
+    @(negedge clk);
+    therm         = pattern;
+    capture_first = capture;
+    update        = 1'b0;
+    load          = 1'b0;
+    @(posedge clk);
+    #1;
+    capture_first = 1'b0;
+    update        = enable;
+  endtask
+
+  // The two words enter as the decoder sees them, one REF cycle apart, and
+  // the filter updates on the edge after the second.
+  task automatic run_pair(input int first, input int second);
+    cycle(thermometer_of(first), 1'b0, 1'b0);
+    cycle(thermometer_of(second), 1'b1, 1'b1);
+    @(posedge clk);
+    #1;
+    update = 1'b0;
+  endtask
+
+  task automatic load_preset(input int fine_code, input int coarse_code, input int kp_value,
+                             input int ki_value);
+    @(negedge clk);
+    kp            = 10'(kp_value);
+    ki            = 10'(ki_value);
+    preset_fine   = 8'(fine_code);
+    preset_coarse = 6'(coarse_code);
+    load          = 1'b1;
+    @(posedge clk);
+    #1;
+    load = 1'b0;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    int    file;
+    int    count;
+    int    first, second, expected;
+    int    fine_code, coarse_code, kp_value, ki_value;
+    string line;
+    string kind;
+
+    repeat (2) @(posedge clk);
+    #1;
+    check("fine code in reset", fine, 128);
+    check("coarse code in reset", coarse, 32);
+    rst_n = 1'b1;
+
+    file = $fopen("tests/cases/pi_filter_steps.txt", "r");
+    if (file == 0) begin
+      failed++;
+      $display("FAIL cannot open tests/cases/pi_filter_steps.txt");
+    end else begin
+      count = 0;
+      while (!$feof(file)) begin
+        if ($fgets(line, file) == 0) break;
+        if (line.len() < 2 || line[0] == "#") continue;
+        void'($sscanf(line, "%s", kind));
+        if (kind == "load" &&
+            $sscanf(line, "%s %d %d %d %d", kind, fine_code, coarse_code, kp_value,
+                    ki_value) == 5) begin
+          load_preset(fine_code, coarse_code, kp_value, ki_value);
+          check($sformatf("line %0d fine after load", count), fine, fine_code);
+          check($sformatf("line %0d coarse after load", count), coarse, coarse_code);
+        end else if (kind == "pair" &&
+                     $sscanf(line, "%s %d %d %d", kind, first, second, expected) == 4) begin
+          run_pair(first, second);
+          check($sformatf("line %0d pair sum %0d%+0d", count, first, second), pair_sum,
+                first + second);
+          check($sformatf("line %0d fine after %0d%+0d", count, first, second), fine,
+                expected);
+          check($sformatf("line %0d coarse held", count), coarse, coarse_code);
+        end else begin
+          failed++;
+          $display("FAIL garbled case line: %s", line);
+        end
+        count++;
+      end
+      $fclose(file);
+      if (count < 10) begin
+        failed++;
+        $display("FAIL only %0d case lines read", count);
+      end
+    end
+
+    // no update without the enable
+    load_preset(128, 32, 1023, 1023);
+    cycle(thermometer_of(15), 1'b1, 1'b0);
+    cycle(thermometer_of(15), 1'b0, 1'b0);
+    check("fine held between updates", fine, 128);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,107 @@
+// =============================================================================
+// tb_reset.sv      Reset test of the logic top, no unknown outputs
+// =============================================================================
+
+`timescale 1ps/1ps
+
+module tb_reset;
+
+  localparam int unsigned RefHalfPeriod = 2083;
+  localparam int unsigned Seed          = 7;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [14:0] therm = '0;
+  logic  [2:0] config_address = '0;
+  logic [11:0] config_data = '0;
+  logic [31:0] din;
+  logic [19:0] dout;
+
+  int passed = 0;
+  int failed = 0;
+  int seed = Seed;
+
+  assign din = {config_address, config_data, therm, rst_n, ref_clk};
+
+  imatra_logic dut (
+    .din  (din),
+    .dout (dout)
+  );
+
+  always #RefHalfPeriod ref_clk = !ref_clk;
+
+  // ---------------------------------------------------------------------------
+  // Helpers
+  // ---------------------------------------------------------------------------
+
+  task automatic check_known(input string what);
+    if (!$isunknown(dout)) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s: dout = %b at %0t ps", what, dout, $time);
+    end
+  endtask
+
+  task automatic check(input string what, input int got, input int expected);
+    if (got === expected) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s: got %0d, expected %0d", what, got, expected);
+    end
+  endtask
+
+  // Known after every edge and in the middle of the cycle.
+  task automatic run_checked(input int cycles, input string what, input logic randomize);
+    repeat (cycles) begin
+      @(negedge ref_clk);
+      if (randomize) begin
+        therm          = 15'($random(seed));
+        config_address = 3'($random(seed));
+        config_data    = 12'($random(seed));
+      end
+      check_known({what, ", mid-cycle"});
+      @(posedge ref_clk);
+      #1;
+      check_known({what, ", after the edge"});
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    // in reset, from the first REF edge
+    @(posedge ref_clk);
+    #1;
+    run_checked(3, "in reset", 1'b0);
+    check("fine in reset", dout[13:6], 128);
+    check("coarse in reset", dout[5:0], 32);
+    check("strobe in reset", dout[19], 0);
+
+    // release, hold and tracking with random inputs
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    run_checked(12, "hold", 1'b0);
+    run_checked(200, "tracking with random inputs", 1'b1);
+
+    // asynchronous assertion in mid-cycle
+    #700;
+    rst_n = 1'b0;
+    #10;
+    check_known("just after asynchronous reset");
+    check("fine after asynchronous reset", dout[13:6], 128);
+    check("coarse after asynchronous reset", dout[5:0], 32);
+    run_checked(3, "in second reset", 1'b1);
+
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    run_checked(50, "after second release", 1'b1);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
