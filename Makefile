@@ -15,7 +15,7 @@ RTL        := $(wildcard rtl/*.sv)
 
 vpath %.sch $(sort $(dir $(SCHEMATICS)))
 
-.PHONY: all netlist logic lock check clean
+.PHONY: all netlist logic lock check test clean
 
 all: netlist logic
 
@@ -48,7 +48,7 @@ build/logic/imatra_logic.vvp: $(RTL)
 
 LOGIC_BENCHES := tdc_decode pi_filter reset imatra_logic
 
-.PHONY: logic-test
+.PHONY: logic-test logic-reset
 
 # Icarus unit benches, then the d_cosim smoke run on kit cells
 logic-test: build/logic/imatra_logic.vvp
@@ -62,6 +62,12 @@ logic-test: build/logic/imatra_logic.vvp
 	@cd build/logic && { PDK=ihp-sg13g2 ngspice -b ../../tests/dcosim/dcosim_smoke.sp > dcosim_smoke.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_]+ = ' dcosim_smoke.log; exit $$status; }
 
+# reset test alone, for the logic bench of the sign-off
+logic-reset: build/logic/imatra_logic.vvp
+	@iverilog -g2012 -o build/logic/tb_reset.vvp -s tb_reset $(RTL) tb/tb_reset.sv
+	@vvp -n build/logic/tb_reset.vvp > build/logic/tb_reset.log
+	@grep -E '^reset_unknown = [0-9]+$$' build/logic/tb_reset.log
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -69,6 +75,12 @@ logic-test: build/logic/imatra_logic.vvp
 # typical-corner lock of the whole transistor loop, with its plot
 lock: all
 	signoff sim signoff/imatra.toml loop_phase --corner typ
+	python3 bench/loop/plot_lock.py build/signoff/imatra.sim.loop_phase/spec/loop_phase/typ --out doc/plots/lock_typical.png
+
+# own tests of the measurement code and the logic
+test: logic-test
+	tclsh tests/loop/loop_measure.test.tcl
+	tclsh tests/tdc_transitions.tcl
 
 # the check that CI runs
 check: all

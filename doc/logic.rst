@@ -81,8 +81,8 @@ below.
 Address Register       Bits   Format             Reset value Reset meaning
 ======= ============== ====== ================== =========== ========================
 0       none           ..     idle               ..          ..
-1       kp             9:0    unsigned, 2^-9     215         0.420 LSB per unit of s
-2       ki             9:0    unsigned, 2^-15    250         0.00763 LSB per unit of s
+1       kp             9:0    unsigned, 2^-9     430         0.840 LSB per unit of s
+2       ki             9:0    unsigned, 2^-15    500         0.0153 LSB per unit of s
 3       preset_fine    7:0    code               128         mid-range
 4       preset_coarse  5:0    code               32          mid-range
 ======= ============== ====== ================== =========== ========================
@@ -93,23 +93,25 @@ asserted.
 4 Gains and number formats
 ==========================
 
-With Kp Kdco near 420 kHz per step of time error and a step of error equal to
-s/4, the proportional gain is kp = 105 kHz / Kdco in fine LSB per unit of s,
-and ki is about kp/55 per update. Ten bits with 9 fractional bits for kp and
-15 for ki cover Kdco from 150 to 400 kHz with better than 1 % resolution, as
-the table below shows (resolution is one code over the code value).
+With Kp Kdco near 420 kHz per step of time error in each word of the pair,
+and the pair sum s in half steps, the proportional gain is kp = 210 kHz / Kdco
+in fine LSB per unit of s, which gives the crossover of 1.35 MHz, and ki is
+about kp/55 per update. Ten bits with 9 fractional bits for kp and 15 for ki
+give better than 1 % resolution, as the table below shows (resolution is one
+code over the code value).
 
 ========== ======== ======= ========== ========= ======= ==========
 Kdco (kHz) kp       kp code resolution ki        ki code resolution
 ========== ======== ======= ========== ========= ======= ==========
-150        0.700    358     0.28 %     0.01273   417     0.24 %
-250        0.420    215     0.47 %     0.00764   250     0.40 %
-400        0.2625   134     0.75 %     0.00477   156     0.64 %
+150        1.400    717     0.14 %     0.02545   834     0.12 %
+250        0.840    430     0.23 %     0.01527   500     0.20 %
+400        0.525    269     0.37 %     0.00955   313     0.32 %
 ========== ======== ======= ========== ========= ======= ==========
 
-kp reaches 1.998 and ki 0.0312, which leaves room for the calibration's
-range of 0.5 to 2 times the nominal Kdco. The integrator holds 8 integer and
-15 fractional bits of the fine code.
+kp reaches 1.998 and ki 0.0312, so the formats cover Kdco from 122 kHz
+upwards. A lower Kdco, as the calibration's range of 0.5 to 2 times nominal
+allows, needs a wider ki field. The integrator holds 8 integer and 15
+fractional bits of the fine code.
 
 5 Timing
 ========

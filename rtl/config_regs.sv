@@ -5,8 +5,8 @@
 `timescale 1ps/1ps
 
 module config_regs #(
-  parameter logic [9:0] KpReset           = 10'd215,
-  parameter logic [9:0] KiReset           = 10'd250,
+  parameter logic [9:0] KpReset           = 10'd430,
+  parameter logic [9:0] KiReset           = 10'd500,
   parameter logic [7:0] PresetFineReset   = 8'd128,
   parameter logic [5:0] PresetCoarseReset = 6'd32
 ) (

@@ -19,6 +19,7 @@ module tb_reset;
 
   int passed = 0;
   int failed = 0;
+  int unknown = 0;
   int seed = Seed;
 
   assign din = {config_address, config_data, therm, rst_n, ref_clk};
@@ -39,6 +40,7 @@ module tb_reset;
       passed++;
     end else begin
       failed++;
+      unknown++;
       $display("FAIL %s: dout = %b at %0t ps", what, dout, $time);
     end
   endtask
@@ -100,6 +102,7 @@ module tb_reset;
     rst_n = 1'b1;
     run_checked(50, "after second release", 1'b1);
 
+    $display("reset_unknown = %0d", unknown);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -61,13 +61,21 @@ set fast [transitions::figures $record [expr {1e6 / 244.0}]]
 expect_near "step error at 244 MHz" [dict get $fast step_error_pct] \
     [expr {100.0 * ($step * 323.0 * 244.0 / 1e6 - 1.0)}]
 
+# A bubble in a middle bit is counted and leaves the window figures alone.
+set bubbled [transitions::parse_record [read_case tdc_sweep_bubble.txt]]
+incr checks
+if {[transitions::bubbles $bubbled] != 1 || [transitions::bubbles $record] != 0} {
+    puts "FAIL bubble count: [transitions::bubbles $bubbled] and [transitions::bubbles $record], want 1 and 0"
+    incr failures
+}
+expect_near "first transition with a bubble" [dict get [transitions::figures $bubbled $tref_ps] first_ps] -90.5
+
 # -----------------------------------------------------------------------------
 # Inputs that must fail
 # -----------------------------------------------------------------------------
 
 expect_error "short word" {transitions::parse_record [read_case tdc_sweep_short_word.txt]} "*not 15 bits*"
 expect_error "bad bit"    {transitions::parse_record [read_case tdc_sweep_bad_bit.txt]} "*not 15 bits*"
-expect_error "bubble"     {transitions::parse_record [read_case tdc_sweep_bubble.txt]} "*not a thermometer*"
 expect_error "empty"      {transitions::parse_record "# nothing\n"} "*no conversion*"
 expect_error "one field"  {transitions::parse_record "-90\n"} "*expected a delay and a word*"
 

@@ -26,45 +26,42 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matches Q1} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=1u w=4u ng=1 m=210 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=1u w=4u ng=1 m=240 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {m 210 bias units: 5.0 mA tail, 0.1 V saturation} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l13 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 330 0 0 {name=l15 sig_type=std_logic lab=gate}
+T {m 240 bias units: 4.5 mA tail, 0.1 V saturation} 840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 l=0.13u w=200u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l13 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=run}
+C {lab_pin.sym} 20 330 0 0 {name=l15 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 20 300 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {W 4u: tail gate charged in about 20 ns} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 0 {name=l17 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 380 300 0 0 {name=l18 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 420 330 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 300 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {W 1u: holds the tail off when disabled} 440 340 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 760 300 0 0 {name=l21 sig_type=std_logic lab=en}
-C {lab_pin.sym} 840 300 0 0 {name=l22 sig_type=std_logic lab=en_b}
-T {inv_1: drives one small gate} 760 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=15.95u l=15.95u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l23 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 0 630 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {15.95u side: sets the top of the range} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C2 model=cap_cmim w=15.95u l=15.95u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l25 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 400 630 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {W 200u: near 25 mV drop at 6 mA} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 400 300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 360 300 0 0 {name=l17 sig_type=std_logic lab=en}
+C {lab_pin.sym} 440 300 0 0 {name=l18 sig_type=std_logic lab=run}
+T {buf_2: drives the enable switch gate} 360 330 0 0 0.2 0.2 {}
+T {The enable switch sits in series with the tail, and the mirror gate stays on vbn.
+Switching the mirror gate instead would share its 8 pF with vbn at every wake,
+pulling vbn down for every block for more than 80 ns.} -600 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=16.35u l=16.35u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l19 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} 0 630 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {16.35u side: sets the top of the range} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C2 model=cap_cmim w=16.35u l=16.35u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=l21 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} 400 630 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {matches C1} 440 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l27 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 800 630 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 570 0 0 {name=l23 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} 800 630 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {15f: pair to coil and banks} 840 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l29 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 1200 630 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 570 0 0 {name=l25 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} 1200 630 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {matches C3} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 0 {name=l31 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1600 630 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 570 0 0 {name=l27 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1600 630 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {5f: emitters to tail} 1640 640 0 0 0.2 0.2 {}

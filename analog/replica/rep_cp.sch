@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l100 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l101 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 30 0 0 {name=l102 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 20 0 0 0 {name=l103 sig_type=std_logic lab=vdd}
-T {W 8u L 1u: PMOS bias unit; four in series give 5 uA} 40 70 0 0 0.2 0.2 {}
+T {W 8u L 1u: PMOS bias unit, four in series give 5 uA} 40 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l104 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 480 0 0 0 {name=l105 sig_type=std_logic lab=vbp}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l116 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -20 300 0 0 {name=l117 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l118 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 20 300 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {W 4u L 1u: NMOS bias unit; four in series give 5 uA} 40 370 0 0 0.2 0.2 {}
+T {W 4u L 1u: NMOS bias unit, four in series give 5 uA} 40 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 0 {name=l120 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 480 300 0 0 {name=l121 sig_type=std_logic lab=vbn}

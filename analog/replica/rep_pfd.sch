@@ -20,6 +20,7 @@ C {opin.sym} -600 -130 0 0 {name=p10 lab=dna}
 C {opin.sym} -600 -100 0 0 {name=p11 lab=dnb}
 C {iopin.sym} -600 -70 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -600 -40 0 0 {name=p13 lab=vss}
+T {All gates are drive-1 kit cells, none loaded by more than four inputs.} -600 -600 0 0 0.2 0.2 {}
 T {The select latch opens only while REF and both rings are low, so the mux never switches near an edge.} -600 -560 0 0 0.2 0.2 {}
 T {The delay gate in the reset path keeps both pump switches on together, which removes the dead zone.} -600 -520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
@@ -64,6 +65,7 @@ C {lab_pin.sym} 1560 300 0 0 {name=l130 sig_type=std_logic lab=both_n}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 0 600 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 600 0 0 {name=l131 sig_type=std_logic lab=both_n}
 C {lab_pin.sym} 40 600 0 0 {name=l132 sig_type=std_logic lab=both_late_n}
+T {shortest kit delay gate, sets the reset overlap} 40 670 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 500 600 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 440 580 0 0 {name=l133 sig_type=std_logic lab=both_late_n}
 C {lab_pin.sym} 440 620 0 0 {name=l134 sig_type=std_logic lab=en}

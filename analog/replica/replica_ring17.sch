@@ -13,7 +13,7 @@ C {iopin.sym} -600 -340 0 0 {name=p3 lab=vreg}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=vss}
 T {MOS junction areas are left at 0 so the kit computes them from w (pre_layout=1).} -600 -600 0 0 0.2 0.2 {}
 T {Every node carries the load of a line tap, so the locked cell delay is the line's.} -600 -560 0 0 0.2 0.2 {}
-T {The load copies hold their PMOS on the ring rail, within 0.1 V of the arbiter rail they see in the lines.} -600 -520 0 0 0.2 0.2 {}
+T {The load copies hold their PMOS on the ring rail, close to the 0.7 to 0.9 V arbiter rail they see in the lines.} -600 -520 0 0 0.2 0.2 {}
 C {analog/replica/tdc_cell_ref.sym} 0 0 0 0 {name=x0}
 C {lab_pin.sym} -40 0 0 0 {name=l100 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 40 0 0 0 {name=l101 sig_type=std_logic lab=tap_b}
@@ -108,7 +108,7 @@ T {arbiter input copy, its PMOS on the ring rail} 2540 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C0 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l171 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 0 930 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {5f: wire load of a line tap} 40 970 0 0 0.2 0.2 {}
+T {5 fF: wire load of a line tap} 40 970 0 0 0.2 0.2 {}
 C {analog/replica/tdc_load_ref.sym} 500 900 0 0 {name=xload1}
 C {lab_pin.sym} 460 900 0 0 {name=l173 sig_type=std_logic lab=tap_b}
 C {lab_pin.sym} 500 860 0 0 {name=l174 sig_type=std_logic lab=vreg}

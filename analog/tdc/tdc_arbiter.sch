@@ -132,7 +132,8 @@ C {lab_pin.sym} 1160 10 0 1 {name=p39 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1120 40 0 0 {name=p40 sig_type=std_logic lab=as}
 C {lab_pin.sym} 1160 70 0 1 {name=p41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 40 0 1 {name=p42 sig_type=std_logic lab=vss}
-T {W 1u L 0.13u: output inverter, minimum load on the node} 1230 0 0 0 0.2 0.2 {}
+T {W 1u L 0.13u: buffer keeps the hold latch's state-dependent
+gate load off the decision node} 1230 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=M10
 l=0.13u
 w=1u
@@ -145,7 +146,7 @@ C {lab_pin.sym} 120 230 0 1 {name=p43 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 80 200 0 0 {name=p44 sig_type=std_logic lab=as}
 C {lab_pin.sym} 120 170 0 1 {name=p45 sig_type=std_logic lab=varb}
 C {lab_pin.sym} 120 200 0 1 {name=p46 sig_type=std_logic lab=varb}
-T {W 1u L 0.13u: output inverter pull-up} 190 160 0 0 0.2 0.2 {}
+T {W 1u L 0.13u: buffer pull-up} 190 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 200 0 0 {name=M11
 l=0.13u
 w=1u
@@ -184,8 +185,8 @@ C {lab_pin.sym} 120 330 0 1 {name=p55 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 80 360 0 0 {name=p56 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 120 390 0 1 {name=p57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 360 0 1 {name=p58 sig_type=std_logic lab=vss}
-T {W 3u L 0.13u: sets the hold latch from a rail-level gate,
-well above the pull-up current at every corner} 190 320 0 0 0.2 0.2 {}
+T {W 3u L 0.13u: sets the hold latch, several times
+the weak hold current at every corner} 190 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 360 0 0 {name=M14
 l=0.13u
 w=3u
@@ -199,21 +200,33 @@ C {lab_pin.sym} 600 360 0 0 {name=p60 sig_type=std_logic lab=xf}
 C {lab_pin.sym} 640 390 0 1 {name=p61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 360 0 1 {name=p62 sig_type=std_logic lab=vss}
 T {W 3u L 0.13u: clears the hold latch, equal to the set side} 710 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 360 0 0 {name=M15
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 360 0 0 {name=M15
 l=0.25u
 w=0.5u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1160 390 0 1 {name=p63 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1160 330 0 1 {name=p63 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1120 360 0 0 {name=p64 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1160 330 0 1 {name=p65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1160 360 0 1 {name=p66 sig_type=std_logic lab=vdd}
-T {W 0.5u L 0.25u: 1.2 V pull-up weak enough for a rail-level
-gate to flip, strong enough to drive q in 0.2 ns} 1230 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=M16
+C {lab_pin.sym} 1160 390 0 1 {name=p65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 360 0 1 {name=p66 sig_type=std_logic lab=vss}
+T {W 0.5u L 0.25u: weak hold, flipped by the set device} 1230 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=M16
+l=0.25u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 490 0 1 {name=p67 sig_type=std_logic lab=q}
+C {lab_pin.sym} 80 520 0 0 {name=p68 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 120 550 0 1 {name=p69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 520 0 1 {name=p70 sig_type=std_logic lab=vss}
+T {W 0.5u L 0.25u: equal to the other hold NMOS} 190 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=M17
 l=0.25u
 w=0.5u
 ng=1
@@ -221,8 +234,21 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 550 0 1 {name=p67 sig_type=std_logic lab=q}
-C {lab_pin.sym} 80 520 0 0 {name=p68 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 120 490 0 1 {name=p69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 520 0 1 {name=p70 sig_type=std_logic lab=vdd}
-T {W 0.5u L 1u: equal to the other pull-up} 190 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 550 0 1 {name=p71 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 600 520 0 0 {name=p72 sig_type=std_logic lab=q}
+C {lab_pin.sym} 640 490 0 1 {name=p73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 520 0 1 {name=p74 sig_type=std_logic lab=vdd}
+T {W 0.5u L 0.25u: weak hold, flipped by the set device} 710 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 520 0 0 {name=M18
+l=0.25u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 550 0 1 {name=p75 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1120 520 0 0 {name=p76 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1160 490 0 1 {name=p77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 520 0 1 {name=p78 sig_type=std_logic lab=vdd}
+T {W 0.5u L 0.25u: equal to the other hold PMOS} 1230 480 0 0 0.2 0.2 {}

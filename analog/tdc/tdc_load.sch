@@ -24,8 +24,8 @@ C {lab_pin.sym} 120 -250 0 1 {name=p6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -280 0 1 {name=p7 sig_type=std_logic lab=vss}
 T {W 4u L 0.25u ng 2: same as the arbiter's input NMOS} 190 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -280 0 0 {name=M2
-l=0.5u
-w=0.5u
+l=0.13u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -35,4 +35,5 @@ C {lab_pin.sym} 640 -250 0 1 {name=p8 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 600 -280 0 0 {name=p9 sig_type=std_logic lab=a}
 C {lab_pin.sym} 640 -310 0 1 {name=p10 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 640 -280 0 1 {name=p11 sig_type=std_logic lab=vp}
-T {W 2u L 0.13u: same as the arbiter's input PMOS} 710 -320 0 0 0.2 0.2 {}
+T {W 2u L 0.13u: same as the falling-tap arbiter's input PMOS;
+the rising-tap one (W 0.5u L 0.5u) has nearly the same area} 710 -320 0 0 0.2 0.2 {}

@@ -15,8 +15,8 @@
 * Reference input
 * -----------------------------------------------------------------------------
 
-* buf_4 after the input buf_1 drives the TDC entry cell, the replica PFD and
-* the logic's clock buffer with an edge near 40 ps
+* The input buf_1 keeps the pad light; the buf_4 drives the TDC entry cell,
+* the replica PFD, the logic's clock buffer and 20 fF of route.
 xref_input  ref_pad  ref_in   vdd vss sg13g2_buf_1
 xref_driver ref_core ref_pad  vdd vss sg13g2_buf_4
 xref_logic  ref_logic ref_core vdd vss sg13g2_buf_1

@@ -5,6 +5,7 @@ Imatra-Lock DCO tuning bench
 * =============================================================================
 
 .include $ROOT/analog/dco/dco.spice
+.include $ROOT/analog/divider/divider.spice
 
 .param coarse_code = 0
 .param fine_code   = 0
@@ -65,13 +66,13 @@ rf7  f7_src  f7  500
 
 xdco  tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 en vbn vdd_dco 0  dco
 
-* first divider stage, running
-xdiv  tankp tankn div_outp div_outn en 0 en vbn vdd 0  cml_div2
+* divider, running, so its first stage loads the tank
+xdiv  tankp tankn div out2p out2n en 0 0 0 en vbn vdd 0  divider
 
 * kick start
 .ic v(tankp)={vdd+0.1} v(tankn)={vdd-0.1}
 
-.save v(tankp) v(tankn) i(vdco)
+.save v(tankp) v(tankn) v(xdco.xcore.sink) i(vdco)
 .tran 2.4p 11.5n 0 2.4p
 
 * -----------------------------------------------------------------------------
@@ -88,6 +89,7 @@ compose fine_list   values 0 255 0 255 0 255 112 128 144 0
 let freq  = vector(10)
 let swing = vector(10)
 let idd   = vector(10)
+let tail  = vector(10)
 let target = 7.68e9
 
 let i = 0
@@ -105,14 +107,19 @@ while i < 10
     let coarse_list[6] = c_est
     let coarse_list[7] = c_est
     let coarse_list[8] = c_est
-    let coarse_list[9] = c_est
   end
 
-  * fine code nearest the target, from the measured gain
+  * preset from the measured fine gain, moving the coarse code so that the
+  * fine code stays within half a coarse step of mid code
   if i = 9
     let kdco = (freq[6] - freq[8])/32
-    let f_est = floor(128 + (freq[7] - target)/kdco + 0.5)
+    let step_lsb = freq[7]^3/2*slope_coarse/kdco
+    let shift = (freq[7] - target)/kdco
+    let c_new = c_est + floor(shift/step_lsb + 0.5)
+    let c_new = c_new*(c_new ge 0)*(c_new le 63) + 63*(c_new gt 63)
+    let f_est = floor(128 + shift - (c_new - c_est)*step_lsb + 0.5)
     let f_est = f_est*(f_est ge 0)*(f_est le 255) + 255*(f_est gt 255)
+    let coarse_list[9] = c_new
     let fine_list[9] = f_est
   end
 
@@ -124,15 +131,18 @@ while i < 10
   reset
   run
 
-  * A failed measure keeps no value in this new plot, so the checks below stop the run.
+  * Each run is a new plot, so a failed measure leaves no stale value and the
+  * first line that reads it stops the deck.
   let tank = v(tankp) - v(tankn)
   meas tran tspan trig tank val=0 td=5n rise=1 targ tank val=0 td=5n rise=41
   meas tran vtop max v(tankp) from=5n to=10.5n
   meas tran vbottom min v(tankp) from=5n to=10.5n
   meas tran isupply avg i(vdco) from=5n to=10.5n
+  meas tran vtail min v(xdco.xcore.sink) from=5n to=10.5n
   let {$keep}.freq[$index]  = 40/tspan
   let {$keep}.swing[$index] = (vtop - vbottom)/2
   let {$keep}.idd[$index]   = -isupply
+  let {$keep}.tail[$index]  = vtail
   set run_plot = $curplot
   setplot $keep
   destroy $run_plot
@@ -151,6 +161,7 @@ let overlap_low  = 100*(span_low - step_low)/span_low
 let overlap = overlap_high*(overlap_high le overlap_low) + overlap_low*(overlap_low lt overlap_high)
 let kdco_mid = (freq[6] - freq[8])/32
 let swing_least = vecmin(swing)
+let tail_least  = vecmin(tail)
 
 let f_low_ghz            = f_low/1e9
 let f_high_ghz           = f_high/1e9
@@ -166,6 +177,7 @@ let kdco_high_khz        = span_high/255/1e3
 let kdco_low_khz         = span_low/255/1e3
 let amplitude_mv         = swing_least*1e3
 let idd_ma               = idd[0]*1e3
+let tail_mv              = tail_least*1e3
 let preset_coarse        = coarse_list[9]
 let preset_fine          = fine_list[9]
 let f_preset_ghz         = freq[9]/1e9
@@ -184,6 +196,7 @@ echo kdco_high_khz = $&kdco_high_khz
 echo kdco_low_khz = $&kdco_low_khz
 echo amplitude_mv = $&amplitude_mv
 echo idd_ma = $&idd_ma
+echo tail_mv = $&tail_mv
 echo preset_coarse = $&preset_coarse
 echo preset_fine = $&preset_fine
 echo f_preset_ghz = $&f_preset_ghz

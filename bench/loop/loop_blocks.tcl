@@ -68,15 +68,41 @@ proc loop::gains {khz_per_fine} {
 }
 
 # -----------------------------------------------------------------------------
+# Presets at the typical corner
+# -----------------------------------------------------------------------------
+
+# DCO bench, typical corner (schematic, tail of 180 units): codes nearest
+# 7.68 GHz and the fine gain about mid code near 7.68 GHz.
+set loop::dco_presets_typ [dict create coarse 27 fine 141 khz_per_fine 222.6]
+
+# Replica at the typical corner and 240 MHz: controls and line rails averaged
+# over the replica's locked run of the tdc bench (schematic).
+set loop::replica_presets_typ [dict create \
+    vctrl_s 0.867 vctrl_f 0.893 supply_s 0.688 supply_f 0.711]
+
+# The divider's release state.
+set loop::divider_preset_state {0 0 0}
+
+# -----------------------------------------------------------------------------
 # Preset state
 # -----------------------------------------------------------------------------
 
-# The tank starts from a 0.4 V differential kick about its centre tap.
+# The replica starts with its controls, ring supplies and line supplies at
+# their running values, so no follower current step drags a control, and one
+# node of each ring low, so no ring sits at its DC midpoint. The tank starts
+# from a 0.4 V differential kick about its centre tap.
 proc loop::initial_state {replica dco vdd} {
     set state [dict create]
     if {$replica} {
-        dict set state xtop.xreplica.vctrl_s [dict get $loop::replica_presets_typ vctrl_s]
-        dict set state xtop.xreplica.vctrl_f [dict get $loop::replica_presets_typ vctrl_f]
+        set presets $loop::replica_presets_typ
+        dict set state xtop.xreplica.vctrl_s [dict get $presets vctrl_s]
+        dict set state xtop.xreplica.vctrl_f [dict get $presets vctrl_f]
+        dict set state xtop.xreplica.ring_s  [dict get $presets supply_s]
+        dict set state xtop.xreplica.ring_f  [dict get $presets supply_f]
+        dict set state xtop.vreg_s           [dict get $presets supply_s]
+        dict set state xtop.vreg_f           [dict get $presets supply_f]
+        dict set state xtop.xreplica.tap17   0
+        dict set state xtop.xreplica.tap19   0
     }
     if {$dco} {
         dict set state xtop.tankp [expr {$vdd + 0.2}]

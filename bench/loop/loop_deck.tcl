@@ -80,34 +80,29 @@ proc loop::config_writes {settings} {
     return $words
 }
 
-proc loop::stimulus_lines {settings} {
-    set vdd [dict get $settings vdd]
-    set lines {}
-
-    # logic reset
+# The logic's reset and write port come from a d_source table in the order
+# rst_n, address 2 to 0, data 11 to 0. They are digital inputs of the logic,
+# so they add no analog breakpoints to the run.
+proc loop::logic_stimulus {settings} {
     set release [expr {[loop::ref_edge_time $settings 0] + [dict get $settings period_s] / 2.0}]
-    lappend lines [loop::pwl_steps logic_rst_n logic_rst_n $vdd [list $release 1]]
-
-    # write port
-    set words [loop::config_writes $settings]
-    for {set bit 0} {$bit < 3} {incr bit} {
-        set steps {}
-        foreach {time address data} $words {
-            lappend steps $time [expr {($address >> $bit) & 1}]
-        }
-        lappend lines [loop::pwl_steps config_address$bit config_address$bit $vdd $steps]
+    set rows [list [list 0 0 0 0]]
+    lappend rows [list $release 1 0 0]
+    foreach {time address data} [loop::config_writes $settings] {
+        lappend rows [list $time 1 $address $data]
     }
-    for {set bit 0} {$bit < 12} {incr bit} {
-        set steps {}
-        foreach {time address data} $words {
-            lappend steps $time [expr {($data >> $bit) & 1}]
+    set text ""
+    foreach row $rows {
+        lassign $row time rst_n address data
+        set states [expr {$rst_n ? "1s" : "0s"}]
+        for {set bit 2} {$bit >= 0} {incr bit -1} {
+            append states [expr {($address >> $bit) & 1 ? " 1s" : " 0s"}]
         }
-        lappend lines [loop::pwl_steps config_data$bit config_data$bit $vdd $steps]
+        for {set bit 11} {$bit >= 0} {incr bit -1} {
+            append states [expr {($data >> $bit) & 1 ? " 1s" : " 0s"}]
+        }
+        append text [format "%.6e %s\n" $time $states]
     }
-
-    # divider release
-    lappend lines [loop::pwl_steps div_rst_n div_rst_n $vdd [list [dict get $settings release_s] 1]]
-    return [join $lines \n]
+    return $text
 }
 
 # -----------------------------------------------------------------------------
@@ -124,7 +119,7 @@ proc loop::range_nodes {prefix count {first 0}} {
 
 # settings: title includes vdd period_s ref_delay_s release_s preset_state
 # kp ki preset_fine preset_coarse logic_vvp initial tstop_s tmax_s
-# first_rise last_rise samples_path control
+# first_rise last_rise samples_path stimulus_path control
 proc loop::deck_text {settings} {
     set vdd    [dict get $settings vdd]
     set period [dict get $settings period_s]
@@ -156,9 +151,9 @@ proc loop::deck_text {settings} {
     append text "\n* output buffer load\n"
     append text "xload_p clkout_p vss cparasitic C=50f\nxload_n clkout_n vss cparasitic C=50f\n"
 
-    append text "\n* stimulus of the logic\n[loop::stimulus_lines $settings]\n"
+    append text "\n* divider release\n"
+    append text "[loop::pwl_steps div_rst_n div_rst_n $vdd [list [dict get $settings release_s] 1]]\n"
 
-    set config_nodes [concat [loop::range_nodes config_address 3] [loop::range_nodes config_data 12]]
     set therm_nodes  [loop::range_nodes therm 15]
     set din  [concat [loop::range_nodes din_address 3] [loop::range_nodes din_data 12] \
                      [loop::range_nodes din_therm 15] din_rst_n din_ref]
@@ -169,8 +164,9 @@ proc loop::deck_text {settings} {
     append text "\n* logic in d_cosim\n"
     append text "aref_in \[ref_logic\] \[din_ref\] input_bridge\n"
     append text "atherm_in \[$therm_nodes\]\n+ \[[loop::range_nodes din_therm 15]\] input_bridge\n"
-    append text "acontrol_in \[logic_rst_n $config_nodes\]\n"
-    append text "+ \[din_rst_n [loop::range_nodes din_address 3] [loop::range_nodes din_data 12]\] input_bridge\n"
+    append text "acontrol_in \[din_rst_n [loop::range_nodes din_address 3] [loop::range_nodes din_data 12]\]\n"
+    append text "+ logic_stimulus\n"
+    append text ".model logic_stimulus d_source input_file=\"[dict get $settings stimulus_path]\"\n"
     append text "alogic \[$din\]\n+ \[$dout\] logic\n"
     append text "acode_out \[[lrange $dout 6 end]\]\n+ \[$code_nodes\] output_bridge\n"
     append text [format ".model input_bridge adc_bridge in_low=%g in_high=%g rise_delay=%.3e fall_delay=%.3e\n" \

@@ -33,6 +33,13 @@ foreach block $loop::blocks {
     }
 }
 
+# Every cell below the top must be in signoff's netlist, so a missing leaf
+# cell fails here rather than after the alignment pass.
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+if {[catch {loop::device_count [concat [lrange $includes 1 end] [list $stdcells]] imatra_top} devices]} {
+    fail $devices
+}
+
 set logic_vvp [file join $root build logic imatra_logic.vvp]
 if {![file exists $logic_vvp]} {
     fail "$logic_vvp is missing; make logic builds it"
@@ -42,7 +49,10 @@ if {![file exists $logic_vvp]} {
 # Run
 # -----------------------------------------------------------------------------
 
-lassign [loop::gains [dict get $loop::dco_presets_typ khz_per_fine]] kp ki
+if {[catch {loop::gains [dict get $loop::dco_presets_typ khz_per_fine]} gains]} {
+    fail $gains
+}
+lassign $gains kp ki
 
 set settings [dict create \
     includes      $includes \
@@ -70,7 +80,6 @@ set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
 set figures   [dict get $result figures]
 set alignment [dict get $result alignment]
 set lock      [dict get $result lock]
-set devices   [loop::device_count [lrange $includes 1 end] imatra_top]
 set simulated_ns [expr {[dict get $lock simulated_s] * 1e9}]
 
 foreach name {error_lsb start_error_lsb words settle_words bubbles} {

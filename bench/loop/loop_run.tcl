@@ -8,15 +8,15 @@ namespace eval loop {}
 # Run plan
 # -----------------------------------------------------------------------------
 
-# Words are fixed in advance: 40 to settle and the 32-word window.
-set loop::words_total      72
+# Words are fixed in advance: 32 to settle and the 32-word window.
+set loop::words_total      64
 set loop::start_lag_steps  3.5
 set loop::first_ref_s      1e-9
 
-# The divider leaves reset near edge 6.5. Shifted by up to 16 DCO periods
-# either way it stays after the final codes and early enough for DIV to run
-# at edge 9.
-set loop::release_edge     6.5
+# DIV periods settle about 10 ns after the divider's release. Released near
+# edge 5.65 and shifted by up to 17 DCO periods either way, the divider starts
+# after the codes are final and at least 11.8 ns before edge 9.
+set loop::release_edge     5.65
 
 # The tank is timed over 64 periods from 0.5 ns after the codes are final.
 set loop::tank_periods     64
@@ -50,6 +50,8 @@ proc loop::align_pass {dir settings} {
     dict set settings control      $control
 
     file delete [file join $dir align.txt]
+    dict set settings stimulus_path align_stimulus.txt
+    loop::write_file [file join $dir align_stimulus.txt] [loop::logic_stimulus $settings]
     loop::write_file [file join $dir align.cir] [loop::deck_text $settings]
     set wall_s [loop::run_ngspice $dir align.cir]
 
@@ -123,6 +125,8 @@ proc loop::lock_pass {dir settings} {
     dict set settings control      ""
 
     file delete [file join $dir samples.txt]
+    dict set settings stimulus_path lock_stimulus.txt
+    loop::write_file [file join $dir lock_stimulus.txt] [loop::logic_stimulus $settings]
     loop::write_file [file join $dir lock.cir] [loop::deck_text $settings]
     set wall_s [loop::run_ngspice $dir lock.cir]
 

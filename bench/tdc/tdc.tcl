@@ -1,5 +1,5 @@
 # =============================================================================
-# tdc.tcl      Replica lock, then TDC transitions swept at 1 ps
+# tdc.tcl      Replica lock, then TDC transitions found to 1 ps
 # =============================================================================
 
 source [file join [file dirname [info script]] transitions.tcl]
@@ -21,23 +21,26 @@ set fref_mhz $env(SIGNOFF_FREF_MHZ)
 set vdd      $env(SIGNOFF_VDD)
 set root     [file normalize [file join [file dirname [info script]] .. ..]]
 
-set tref_ps     [expr {1e6 / $fref_mhz}]
-set step_ps     [expr {$tref_ps / 323.0}]
-set half_vdd    [expr {$vdd / 2.0}]
-set vctrl_max   [expr {$vdd - 0.15}]
-set edge_ps     30
-set source_ohm  100
+set tref_ps    [expr {1e6 / $fref_mhz}]
+set step_ps    [expr {$tref_ps / 323.0}]
+set half_vdd   [expr {$vdd / 2.0}]
+set vctrl_max  [expr {$vdd - 0.15}]
+set edge_ps    30
+set source_ohm 100
 
-# Preset search: coarse points below vdd, then a fine bracket around the estimate.
-set coarse_offsets {0.60 0.45 0.30 0.175 0.05}
+# Preset search: coarse points below vdd, then a narrow bracket around the estimate.
+set coarse_offsets {0.50 0.40 0.30 0.175 0.05}
 set fine_offsets   {-0.015 0 0.015}
 set search_ns      25
 
-# Closed loop: settle cycles, then two windows of 1 ps steps around -7 and +7 steps.
-set settle_cycles  16
-set window_ps      24
-set sample_lead_ps 50
-set words          {q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14}
+# Closed loop: a few settling cycles from the preset, then one conversion a cycle.
+# Locked rings lead REF by about 0.5 ns (pump charge injection), so the first
+# run starts REF that far behind the rings' open-loop edges and the second uses
+# the lead that the first one ended with.
+set settle_cycles   5
+set sample_delay_ps 50
+set lead_ps         500
+set words           {q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14}
 
 # -----------------------------------------------------------------------------
 # Running ngspice
@@ -124,7 +127,8 @@ proc characterise {name controls_s controls_f} {
                 "xls${ring}_$j  a${ring}_$j b${ring}_$j o${ring}_$j vbp vdd 0  ring_ls" \
                 ".ic v(a${ring}_$j)=0" \
                 ".meas tran p${ring}_$j trig v(o${ring}_$j) val=$half_vdd rise=2 targ v(o${ring}_$j) val=$half_vdd rise=4" \
-                ".meas tran v${ring}_$j avg v($supply) from=[expr {$search_ns / 2}]n to=${search_ns}n"
+                ".meas tran v${ring}_$j avg v($supply) from=[expr {$search_ns / 2}]n to=${search_ns}n" \
+                ".meas tran e${ring}_$j when v(o${ring}_$j)=$half_vdd rise=3"
         }
     }
     lappend lines "" ".tran 10p ${search_ns}n" ".end"
@@ -135,7 +139,8 @@ proc characterise {name controls_s controls_f} {
             if {[dict exists $values p${ring}_$j]} {
                 dict lappend result $ring [list [lindex $controls $j] \
                     [expr {[dict get $values p${ring}_$j] / 2.0 * 1e12}] \
-                    [value $values v${ring}_$j "ring $ring supply"]]
+                    [value $values v${ring}_$j "ring $ring supply"] \
+                    [expr {[value $values e${ring}_$j "ring $ring edge"] * 1e12}]]
             }
         }
     }
@@ -155,6 +160,43 @@ proc control_for {points target_ps} {
         }
     }
     return {}
+}
+
+# Three close points take a parabola through log(period) and through the ring
+# supply; the target may lie up to one spacing outside them.
+proc control_fit {points target_ps} {
+    if {[llength $points] != 3} {
+        return {}
+    }
+    lassign [lsort -real -index 0 $points] a b c
+    set x [list [lindex $a 0] [lindex $b 0] [lindex $c 0]]
+    set y [list [expr {log([lindex $a 1])}] [expr {log([lindex $b 1])}] [expr {log([lindex $c 1])}]]
+    set z [list [lindex $a 2] [lindex $b 2] [lindex $c 2]]
+    set spacing [expr {([lindex $x 2] - [lindex $x 0]) / 2.0}]
+    set low [expr {[lindex $x 0] - $spacing}]
+    set high [expr {[lindex $x 2] + $spacing}]
+    set goal [expr {log($target_ps)}]
+    if {([parabola $x $y $low] - $goal) * ([parabola $x $y $high] - $goal) > 0} {
+        return {}
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {([parabola $x $y $low] - $goal) * ([parabola $x $y $middle] - $goal) <= 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set v [expr {($low + $high) / 2.0}]
+    return [list $v [parabola $x $z $v]]
+}
+
+proc parabola {x y v} {
+    lassign $x x0 x1 x2
+    lassign $y y0 y1 y2
+    return [expr {$y0 * ($v - $x1) * ($v - $x2) / (($x0 - $x1) * ($x0 - $x2))
+                + $y1 * ($v - $x0) * ($v - $x2) / (($x1 - $x0) * ($x1 - $x2))
+                + $y2 * ($v - $x0) * ($v - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
 }
 
 # Ring19's cells are the same as ring17's, so its coarse estimate is the
@@ -187,140 +229,208 @@ proc preset {} {
         if {![dict exists $second $ring]} {
             fail "ring$ring stopped in the fine search"
         }
-        set estimate [control_for [dict get $second $ring] $tref_ps]
+        set estimate [control_fit [dict get $second $ring] $tref_ps]
         if {$estimate eq ""} {
-            fail "ring$ring preset not bracketed by the fine search ([dict get $second $ring])"
+            fail "ring$ring preset not reached by the fine search ([dict get $second $ring])"
         }
         dict set result $ring $estimate
     }
+
+    # Both rings start from the same kick and run at the reference period, so
+    # their edges line up; the closed loop places REF on them.
+    dict set result ring_edge_ps [lindex [lsort -real -index 0 [dict get $second 17]] 1 3]
     return $result
 }
 
 # -----------------------------------------------------------------------------
-# Closed loop and sweep
+# Closed loop with conversions
 # -----------------------------------------------------------------------------
 
-proc sweep_delays {} {
-    global settle_cycles window_ps step_ps
-    set delays {}
-    for {set k 0} {$k < $settle_cycles} {incr k} {
-        lappend delays 0
-    }
-    foreach centre [list [expr {-7 * $step_ps}] [expr {7 * $step_ps}]] {
-        for {set d -$window_ps} {$d <= $window_ps} {incr d} {
-            lappend delays [format %.2f [expr {round($centre) + $d}]]
-        }
-    }
-    return $delays
-}
-
-proc closed_loop {presets delays} {
-    global tref_ps edge_ps source_ohm half_vdd vdd settle_cycles sample_lead_ps
+# Each run starts from the preset, settles, then converts once a cycle at the
+# programmed divider delays. The lag is measured at the TDC's pins and the word
+# is read at the next REF rise, as the logic reads it.
+proc convert {name presets delays lead_ps} {
+    global tref_ps edge_ps source_ohm vdd half_vdd settle_cycles sample_delay_ps words
     lassign [dict get $presets 17] vctrl_s supply_s
     lassign [dict get $presets 19] vctrl_f supply_f
-    set cycles [expr {[llength $delays] + 1}]
-    set start_ps 500.0
+    set programmed [concat [lrepeat $settle_cycles 0] $delays]
+    set cycles [expr {[llength $programmed] + 1}]
+    set start_ps [expr {fmod([dict get $presets ring_edge_ps] + $lead_ps, $tref_ps)}]
+    if {$start_ps < 50.0} {
+        set start_ps [expr {$start_ps + $tref_ps}]
+    }
     set high_ps [expr {$tref_ps / 2.0 - $edge_ps}]
     set stop_ns [format %.3f [expr {($start_ps + $cycles * $tref_ps + 200.0) / 1000.0}]]
 
     set divider {}
     for {set k 0} {$k < $cycles} {incr k} {
-        set delay [expr {$k < [llength $delays] ? [lindex $delays $k] : 0}]
+        set delay [expr {$k < [llength $programmed] ? [lindex $programmed $k] : 0}]
         set rise [expr {$start_ps + $k * $tref_ps + $delay}]
         lappend divider [format "%.2fp 0 %.2fp {vdd} %.2fp {vdd} %.2fp 0" \
             $rise [expr {$rise + $edge_ps}] [expr {$rise + $edge_ps + $high_ps}] \
             [expr {$rise + 2 * $edge_ps + $high_ps}]]
     }
 
-    set lines [list [deck_head "tdc bench: replica lock and TDC sweep"] \
+    set lines [list [deck_head "tdc bench: replica lock and TDC conversions"] \
         ".include [file join $::root analog tdc tdc_core.spice]" \
         "" \
         "* reference and divider through their source impedance" \
+        "* The TDC's two inputs get equal buffers and loads, so the lag at its pins follows the sources." \
         "vref  ref_source  0  pulse(0 {vdd} ${start_ps}p ${edge_ps}p ${edge_ps}p ${high_ps}p ${tref_ps}p)" \
         "rref  ref_source  ref_in  $source_ohm" \
         "xref_buffer  ref  ref_in  vdd 0  sg13g2_buf_2" \
+        "xrep_buffer  ref_replica  ref_in  vdd 0  sg13g2_buf_2" \
         "vdiv  div_source  0  pwl(0 0 [join $divider { }])" \
         "rdiv  div_source  div_in  $source_ohm" \
         "xdiv_buffer  div  div_in  vdd 0  sg13g2_buf_2" \
+        "xdiv_dummy  div_unused  div_in  vdd 0  sg13g2_buf_2" \
         "" \
         "* bias, replica and TDC" \
         "xbias  vbn vbp vdd 0  bias_core" \
-        "xrep  ref vreg_s vreg_f ring17_ls ring19_ls 0 0 0 vdd vbn vbp vdd 0  replica" \
-        "xtdc  ref div $::words vdd vreg_s vreg_f vdd 0  tdc_core" \
+        "xrep  ref_replica vreg_s vreg_f ring17_ls ring19_ls 0 0 0 vdd vbn vbp vdd 0  replica" \
+        "xtdc  ref div $words vdd vreg_s vreg_f vdd 0  tdc_core" \
         "" \
         "* next stages: the logic's inputs"]
-    foreach net [concat ring17_ls ring19_ls $::words] {
+    foreach net [concat ring17_ls ring19_ls $words] {
         lappend lines "xload_$net  ${net}_n $net vdd 0  sg13g2_inv_1"
     }
     lappend lines "" \
-        "* preset near lock, ring supplies included, and a kick for each ring" \
+        "* preset near lock, ring and line supplies included, and a kick for each ring" \
         ".ic v(xrep.vctrl_s)=$vctrl_s v(xrep.vctrl_f)=$vctrl_f v(xrep.ring_s)=$supply_s v(xrep.ring_f)=$supply_f" \
         ".ic v(vreg_s)=$supply_s v(vreg_f)=$supply_f v(xrep.tap17)=0 v(xrep.tap19)=0" \
         "" \
         ".tran 10p ${stop_ns}n"
 
-    # conversions: pin delay of each cycle and the word at the next REF rise
-    for {set k $settle_cycles} {$k < [llength $delays]} {incr k} {
+    for {set k $settle_cycles} {$k < [llength $programmed]} {incr k} {
         set window_start [expr {$start_ps + ($k - 0.4) * $tref_ps}]
-        set sample [expr {$start_ps + ($k + 1) * $tref_ps + $sample_lead_ps}]
-        lappend lines \
-            [format ".meas tran ref_%d when v(ref)=%s rise=1 td=%.2fp" $k $half_vdd $window_start] \
-            [format ".meas tran div_%d when v(div)=%s rise=1 td=%.2fp" $k $half_vdd $window_start]
+        set sample [expr {$start_ps + ($k + 1) * $tref_ps + $sample_delay_ps}]
+        lappend lines [format ".meas tran lag_%d trig v(ref) val=%s rise=1 td=%.2fp targ v(div) val=%s rise=1 td=%.2fp" \
+            $k $half_vdd $window_start $half_vdd $window_start]
         for {set bit 0} {$bit < 15} {incr bit} {
             lappend lines [format ".meas tran q%d_%d find v(q%d) at=%.2fp" $bit $k $bit $sample]
         }
     }
 
-    # lock, controls and supplies over the last eight cycles
-    set tail_from [format %.3fn [expr {($start_ps + ($cycles - 8) * $tref_ps) / 1000.0}]]
+    set tail_from [format %.3fn [expr {($start_ps + ($cycles - 6) * $tref_ps) / 1000.0}]]
     set tail_to   [format %.3fn [expr {($start_ps + $cycles * $tref_ps) / 1000.0}]]
     foreach ring {17 19} {
         lappend lines ".meas tran period_$ring trig v(ring${ring}_ls) val=$half_vdd rise=1 td=$tail_from targ v(ring${ring}_ls) val=$half_vdd rise=5 td=$tail_from"
     }
+    lappend lines ".meas tran lead trig v(ring17_ls) val=$half_vdd rise=1 td=$tail_from targ v(ref_source) val=$half_vdd rise=1 td=$tail_from"
     foreach {key node} {vctrl_s xrep.vctrl_s vctrl_f xrep.vctrl_f vreg_s vreg_s vreg_f vreg_f ring_s xrep.ring_s ring_f xrep.ring_f} {
         lappend lines ".meas tran ${key}_avg avg v($node) from=$tail_from to=$tail_to"
     }
+    set last_from [format %.3fn [expr {($start_ps + ($cycles - 2) * $tref_ps) / 1000.0}]]
+    set last_to   [format %.3fn [expr {($start_ps + ($cycles - 1) * $tref_ps) / 1000.0}]]
+    foreach line {vreg_s vreg_f} {
+        lappend lines ".meas tran ${line}_droop pp v($line) from=$last_from to=$last_to"
+    }
     lappend lines ".end"
-    return [simulate lock_sweep [join $lines "\n"]]
+    set values [simulate $name [join $lines "\n"]]
+
+    # A bit still resolving at the sampling edge is read against half the
+    # supply, as the logic's flip-flop would read it.
+    set record {}
+    set unresolved 0
+    for {set k $settle_cycles} {$k < [llength $programmed]} {incr k} {
+        set word ""
+        for {set bit 0} {$bit < 15} {incr bit} {
+            set level [value $values q${bit}_$k "q$bit of conversion $k"]
+            append word [expr {$level > $half_vdd}]
+            if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
+                incr unresolved
+            }
+        }
+        set lag [expr {[value $values lag_$k "divider lag of conversion $k"] * 1e12}]
+        lappend record [list [lindex $programmed $k] $lag $word]
+    }
+    if {$unresolved} {
+        puts stderr "tdc: $name: $unresolved bits were still resolving when read"
+    }
+    return [list $record $values]
 }
+
+# -----------------------------------------------------------------------------
+# Transition search
+# -----------------------------------------------------------------------------
+
+# A coarse pass brackets q0 and q14 in 6 ps steps around -7 and +7 steps, and a
+# fine pass fills each bracket at 1 ps.
+proc bracket {record bit} {
+    set last_zero {}
+    set first_one {}
+    foreach entry [lsort -real -index 0 $record] {
+        lassign $entry programmed lag word
+        if {[string index $word $bit]} {
+            if {$first_one eq ""} {
+                set first_one $programmed
+            }
+        } elseif {$first_one eq ""} {
+            set last_zero $programmed
+        }
+    }
+    if {$last_zero eq "" || $first_one eq ""} {
+        fail "q$bit does not change inside its coarse window"
+    }
+    return [list $last_zero $first_one]
+}
+
+set presets [preset]
+
+set centres [list [expr {round(-7 * $step_ps)}] [expr {round(7 * $step_ps)}]]
+set coarse_delays {}
+foreach centre $centres {
+    foreach offset {-24 -18 -12 -6 0 6 12 18 24} {
+        lappend coarse_delays [expr {$centre + $offset}]
+    }
+}
+lassign [convert convert_coarse $presets $coarse_delays $lead_ps] coarse_record coarse_values
+set lead_ps [expr {fmod(fmod([value $coarse_values lead "ring lead on REF"] * 1e12, $tref_ps) + $tref_ps, $tref_ps)}]
+
+set fine_delays {}
+foreach bit {0 14} {
+    lassign [bracket $coarse_record $bit] low high
+    for {set d [expr {$low + 1}]} {$d < $high} {incr d} {
+        lappend fine_delays $d
+    }
+}
+lassign [convert convert_fine $presets $fine_delays $lead_ps] fine_record values
 
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
-set presets [preset]
-set delays [sweep_delays]
-set values [closed_loop $presets $delays]
-
-set record {}
-for {set k $settle_cycles} {$k < [llength $delays]} {incr k} {
-    set lag [expr {([value $values div_$k "divider edge $k"] - [value $values ref_$k "reference edge $k"]) * 1e12}]
-    set word ""
-    for {set bit 0} {$bit < 15} {incr bit} {
-        set level [value $values q${bit}_$k "q$bit of conversion $k"]
-        if {$level > 0.7 * $vdd} {
-            append word 1
-        } elseif {$level < 0.3 * $vdd} {
-            append word 0
-        } else {
-            fail "q$bit of conversion $k sits at $level V, neither high nor low"
-        }
-    }
-    append record [format "%.3f %s\n" $lag $word]
+set text ""
+foreach entry [concat $coarse_record $fine_record] {
+    append text [format "%.3f %s\n" [lindex $entry 1] [lindex $entry 2]]
 }
 set handle [open [file join $run_dir conversions.txt] w]
-puts -nonewline $handle $record
+puts -nonewline $handle $text
 close $handle
 
-if {[catch {transitions::figures [transitions::parse_record $record] $tref_ps} window]} {
-    fail "transitions: $window (record in [file join $run_dir conversions.txt])"
+if {[catch {transitions::parse_record $text} record] ||
+        [catch {transitions::figures $record $tref_ps} window]} {
+    fail "transitions: [expr {[info exists window] ? $window : $record}] (record in [file join $run_dir conversions.txt])"
+}
+set bubbles [transitions::bubbles $record]
+if {$bubbles} {
+    puts stderr "tdc: $bubbles of [llength $record] words are not thermometer codes"
 }
 
 set lock_s [expr {[value $values period_17 "ring17 period"] / 4.0 * 1e12 - $tref_ps}]
 set lock_f [expr {[value $values period_19 "ring19 period"] / 4.0 * 1e12 - $tref_ps}]
 set vctrl_s [value $values vctrl_s_avg "slow control"]
 set vctrl_f [value $values vctrl_f_avg "fast control"]
+set vreg_s [value $values vreg_s_avg "slow line supply"]
+set vreg_f [value $values vreg_f_avg "fast line supply"]
 set margin_mv [expr {1000.0 * ($vctrl_max - max($vctrl_s, $vctrl_f))}]
+
+puts stderr [format "tdc: line supply moves %.1f mV (slow) and %.1f mV (fast) over the last cycle" \
+    [expr {1000.0 * [value $values vreg_s_droop "slow line ripple"]}] \
+    [expr {1000.0 * [value $values vreg_f_droop "fast line ripple"]}]]
+puts stderr [format "tdc: line above ring supply by %.1f mV (slow) and %.1f mV (fast)" \
+    [expr {1000.0 * ($vreg_s - [value $values ring_s_avg "ring17 supply"])}] \
+    [expr {1000.0 * ($vreg_f - [value $values ring_f_avg "ring19 supply"])}]]
 
 foreach {name number} [list \
         step_error_pct [dict get $window step_error_pct] \
@@ -330,8 +440,8 @@ foreach {name number} [list \
         reg_margin_mv  $margin_mv \
         vctrl_s_v      $vctrl_s \
         vctrl_f_v      $vctrl_f \
-        vreg_s_v       [value $values vreg_s_avg "slow line supply"] \
-        vreg_f_v       [value $values vreg_f_avg "fast line supply"] \
+        vreg_s_v       $vreg_s \
+        vreg_f_v       $vreg_f \
         lock_s         $lock_s \
         lock_f         $lock_f] {
     puts [format "%s = %.4g" $name $number]

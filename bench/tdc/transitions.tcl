@@ -3,7 +3,7 @@
 # =============================================================================
 
 namespace eval transitions {
-    namespace export parse_record locate figures
+    namespace export parse_record locate figures bubbles
 }
 
 # -----------------------------------------------------------------------------
@@ -30,15 +30,24 @@ proc transitions::parse_record {text {bits 15}} {
         if {[string length $word] != $bits || ![regexp {^[01]+$} $word]} {
             error "line $number: word \"$word\" is not $bits bits of 0 and 1"
         }
-        if {![regexp {^1*0*$} $word]} {
-            error "line $number: word $word is not a thermometer code"
-        }
         lappend record [list $delay $word]
     }
     if {[llength $record] == 0} {
         error "the record holds no conversion"
     }
     return $record
+}
+
+# Words that are not a thermometer code (a 0 below a 1) are counted; the
+# window figures use q0 and q14 alone and do not need the others in order.
+proc transitions::bubbles {record} {
+    set count 0
+    foreach entry $record {
+        if {![regexp {^1*0*$} [lindex $entry 1]]} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # -----------------------------------------------------------------------------

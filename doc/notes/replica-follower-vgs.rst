@@ -7,8 +7,9 @@ isolation box, p-well tied to the source), L 2 um, 100 um of width for each
 cell they feed. The ring17 follower (W 1700 um, 85 fingers) was run alone in a
 DC operating point with its drain at VDD, its gate at Vctrl,max = VDD - 0.15 V
 and an ideal current sink on its source. These are plain ngspice runs on the
-schematic device, outside any bench. Ring17 draws about 0.35 mA when locked,
-so the ceiling is quoted at that current.
+schematic device, outside any bench. At the lock control ring17 draws
+0.29 mA and ring19 0.34 mA (typical, open-loop rings on their followers), so
+the ceiling is quoted at 0.35 mA.
 
 The measured gate-source voltage and the follower ceiling are listed below.
 

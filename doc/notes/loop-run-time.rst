@@ -1,0 +1,22 @@
+=====================================
+Loop: run time of the transistor deck
+=====================================
+
+The whole transistor loop holds 1011 MOS, 2 HBT, 59 resistors, 180
+capacitors and 4 isolation diodes below the analog top. The run at 72 words
+simulates 41 ns in the alignment pass and 339 ns in the lock pass.
+
+A 15 ns probe with every block but the DCO as transistors (the DCO a
+stand-in, replica preset) took 382 s while seven other ngspice runs shared
+the machine: 7472 time points, 2.0 ps on average against the 2.4 ps limit,
+3.5 Newton iterations a point and 12.6 ms of device load an iteration, about
+12 us per device and iteration against the 7 us measured on a quiet machine.
+That is 25.5 s per simulated ns, about 2.7 h for both passes, or about 70
+minutes at the quiet-machine cost. Relaxing reltol from 1e-4 to 1e-3 gave
+362 s for the same probe, because the steps already sit at their limit.
+
+The run fits the 90-minute budget only on a machine that is not otherwise
+loaded. The levers are the simulated length and the step: 60 words instead
+of 72 saves 50 ns (13 %), a 2.6 ps limit (50 steps a DCO cycle) saves up to
+8 %, and a start error of 2.5 steps instead of 3.5 shortens settling by about
+ten words but leaves 0.5 step of margin on the start row.
