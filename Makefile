@@ -15,7 +15,7 @@ RTL        := $(wildcard rtl/*.sv)
 
 vpath %.sch $(sort $(dir $(SCHEMATICS)))
 
-.PHONY: all netlist logic lock check test clean
+.PHONY: all netlist logic lock tuning check test clean
 
 all: netlist logic
 
@@ -76,6 +76,19 @@ logic-reset: build/logic/imatra_logic.vvp
 lock: all
 	signoff sim signoff/imatra.toml loop_phase --corner typ
 	python3 bench/loop/plot_lock.py build/signoff/imatra.sim.loop_phase/spec/loop_phase/typ --out doc/plots/lock_typical.png
+
+# DCO tuning sweep at the typical corner, with its plot (about 15 minutes)
+tuning: netlist
+	mkdir -p build/tuning
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/tuning/
+	{ for lib in cornerMOSlv.lib:mos_tt cornerMOShv.lib:mos_tt cornerRES.lib:res_typ \
+	             cornerCAP.lib:cap_typ cornerHBT.lib:hbt_typ; do \
+	    echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/$${lib%%:*} $${lib##*:}"; done; \
+	  echo ".option method=trap reltol=1e-4"; echo ".temp 27"; echo ".param vdd=1.2"; \
+	  echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
+	  for cell in $(NETLISTS); do echo ".include ../../$$cell"; done; } > build/tuning/header.spice
+	cd build/tuning && ngspice -b ../../bench/dco/dco_sweep.sp > sweep.log 2>&1
+	python3 bench/dco/plot_tuning.py build/tuning/sweep.log --out doc/plots/dco_tuning_typical.png
 
 # own tests of the measurement code and the logic
 test: logic-test

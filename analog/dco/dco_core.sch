@@ -26,12 +26,12 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matches Q1} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=1u w=4u ng=1 m=240 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=1u w=4u ng=1 m=210 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {m 240 bias units: 4.5 mA tail, 0.1 V saturation} 840 40 0 0 0.2 0.2 {}
+T {m 210 bias units: 4 mA tail, 0.1 V saturation} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 l=0.13u w=200u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=run}

@@ -22,5 +22,6 @@ Fix
 The mirror gate now stays on vbn, and the enable is a 200 um NMOS in series
 with the tail, driven from ``en`` by an ``sg13g2_buf_2``. The same run with the
 new core showed a vbn dip of 2 mV, 17 nA of supply current while disabled, and
-full tank swing 25 ns after the enable edge. The switch takes about 30 mV of
-the tail headroom at the fast corner's 6.6 mA.
+full tank swing 25 ns after the enable edge. The switch is estimated to take
+25 mV of the tail headroom at 6 mA, which the bench includes in its tail
+figure.

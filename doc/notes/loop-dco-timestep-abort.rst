@@ -19,3 +19,13 @@ from 1.69 V to -0.2 V in the first 25 ps. The fix belongs to the DCO core
 (less swing at the pair or a pair that does not saturate) and has to be shown
 in a run with breakpoints, such as the loop's alignment pass. Until then the
 transistor loop cannot be run to the end.
+
+A tail of fewer bias units was tried on the same alignment deck (real bias
+core, stand-ins for the other blocks, typical corner, 14 ns). With the tail
+switched in series by its enable, 210 units aborted at 11.417 ns as before,
+while 180 units ran through the breakpoint. With the earlier gate-switched
+tail, 180, 165 and 150 units ran through and 30 ohm in each base lead did not
+help. A smaller tail also lowers the least swing at the slow corner, where the
+divider already runs close to its limit, so the tail stays at 210 units and
+the abort stands open against the whole-loop row. The fix that keeps both is a
+base drive through a capacitive tap (the note on DCO pair saturation).
