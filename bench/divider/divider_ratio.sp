@@ -6,7 +6,7 @@
 * Stimulus and supplies
 * =============================================================================
 
-* The tank is driven under the least DCO swing, about 0.17 V per side at slow.
+* The tank is driven under the least DCO swing, about 0.21 V per side at slow.
 .param swing     = 0.16
 .param f_low     = 7.49e9
 .param f_high    = 7.87e9

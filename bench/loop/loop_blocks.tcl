@@ -73,7 +73,7 @@ proc loop::gains {khz_per_fine} {
 
 # DCO bench, typical corner (schematic, tail of 180 units): codes nearest
 # 7.68 GHz and the fine gain about mid code near 7.68 GHz.
-set loop::dco_presets_typ [dict create coarse 27 fine 141 khz_per_fine 222.6]
+set loop::dco_presets_typ [dict create coarse 25 fine 98 khz_per_fine 205.9]
 
 # Replica at the typical corner and 240 MHz: controls and line rails averaged
 # over the replica's locked run of the tdc bench (schematic).

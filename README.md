@@ -28,7 +28,22 @@ bias: beta multiplier, mirrors to DCO, dividers, buffer, CP and followers   (LS:
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the figures of the first full sign-off run on a clean clone. Every figure is from a transistor-level schematic run in ngspice at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads. No figure comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The datasheet (`doc/datasheet.rst`) has the details and the run cost.
+
+| Row | Limit | typ | slow | fast | State |
+|---|---|---|---|---|---|
+| DCO lowest frequency | at most 7.49 GHz | 7.001 | 6.649 | 7.217 | met |
+| DCO highest frequency | at least 7.87 GHz | 8.217 | 7.981 | 8.303 | met |
+| Fine-to-coarse overlap | at least 30 % | 62.7 | 63.0 | 64.8 | met |
+| Divider ratio at 7.49 and 7.87 GHz | exactly 32 | 32, 32 | 32, 32 | 32, 32 | met |
+| TDC step against Tref/323 | +-10 % | 8.08 | 3.55 (240 MHz only) | 12.29 | open |
+| TDC range | at least 150 ps | 205.7 | 200.4 (240 MHz only) | 213.7 | open at slow |
+| TDC reach, early and late | -75 and +75 ps | -109.1, 96.6 | -109.9, 90.5 (240 MHz only) | -110.8, 102.9 | open at slow |
+| Replica follower margin | at least 50 mV | 153.6 | 68.0 (240 MHz only) | 284.5 | open at slow |
+| Logic outputs unknown after reset | 0 | 0 | | | met |
+| Whole transistor loop, lock at typ | at most 1 LSB | no lock yet | | | open |
+
+TDC figures are the worst of 236, 240 and 244 MHz. At the slow corner the bench stopped at 236 and 244 MHz because the last arbiter's output went back near +80 ps. The whole transistor loop (1011 MOS, every analog block as transistors, the logic in `d_cosim`) has not locked yet: its runs stopped with "timestep too small" in the DCO pair at a breakpoint, and at about 25 s per simulated ns it does not fit its 90-minute bench. Every open row and every part not yet built (the phase-domain model, calibration, lock detection, standby and wake, the register block, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints.
 
 ## Running
 
