@@ -36,7 +36,7 @@ set search_ns      25
 # Closed loop: a few settling cycles from the preset, then one conversion a cycle.
 # Locked rings lead REF by about 0.5 ns (pump charge injection), so the first
 # run starts REF that far behind the rings' open-loop edges and the second uses
-# the lead that the first one ended with.
+# the phase lead that the first one ended with.
 set settle_cycles   5
 set sample_delay_ps 50
 set lead_ps         500

@@ -16,6 +16,6 @@ The tdc bench now presets the ring supplies and the line supplies together
 with the controls, all taken from its open-loop ring search, so the operating
 point already has each follower at its running current. Any bench that starts
 the replica from ``.ic`` should do the same. The bench also starts REF behind
-the rings' open-loop edges by the lead that the locked rings show (0.5 to
+the rings' open-loop edges by the phase lead that the locked rings show (0.5 to
 0.8 ns), because a random start phase takes the loop hundreds of nanoseconds
 to pull in.
