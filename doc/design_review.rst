@@ -138,8 +138,8 @@ yet the case stands in the pending list under its own key.
      - high
      - Each regulator has a ring follower and a line follower on one control voltage, each scaled to
        its load and decoupled on its own, so enabling the lines does not load the ring's rail.
-     - Built in the replica (rep_follower). The wake transient of the TDC enable in the relock model
-       is pending with the model.
+     - Built in the replica (rep_follower). A run of the TDC enable itself comes with wake. The line
+       follower's own gate still moves at enable (pending as case-replica-wake-gate).
    * - SR-4
      - The wake sequence runs the replica check over 64 REF cycles before DCO start, so the divider
        is released near cycle 72, beyond the 64-cycle relock limit, while a model started at DCO
