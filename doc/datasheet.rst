@@ -159,14 +159,17 @@ tdc (CI run)       1433 s                 the same at typ, 240 MHz, with eight o
                                           runs sharing
 logic              under 1 s              Icarus reset test
 loop_phase         795 s to the abort     alignment pass to 11.4 ns, others sharing
+loop_phase         over 28 min            alignment pass (41 ns) not finished, alone
 d_cosim smoke      30 to 38 s             160 ns, 108 MOS
 =================  =====================  ===========================================
 
-The whole transistor loop runs at about 25 s per simulated ns with seven
+The loop deck without the DCO ran at about 25 s per simulated ns with seven
 other runs sharing the machine (a 15 ns probe with every block but the DCO as
-transistors, 2.0 ps mean step, 3.5 Newton iterations a point). Its 41 ns
-alignment pass and about 270 ns of lock pass would take about 2.2 hours at
-that rate and about an hour alone. The CPU table of the plan is corrected by
+transistors, 2.0 ps mean step, 3.5 Newton iterations a point). The whole
+transistor deck is slower. Its 41 ns alignment pass ran more than 28 minutes
+with the machine otherwise idle, so the whole run of about 340 ns needs more
+than 4 hours, and the bench keeps a 45-minute limit so that CI stays within
+its time. The CPU table of the plan is corrected by
 these figures: the tdc bench costs about 2.2 CPU hours for its nine runs
 against 1.8 planned, and the loop is the longest pole by a wide margin.
 
