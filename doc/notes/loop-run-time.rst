@@ -15,9 +15,9 @@ That is 25.5 s per simulated ns, about 2.7 h for both passes, or about 70
 minutes at the quiet-machine cost. Relaxing reltol from 1e-4 to 1e-3 gave
 362 s for the same probe, because the steps already sit at their limit.
 
-The run fits the 90-minute budget only on a machine that is not otherwise
-loaded. The levers are the simulated length and the step: 60 words instead
-of 72 saves 50 ns (13 %), a 2.6 ps limit (50 steps a DCO cycle) saves up to
+From this probe the run looked as if it would fit 90 minutes on a machine
+that is not otherwise loaded. The levers are the simulated length and the step: 64 words instead
+of 72 (now taken) saves 33 ns, a 2.6 ps limit (50 steps a DCO cycle) saves up to
 8 %, and a start error of 2.5 steps instead of 3.5 shortens settling by about
 ten words but leaves 0.5 step of margin on the start row.
 
