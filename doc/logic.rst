@@ -209,3 +209,26 @@ status 1. Planted errors in scratch copies (no bubble correction, raw ones
 count, reversed integral sign, integrator without clamp, kp off by a factor of
 2, second word counted twice, a code register without reset) were each caught
 by the benches above. These scratch copies are not part of the project.
+
+8 Rules for the modules still to come
+=====================================
+
+The sequencer's wake path, replica_ctrl and lock_detect are not built yet.
+The rules below come from the design review and bind them when they are.
+
+The wake gear holds the integrator and raises the proportional gain, so a DCO
+that drifted in standby is held only by a standing error. Before the
+sequencer leaves the wake gear it moves the settled proportional correction
+into the integrator, and fine acquisition ends on a time-out if |w| <= 3 for
+4 words is never met. The relock case takes its frequency error from the
+DCO's simulated drift over temperature and supply, not a fixed 1 MHz.
+
+On STANDBY release the DCO starts at once and the replica check runs in
+parallel with relock, because a 64-cycle check ahead of DCO start already
+uses the whole relock allowance. Relock cycles are counted from STANDBY
+release with every sequencer delay, in the model and in the logic bench.
+
+In lock the noiseless word toggles between +1 and -1, where the loop gain
+is several times its linear value. Bandwidth and phase margin are therefore
+taken from the model in lock with the quantisers and device noise active,
+not from the linear crossover formula of section 4 alone.
