@@ -168,7 +168,7 @@ other runs sharing the machine (a 15 ns probe with every block but the DCO as
 transistors, 2.0 ps mean step, 3.5 Newton iterations a point). The whole
 transistor deck is slower. Its 41 ns alignment pass ran more than 28 minutes
 with the machine otherwise idle, so the whole run of about 340 ns needs more
-than 4 hours, and the bench keeps a 45-minute limit so that CI stays within
+than 4 hours, and the bench keeps a 30-minute limit so that CI stays within
 its time. The CPU table of the plan is corrected by
 these figures: the tdc bench costs about 2.2 CPU hours for its nine runs
 against 1.8 planned, and the loop is the longest pole by a wide margin.

@@ -25,7 +25,7 @@ The whole transistor deck of the committed design was then run alone on the
 machine (typical corner, presets from the dco bench's sign-off run). Its
 41 ns alignment pass had not finished after 28 minutes, which is more than
 40 s per simulated ns and more than 4 hours for the whole run. The bench's
-time limit is 45 minutes, so that CI stays within its own limit while the
+time limit is 30 minutes, so that CI stays within its own limit while the
 row stays open. The levers above are not enough. The run needs fewer devices
 at every time step (the 15 arbiters hold 270 of the 1011 MOS) or the
 two-run scheme of a behavioural settling run and ten transistor cycles.

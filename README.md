@@ -43,7 +43,7 @@ The table below gives the figures of the first full sign-off run on a clean clon
 | Logic outputs unknown after reset | 0 | 0 | | | met |
 | Whole transistor loop, lock at typ | at most 1 LSB | no lock yet | | | open |
 
-TDC figures are the worst of 236, 240 and 244 MHz. At the slow corner the bench stopped at 236 and 244 MHz because the last arbiter's output went back near +80 ps. The whole transistor loop (1011 MOS, every analog block as transistors, the logic in `d_cosim`) has not locked yet. Earlier runs stopped with "timestep too small" in the DCO pair at a breakpoint, and with the machine otherwise idle its 41 ns alignment pass alone ran more than 28 minutes, so the whole 340 ns run needs more than 4 hours. The bench keeps a 45-minute limit so that CI stays within its time, and the row stays open. Every open row and every part not yet built (the phase-domain model, calibration, lock detection, standby and wake, the register block, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints.
+TDC figures are the worst of 236, 240 and 244 MHz. At the slow corner the bench stopped at 236 and 244 MHz because the last arbiter's output went back near +80 ps. The whole transistor loop (1011 MOS, every analog block as transistors, the logic in `d_cosim`) has not locked yet. Earlier runs stopped with "timestep too small" in the DCO pair at a breakpoint, and with the machine otherwise idle its 41 ns alignment pass alone ran more than 28 minutes, so the whole 340 ns run needs more than 4 hours. The bench keeps a 30-minute limit so that CI stays within its time, and the row stays open. Every open row and every part not yet built (the phase-domain model, calibration, lock detection, standby and wake, the register block, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints.
 
 ## Running
 
