@@ -1,6 +1,6 @@
-======================================
+=======================================
 Planted fault moved from divider to DCO
-======================================
+=======================================
 
 The first planted circuit fault drew the hold devices of the first divider
 stage's latches at 7 um instead of 4 um. In a patched copy the divider bench
