@@ -72,9 +72,10 @@ The figures below come from the sign-off benches, each run by
 ``signoff sim signoff/imatra.toml BENCH --corner CORNER`` on this machine. A
 row that is not met stands in ``signoff/pending`` with its reason.
 
-Every figure in the table was printed by the first full run of
-``signoff run signoff/imatra.toml`` on a clean clone (schematic, kit models
-of the corner). TDC figures are the worst of the three REF frequencies at
+Every figure in the table was printed by the block benches of the first run
+of ``signoff run signoff/imatra.toml`` on a clean clone (schematic, kit
+models of the corner), which was stopped before its loop bench and fault
+check had finished. TDC figures are the worst of the three REF frequencies at
 that corner. At the slow corner only the 240 MHz run gave figures: at 236
 and 244 MHz the bench stopped because the last arbiter's output went back
 near +80 ps, so every TDC row is open there even where the 240 MHz figure

@@ -28,7 +28,7 @@ bias: beta multiplier, mirrors to DCO, dividers, buffer, CP and followers   (LS:
 
 ## Results
 
-The table below gives the figures of the first full sign-off run on a clean clone. Every figure is from a transistor-level schematic run in ngspice at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads. No figure comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The datasheet (`doc/datasheet.rst`) has the details and the run cost.
+The table below gives the figures of the block benches in the first sign-off run on a clean clone, which was stopped before its loop bench and fault check had finished. Every figure is from a transistor-level schematic run in ngspice at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads. No figure comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The datasheet (`doc/datasheet.rst`) has the details and the run cost.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
