@@ -1,14 +1,17 @@
 // =============================================================================
-// config_regs.sv      Gains and preset codes behind a narrow write port
+// config_regs.sv      Gains, presets and gear behind a write port
 // =============================================================================
 
 `timescale 1ps/1ps
 
 module config_regs #(
-  parameter logic [9:0] KpReset           = 10'd430,
-  parameter logic [9:0] KiReset           = 10'd500,
-  parameter logic [7:0] PresetFineReset   = 8'd128,
-  parameter logic [5:0] PresetCoarseReset = 6'd32
+  parameter logic [9:0] KpReset             = 10'd430,
+  parameter logic [9:0] KiReset             = 10'd500,
+  parameter logic [7:0] PresetFineReset     = 8'd128,
+  parameter logic [5:0] PresetCoarseReset   = 6'd32,
+  parameter logic [7:0] AcquireUpdatesReset = 8'd0,
+  parameter logic [1:0] KpGearReset         = 2'd2,
+  parameter logic [1:0] KiGearReset         = 2'd2
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -18,7 +21,10 @@ module config_regs #(
   output logic  [9:0] kp_o,
   output logic  [9:0] ki_o,
   output logic  [7:0] preset_fine_o,
-  output logic  [5:0] preset_coarse_o
+  output logic  [5:0] preset_coarse_o,
+  output logic  [7:0] acquire_updates_o,
+  output logic  [1:0] kp_gear_o,
+  output logic  [1:0] ki_gear_o
 );
 
   typedef enum logic [2:0] {
@@ -26,13 +32,17 @@ module config_regs #(
     ADDR_KP            = 3'd1,
     ADDR_KI            = 3'd2,
     ADDR_PRESET_FINE   = 3'd3,
-    ADDR_PRESET_COARSE = 3'd4
+    ADDR_PRESET_COARSE = 3'd4,
+    ADDR_ACQUIRE       = 3'd5
   } address_e;
 
   logic [9:0] kp_q;
   logic [9:0] ki_q;
   logic [7:0] preset_fine_q;
   logic [5:0] preset_coarse_q;
+  logic [7:0] acquire_updates_q;
+  logic [1:0] kp_gear_q;
+  logic [1:0] ki_gear_q;
 
   // ---------------------------------------------------------------------------
   // Write decode
@@ -40,25 +50,40 @@ module config_regs #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      kp_q            <= KpReset;
-      ki_q            <= KiReset;
-      preset_fine_q   <= PresetFineReset;
-      preset_coarse_q <= PresetCoarseReset;
+      kp_q              <= KpReset;
+      ki_q              <= KiReset;
+      preset_fine_q     <= PresetFineReset;
+      preset_coarse_q   <= PresetCoarseReset;
+      acquire_updates_q <= AcquireUpdatesReset;
+      kp_gear_q         <= KpGearReset;
+      ki_gear_q         <= KiGearReset;
     end else begin
       case (address_e'(address_i))
         ADDR_KP:            kp_q            <= data_i[9:0];
         ADDR_KI:            ki_q            <= data_i[9:0];
         ADDR_PRESET_FINE:   preset_fine_q   <= data_i[7:0];
         ADDR_PRESET_COARSE: preset_coarse_q <= data_i[5:0];
+
+        // One write sets the count and both gear selects, so a count written
+        // alone leaves the gear at 1 kp and 1 ki.
+        ADDR_ACQUIRE: begin
+          acquire_updates_q <= data_i[7:0];
+          kp_gear_q         <= data_i[9:8];
+          ki_gear_q         <= data_i[11:10];
+        end
+
         default: ;
       endcase
     end
   end
 
-  assign write_o         = (address_i != ADDR_IDLE);
-  assign kp_o            = kp_q;
-  assign ki_o            = ki_q;
-  assign preset_fine_o   = preset_fine_q;
-  assign preset_coarse_o = preset_coarse_q;
+  assign write_o           = (address_i != ADDR_IDLE);
+  assign kp_o              = kp_q;
+  assign ki_o              = ki_q;
+  assign preset_fine_o     = preset_fine_q;
+  assign preset_coarse_o   = preset_coarse_q;
+  assign acquire_updates_o = acquire_updates_q;
+  assign kp_gear_o         = kp_gear_q;
+  assign ki_gear_o         = ki_gear_q;
 
 endmodule

@@ -6,7 +6,7 @@
 
 module imatra_logic (
   input  logic [31:0] din,
-  output logic [19:0] dout
+  output logic [20:0] dout
 );
 
   // ---------------------------------------------------------------------------
@@ -22,6 +22,7 @@ module imatra_logic (
   logic [11:0] config_data;
   logic  [2:0] config_address;
 
+  logic              acquire;
   logic              word_valid;
   logic signed [4:0] word;
   logic        [7:0] fine;
@@ -33,7 +34,7 @@ module imatra_logic (
   assign config_data    = din[28:17];
   assign config_address = din[31:29];
 
-  assign dout = {word_valid, word, fine, coarse};
+  assign dout = {acquire, word_valid, word, fine, coarse};
 
   // ---------------------------------------------------------------------------
   // Reset synchroniser
@@ -61,17 +62,23 @@ module imatra_logic (
   logic [9:0] ki;
   logic [7:0] preset_fine;
   logic [5:0] preset_coarse;
+  logic [7:0] acquire_updates;
+  logic [1:0] kp_gear;
+  logic [1:0] ki_gear;
 
   config_regs u_config_regs (
-    .clk_i           (ref_clk),
-    .rst_ni          (rst_sync_q),
-    .address_i       (config_address),
-    .data_i          (config_data),
-    .write_o         (config_write),
-    .kp_o            (kp),
-    .ki_o            (ki),
-    .preset_fine_o   (preset_fine),
-    .preset_coarse_o (preset_coarse)
+    .clk_i             (ref_clk),
+    .rst_ni            (rst_sync_q),
+    .address_i         (config_address),
+    .data_i            (config_data),
+    .write_o           (config_write),
+    .kp_o              (kp),
+    .ki_o              (ki),
+    .preset_fine_o     (preset_fine),
+    .preset_coarse_o   (preset_coarse),
+    .acquire_updates_o (acquire_updates),
+    .kp_gear_o         (kp_gear),
+    .ki_gear_o         (ki_gear)
   );
 
   // ---------------------------------------------------------------------------
@@ -83,12 +90,14 @@ module imatra_logic (
   logic update;
 
   sequencer u_sequencer (
-    .clk_i           (ref_clk),
-    .rst_ni          (rst_sync_q),
-    .config_write_i  (config_write),
-    .load_o          (load),
-    .capture_first_o (capture_first),
-    .update_o        (update)
+    .clk_i             (ref_clk),
+    .rst_ni            (rst_sync_q),
+    .config_write_i    (config_write),
+    .acquire_updates_i (acquire_updates),
+    .load_o            (load),
+    .capture_first_o   (capture_first),
+    .update_o          (update),
+    .acquire_o         (acquire)
   );
 
   assign word_valid = update;
@@ -115,6 +124,9 @@ module imatra_logic (
     .rst_ni          (rst_sync_q),
     .load_i          (load),
     .update_i        (update),
+    .acquire_i       (acquire),
+    .kp_gear_i       (kp_gear),
+    .ki_gear_i       (ki_gear),
     .pair_sum_i      (pair_sum),
     .kp_i            (kp),
     .ki_i            (ki),

@@ -1,5 +1,5 @@
 // =============================================================================
-// pi_filter.sv      Tracking PI filter to the DCO bank codes
+// pi_filter.sv      Geared PI filter to the DCO bank codes
 // =============================================================================
 
 `timescale 1ps/1ps
@@ -12,6 +12,9 @@ module pi_filter #(
   input  logic              rst_ni,
   input  logic              load_i,
   input  logic              update_i,
+  input  logic              acquire_i,
+  input  logic        [1:0] kp_gear_i,
+  input  logic        [1:0] ki_gear_i,
   input  logic signed [5:0] pair_sum_i,
   input  logic        [9:0] kp_i,
   input  logic        [9:0] ki_i,
@@ -37,8 +40,12 @@ module pi_filter #(
   logic         [7:0] fine_d, fine_q;
   logic         [5:0] coarse_d, coarse_q;
 
-  logic signed [16:0] proportional;
-  logic signed [16:0] integral_step;
+  logic         [2:0] kp_scale;
+  logic         [4:0] ki_scale;
+  logic        [11:0] kp_geared;
+  logic        [13:0] ki_geared;
+  logic signed [17:0] proportional;
+  logic signed [19:0] integral_step;
   logic signed [25:0] integrator_sum;
   logic signed [25:0] integrator_clamped;
   logic signed [25:0] fine_sum;
@@ -46,13 +53,37 @@ module pi_filter #(
   logic         [7:0] fine_rounded;
 
   // ---------------------------------------------------------------------------
+  // Gear
+  // ---------------------------------------------------------------------------
+
+  // The acquisition gear scales kp by kp_gear + 1 and ki by the square of
+  // ki_gear + 1, which keeps the damping when both selects are equal. The
+  // widths hold 4 x 1023 and 16 x 1023 times any 6-bit pair sum, down to -32.
+  always_comb begin
+    kp_scale = 3'd1;
+    ki_scale = 5'd1;
+    if (acquire_i) begin
+      kp_scale = 3'(kp_gear_i) + 3'd1;
+      case (ki_gear_i)
+        2'd0:    ki_scale = 5'd1;
+        2'd1:    ki_scale = 5'd4;
+        2'd2:    ki_scale = 5'd9;
+        default: ki_scale = 5'd16;
+      endcase
+    end
+  end
+
+  assign kp_geared = 12'(kp_i) * 12'(kp_scale);
+  assign ki_geared = 14'(ki_i) * 14'(ki_scale);
+
+  // ---------------------------------------------------------------------------
   // Proportional and integral paths
   // ---------------------------------------------------------------------------
 
   // A positive pair sum means DIV lags REF and the DCO is slow. A higher code
   // adds capacitance, so both paths subtract.
-  assign proportional  = $signed({1'b0, kp_i}) * pair_sum_i;
-  assign integral_step = $signed({1'b0, ki_i}) * pair_sum_i;
+  assign proportional  = $signed({1'b0, kp_geared}) * pair_sum_i;
+  assign integral_step = $signed({1'b0, ki_geared}) * pair_sum_i;
 
   assign integrator_sum = $signed({3'b000, integrator_q}) - 26'(integral_step);
 

@@ -14,12 +14,19 @@ module tb_pi_filter;
   logic              capture_first = 1'b0;
   logic              load = 1'b0;
   logic              update = 1'b0;
+  logic              acquire = 1'b1;
+  logic              gear = 1'b0;
+  logic        [1:0] kp_gear = 2'd3;
+  logic        [1:0] ki_gear = 2'd3;
+  logic              direct = 1'b0;
+  logic signed [5:0] direct_sum = '0;
   logic        [9:0] kp = '0;
   logic        [9:0] ki = '0;
   logic        [7:0] preset_fine = '0;
   logic        [5:0] preset_coarse = '0;
   logic signed [4:0] word;
   logic signed [5:0] pair_sum;
+  logic signed [5:0] filter_sum;
   logic        [7:0] fine;
   logic        [5:0] coarse;
 
@@ -42,7 +49,10 @@ module tb_pi_filter;
     .rst_ni          (rst_n),
     .load_i          (load),
     .update_i        (update),
-    .pair_sum_i      (pair_sum),
+    .acquire_i       (acquire),
+    .kp_gear_i       (kp_gear),
+    .ki_gear_i       (ki_gear),
+    .pair_sum_i      (filter_sum),
     .kp_i            (kp),
     .ki_i            (ki),
     .preset_fine_i   (preset_fine),
@@ -50,6 +60,10 @@ module tb_pi_filter;
     .fine_o          (fine),
     .coarse_o        (coarse)
   );
+
+  // The decoder reaches pair sums of -30 to +30 only, so the limits of the
+  // 6-bit sum go straight into the filter.
+  assign filter_sum = direct ? direct_sum : pair_sum;
 
   always #RefHalfPeriod clk = !clk;
 
@@ -70,16 +84,21 @@ module tb_pi_filter;
     return 15'((32'd1 << ((word_value + 15) / 2)) - 1);
   endfunction
 
+  // The gear input holds its setting only while the update is enabled and
+  // the opposite value otherwise, so a filter that took it at any other edge
+  // fails.
   task automatic cycle(input logic [14:0] pattern, input logic capture, input logic enable);
     @(negedge clk);
     therm         = pattern;
     capture_first = capture;
     update        = 1'b0;
+    acquire       = !gear;
     load          = 1'b0;
     @(posedge clk);
     #1;
     capture_first = 1'b0;
     update        = enable;
+    acquire       = enable ? gear : !gear;
   endtask
 
   // The two words enter as the decoder sees them, one REF cycle apart, and
@@ -89,7 +108,26 @@ module tb_pi_filter;
     cycle(thermometer_of(second), 1'b1, 1'b1);
     @(posedge clk);
     #1;
-    update = 1'b0;
+    update  = 1'b0;
+    acquire = !gear;
+  endtask
+
+  task automatic run_sum(input int value);
+    @(negedge clk);
+    direct     = 1'b1;
+    direct_sum = 6'(value);
+    update     = 1'b0;
+    acquire    = !gear;
+    load       = 1'b0;
+    @(posedge clk);
+    #1;
+    update  = 1'b1;
+    acquire = gear;
+    @(posedge clk);
+    #1;
+    update  = 1'b0;
+    acquire = !gear;
+    direct  = 1'b0;
   endtask
 
   task automatic load_preset(input int fine_code, input int coarse_code, input int kp_value,
@@ -114,6 +152,8 @@ module tb_pi_filter;
     int    count;
     int    first, second, expected;
     int    fine_code, coarse_code, kp_value, ki_value;
+    int    gear_value, kp_gear_value, ki_gear_value;
+    int    sum_value;
     string line;
     string kind;
 
@@ -139,13 +179,28 @@ module tb_pi_filter;
           load_preset(fine_code, coarse_code, kp_value, ki_value);
           check($sformatf("line %0d fine after load", count), fine, fine_code);
           check($sformatf("line %0d coarse after load", count), coarse, coarse_code);
+        end else if (kind == "gear" &&
+                     $sscanf(line, "%s %d %d %d", kind, gear_value, kp_gear_value,
+                             ki_gear_value) == 4 &&
+                     gear_value >= 0 && gear_value <= 1 && kp_gear_value >= 0 &&
+                     kp_gear_value <= 3 && ki_gear_value >= 0 && ki_gear_value <= 3) begin
+          gear    = gear_value[0];
+          kp_gear = kp_gear_value[1:0];
+          ki_gear = ki_gear_value[1:0];
         end else if (kind == "pair" &&
                      $sscanf(line, "%s %d %d %d", kind, first, second, expected) == 4) begin
           run_pair(first, second);
           check($sformatf("line %0d pair sum %0d%+0d", count, first, second), pair_sum,
                 first + second);
-          check($sformatf("line %0d fine after %0d%+0d", count, first, second), fine,
-                expected);
+          check($sformatf("line %0d fine after %0d%+0d in gear %0d %0d %0d", count, first,
+                          second, gear, kp_gear, ki_gear), fine, expected);
+          check($sformatf("line %0d coarse held", count), coarse, coarse_code);
+        end else if (kind == "sum" &&
+                     $sscanf(line, "%s %d %d", kind, sum_value, expected) == 3 &&
+                     sum_value >= -32 && sum_value <= 31) begin
+          run_sum(sum_value);
+          check($sformatf("line %0d fine after sum %0d in gear %0d %0d %0d", count, sum_value,
+                          gear, kp_gear, ki_gear), fine, expected);
           check($sformatf("line %0d coarse held", count), coarse, coarse_code);
         end else begin
           failed++;
@@ -154,17 +209,20 @@ module tb_pi_filter;
         count++;
       end
       $fclose(file);
-      if (count < 10) begin
+      if (count < 100) begin
         failed++;
         $display("FAIL only %0d case lines read", count);
       end
     end
 
-    // no update without the enable
-    load_preset(128, 32, 1023, 1023);
-    cycle(thermometer_of(15), 1'b1, 1'b0);
-    cycle(thermometer_of(15), 1'b0, 1'b0);
-    check("fine held between updates", fine, 128);
+    // no update without the enable, in either gear
+    for (int setting = 0; setting < 2; setting++) begin
+      gear = setting[0];
+      load_preset(128, 32, 1023, 1023);
+      cycle(thermometer_of(15), 1'b1, 1'b0);
+      cycle(thermometer_of(15), 1'b0, 1'b0);
+      check($sformatf("fine held between updates, gear input %0d", !gear), fine, 128);
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

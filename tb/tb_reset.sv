@@ -15,7 +15,7 @@ module tb_reset;
   logic  [2:0] config_address = '0;
   logic [11:0] config_data = '0;
   logic [31:0] din;
-  logic [19:0] dout;
+  logic [20:0] dout;
 
   int passed = 0;
   int failed = 0;
@@ -82,6 +82,7 @@ module tb_reset;
     check("fine in reset", dout[13:6], 128);
     check("coarse in reset", dout[5:0], 32);
     check("strobe in reset", dout[19], 0);
+    check("gear in reset", dout[20], 0);
 
     // release, hold and tracking with random inputs
     @(negedge ref_clk);
@@ -96,11 +97,38 @@ module tb_reset;
     check_known("just after asynchronous reset");
     check("fine after asynchronous reset", dout[13:6], 128);
     check("coarse after asynchronous reset", dout[5:0], 32);
+    check("gear after asynchronous reset", dout[20], 0);
     run_checked(3, "in second reset", 1'b1);
 
     @(negedge ref_clk);
     rst_n = 1'b1;
     run_checked(50, "after second release", 1'b1);
+
+    // asynchronous assertion in the acquisition gear
+    @(negedge ref_clk);
+    rst_n          = 1'b0;
+    therm          = '0;
+    config_address = '0;
+    config_data    = '0;
+    run_checked(3, "in third reset", 1'b0);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    run_checked(2, "third release", 1'b0);
+    // count 8 at 3 kp and 9 ki
+    config_address = 3'd5;
+    config_data    = 12'd2568;
+    run_checked(1, "write of the acquire register", 1'b0);
+    config_address = '0;
+    config_data    = '0;
+    run_checked(10, "acquisition gear", 1'b0);
+    check("gear high before the third assertion", dout[20], 1);
+    #700;
+    rst_n = 1'b0;
+    #10;
+    check_known("just after assertion in the gear");
+    check("gear after assertion in the gear", dout[20], 0);
+    check("fine after assertion in the gear", dout[13:6], 128);
+    run_checked(3, "in third reset", 1'b0);
 
     $display("reset_unknown = %0d", unknown);
     $display("%0d passed, %0d failed", passed, failed);

@@ -1,4 +1,4 @@
-* imatra_logic in d_cosim: constant word of +5 against the known step answer
+* imatra_logic in d_cosim: constant word of +5 against the known answer in both gears
 
 * =============================================================================
 * dcosim_smoke.sp      Logic in d_cosim with kit cells, known answer
@@ -64,18 +64,20 @@ xtherm13   therm13  therm_pad13  vdd vss sg13g2_buf_1
 xtherm14   therm14  therm_pad14  vdd vss sg13g2_buf_1
 
 * configuration writes
-* Writes land on REF edges 5 to 8: kp 256 (0.5), ki 512 (1/64), preset fine
-* 140, preset coarse 20. The port stands for the register block, which sits
-* inside the logic, so its bits go straight to the bridge.
+* Writes land on REF edges 5 to 9: kp 256 (0.5), ki 512 (1/64), preset fine
+* 140, preset coarse 20, and the acquire register 2564 (4 updates at 3 kp and
+* 9 ki). The port stands for the register block, which sits inside the logic,
+* so its bits go straight to the bridge.
 vaddress0  address0  0 pwl(0 0 {tstart+4.5*tref} 0 {tstart+4.5*tref+tedge} {vdd} {tstart+5.5*tref} {vdd}
 +                          {tstart+5.5*tref+tedge} 0 {tstart+6.5*tref} 0 {tstart+6.5*tref+tedge} {vdd}
-+                          {tstart+7.5*tref} {vdd} {tstart+7.5*tref+tedge} 0)
++                          {tstart+7.5*tref} {vdd} {tstart+7.5*tref+tedge} 0 {tstart+8.5*tref} 0
++                          {tstart+8.5*tref+tedge} {vdd} {tstart+9.5*tref} {vdd} {tstart+9.5*tref+tedge} 0)
 vaddress1  address1  0 pwl(0 0 {tstart+5.5*tref} 0 {tstart+5.5*tref+tedge} {vdd} {tstart+7.5*tref} {vdd}
 +                          {tstart+7.5*tref+tedge} 0)
-vaddress2  address2  0 pwl(0 0 {tstart+7.5*tref} 0 {tstart+7.5*tref+tedge} {vdd} {tstart+8.5*tref} {vdd}
-+                          {tstart+8.5*tref+tedge} 0)
-vdata2     data2     0 pwl(0 0 {tstart+6.5*tref} 0 {tstart+6.5*tref+tedge} {vdd} {tstart+8.5*tref} {vdd}
-+                          {tstart+8.5*tref+tedge} 0)
+vaddress2  address2  0 pwl(0 0 {tstart+7.5*tref} 0 {tstart+7.5*tref+tedge} {vdd} {tstart+9.5*tref} {vdd}
++                          {tstart+9.5*tref+tedge} 0)
+vdata2     data2     0 pwl(0 0 {tstart+6.5*tref} 0 {tstart+6.5*tref+tedge} {vdd} {tstart+9.5*tref} {vdd}
++                          {tstart+9.5*tref+tedge} 0)
 vdata3     data3     0 pwl(0 0 {tstart+6.5*tref} 0 {tstart+6.5*tref+tedge} {vdd} {tstart+7.5*tref} {vdd}
 +                          {tstart+7.5*tref+tedge} 0)
 vdata4     data4     0 pwl(0 0 {tstart+7.5*tref} 0 {tstart+7.5*tref+tedge} {vdd} {tstart+8.5*tref} {vdd}
@@ -85,7 +87,10 @@ vdata7     data7     0 pwl(0 0 {tstart+6.5*tref} 0 {tstart+6.5*tref+tedge} {vdd}
 vdata8     data8     0 pwl(0 0 {tstart+4.5*tref} 0 {tstart+4.5*tref+tedge} {vdd} {tstart+5.5*tref} {vdd}
 +                          {tstart+5.5*tref+tedge} 0)
 vdata9     data9     0 pwl(0 0 {tstart+5.5*tref} 0 {tstart+5.5*tref+tedge} {vdd} {tstart+6.5*tref} {vdd}
-+                          {tstart+6.5*tref+tedge} 0)
++                          {tstart+6.5*tref+tedge} 0 {tstart+8.5*tref} 0 {tstart+8.5*tref+tedge} {vdd}
++                          {tstart+9.5*tref} {vdd} {tstart+9.5*tref+tedge} 0)
+vdata11    data11    0 pwl(0 0 {tstart+8.5*tref} 0 {tstart+8.5*tref+tedge} {vdd} {tstart+9.5*tref} {vdd}
++                          {tstart+9.5*tref+tedge} 0)
 
 * =============================================================================
 * Logic
@@ -93,7 +98,7 @@ vdata9     data9     0 pwl(0 0 {tstart+5.5*tref} 0 {tstart+5.5*tref+tedge} {vdd}
 
 * din[31:0], listed from bit 31 down
 aadc_logic [ address2 address1 address0
-+            0 0 data9 data8 data7 0 0 data4 data3 data2 0 0
++            data11 0 data9 data8 data7 0 0 data4 data3 data2 0 0
 +            therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7
 +            therm6 therm5 therm4 therm3 therm2 therm1 therm0
 +            reset_logic ref_logic ]
@@ -101,16 +106,16 @@ aadc_logic [ address2 address1 address0
 +            din19 din18 din17 din16 din15 din14 din13 din12 din11 din10 din9 din8
 +            din7 din6 din5 din4 din3 din2 din1 din0 ] adc_logic
 
-* dout[19:0], listed from bit 19 down
+* dout[20:0], listed from bit 20 down
 alogic [ din31 din30 din29 din28 din27 din26 din25 din24 din23 din22 din21 din20
 +        din19 din18 din17 din16 din15 din14 din13 din12 din11 din10 din9 din8
 +        din7 din6 din5 din4 din3 din2 din1 din0 ]
-+      [ dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10
++      [ dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10
 +        dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ] imatra_logic
 
-adac_logic [ dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10
+adac_logic [ dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10
 +            dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ]
-+          [ word_valid word4 word3 word2 word1 word0
++          [ acquire word_valid word4 word3 word2 word1 word0
 +            fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +            coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 ] dac_logic
 
@@ -124,6 +129,7 @@ adac_logic [ dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout
 * Loads
 * =============================================================================
 
+xload_acquire  acquire_b     acquire     vdd vss sg13g2_inv_1
 xload_valid    word_valid_b  word_valid  vdd vss sg13g2_inv_1
 xload_word4    word4_b       word4       vdd vss sg13g2_inv_1
 xload_word3    word3_b       word3       vdd vss sg13g2_inv_1
@@ -164,19 +170,29 @@ let coarse = (v(coarse0_b) lt half) + 2*(v(coarse1_b) lt half) + 4*(v(coarse2_b)
 let word   = (v(word0_b) lt half) + 2*(v(word1_b) lt half) + 4*(v(word2_b) lt half)
 +          + 8*(v(word3_b) lt half) - 16*(v(word4_b) lt half)
 let valid  = v(word_valid_b) lt half
+let gear   = v(acquire_b) lt half
 
-* Updates fall on REF edges 14, 16, 18 and so on; each code is read in the
-* middle of the following cycle. A failed meas keeps its old value, so every
-* reading starts from -99.
-let tref    = 1/240e6
-let tstart  = 1e-9
-let kp      = 0.5
-let ki      = 1/64
-let preset  = 140
-let pair    = 10
+* Tracking starts on REF edge 13 and updates fall on edges 15, 17, 19 and so
+* on, the first four in the acquisition gear (1.5 and 9/64). Each code is
+* read in the middle of the following cycle and each gear in the middle of
+* its strobe cycle. A failed meas keeps its old value, so every reading
+* starts from -99.
+let tref     = 1/240e6
+let tstart   = 1e-9
+let kp       = 0.5
+let ki       = 1/64
+let gear_end = 4
+let kp_scale = 3
+let ki_scale = 9
+let preset   = 140
+let pair     = 10
 let failures = 0
 
-let t_read = tstart + 13.5*tref
+let t_read = tstart + 12.5*tref
+let reading = -99
+meas tran reading find gear at=$&t_read
+let gear_hold = reading
+let t_read = tstart + 14.5*tref
 let reading = -99
 meas tran reading find fine at=$&t_read
 let fine_preset = reading
@@ -189,11 +205,14 @@ let word_value = reading
 let reading = -99
 meas tran reading find valid at=$&t_read
 let strobe_before = reading
-let t_read = tstart + 14.5*tref
+let t_read = tstart + 15.5*tref
 let reading = -99
 meas tran reading find valid at=$&t_read
 let strobe_after = reading
 
+if gear_hold ne 0
+  let failures = failures + 1
+end
 if fine_preset ne preset
   let failures = failures + 1
 end
@@ -210,14 +229,32 @@ if strobe_after ne 0
   let failures = failures + 1
 end
 
-let mismatches = 0
-let fine_first = -99
-let fine_last  = -99
+let mismatches      = 0
+let gear_mismatches = 0
+let gear_updates    = 0
+let fine_first      = -99
+let fine_last       = -99
 let k = 1
 while k le 12
-  let t_read   = tstart + (12.5 + 2*k)*tref
-  let expected = floor(preset - kp*pair - k*ki*pair + 0.5)
-  let reading  = -99
+  let t_read = tstart + (12.5 + 2*k)*tref
+  let reading = -99
+  meas tran reading find gear at=$&t_read
+  let gear_expected = k le gear_end
+  if reading ne gear_expected
+    let gear_mismatches = gear_mismatches + 1
+    echo "update $&k: gear $&reading, expected $&gear_expected"
+  end
+  if reading eq 1
+    let gear_updates = gear_updates + 1
+  end
+
+  if k le gear_end
+    let expected = floor(preset - kp_scale*kp*pair - ki_scale*k*ki*pair + 0.5)
+  else
+    let expected = floor(preset - kp*pair - (ki_scale*gear_end + k - gear_end)*ki*pair + 0.5)
+  end
+  let t_read  = tstart + (13.5 + 2*k)*tref
+  let reading = -99
   meas tran reading find fine at=$&t_read
   if reading ne expected
     let mismatches = mismatches + 1
@@ -229,7 +266,7 @@ while k le 12
   let fine_last = reading
   let k = k + 1
 end
-let failures = failures + mismatches
+let failures = failures + mismatches + gear_mismatches
 let fine_drop = fine_preset - fine_last
 
 echo "logic_word = $&word_value"
@@ -239,6 +276,8 @@ echo "logic_fine_first = $&fine_first"
 echo "logic_fine_last = $&fine_last"
 echo "logic_fine_drop_lsb = $&fine_drop"
 echo "logic_fine_mismatches = $&mismatches"
+echo "logic_gear_updates = $&gear_updates"
+echo "logic_gear_mismatches = $&gear_mismatches"
 echo "logic_smoke_failures = $&failures"
 
 if failures ne 0
