@@ -73,9 +73,14 @@ logic-reset: build/logic/imatra_logic.vvp
 # -----------------------------------------------------------------------------
 
 # typical-corner lock of the whole transistor loop, with its plot
+# The plot is drawn from the run folder whatever the rows say, and the
+# target then returns signoff's own status.
+LOCK_RUN := build/signoff/imatra.sim.loop_phase/spec/loop_phase/typ
+
 lock: all
-	signoff sim signoff/imatra.toml loop_phase --corner typ
-	python3 bench/loop/plot_lock.py build/signoff/imatra.sim.loop_phase/spec/loop_phase/typ --out doc/plots/lock_typical.png
+	@status=0; signoff sim signoff/imatra.toml loop_phase --corner typ || status=$$?; \
+	  python3 bench/loop/plot_lock.py $(LOCK_RUN) --out doc/plots/lock_typical.png || status=1; \
+	  exit $$status
 
 # DCO tuning sweep at the typical corner, with its plot (about 15 minutes)
 tuning: netlist

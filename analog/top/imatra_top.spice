@@ -5,7 +5,7 @@
 .subckt imatra_top ref_in ref_logic
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14
-+ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
++ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 tail0 tail1 tail2 amp_osc amp_ok
 + div_rst_n div_p0 div_p1 div_p2
 + rep_up rep_dn rep_fll ring17_logic ring19_logic
 + clkout_p clkout_n
@@ -42,8 +42,8 @@ xtdc ref_core div
 * DCO, divider and output buffer
 * -----------------------------------------------------------------------------
 
-xdco tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
-+ dco_en vbn vdd vss dco
+xdco tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 tail0 tail1 tail2
++ dco_en vbn amp_osc_dco amp_ok_dco vdd vss dco
 
 xdivider tankp tankn div out2p out2n div_rst_n div_p0 div_p1 div_p2
 + div_en vbn vdd vss divider
@@ -54,8 +54,8 @@ xoutput out2p out2n clkout_p clkout_n buf_en vbn vdd vss cml_buf
 * Logic boundary
 * -----------------------------------------------------------------------------
 
-* Each held TDC bit and ring output reaches the logic through one buf_1,
-* the load of a logic input.
+* Each held TDC bit, amplitude flag and ring output reaches the logic
+* through one buf_1, the load of a logic input.
 xtherm0  therm0  q0  vdd vss sg13g2_buf_1
 xtherm1  therm1  q1  vdd vss sg13g2_buf_1
 xtherm2  therm2  q2  vdd vss sg13g2_buf_1
@@ -71,6 +71,9 @@ xtherm11 therm11 q11 vdd vss sg13g2_buf_1
 xtherm12 therm12 q12 vdd vss sg13g2_buf_1
 xtherm13 therm13 q13 vdd vss sg13g2_buf_1
 xtherm14 therm14 q14 vdd vss sg13g2_buf_1
+
+xamp_osc amp_osc amp_osc_dco vdd vss sg13g2_buf_1
+xamp_ok  amp_ok  amp_ok_dco  vdd vss sg13g2_buf_1
 
 xring17 ring17_logic ring17_ls vdd vss sg13g2_buf_1
 xring19 ring19_logic ring19_ls vdd vss sg13g2_buf_1

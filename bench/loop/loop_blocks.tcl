@@ -20,6 +20,10 @@ set loop::block_levels [dict create \
     divider {analog divider divider.spice} \
     cml_buf {build netlist cml_buf.spice}]
 
+# The alignment deck keeps the clock path as transistors. The TDC and the
+# replica are replaced by their input loads and fixed line supplies.
+set loop::alignment_blocks {bias dco divider cml_buf}
+
 # The block's level followed by every leaf netlist below it, found by
 # reading the instances.
 proc loop::block_files {root block} {
@@ -71,14 +75,19 @@ proc loop::gains {khz_per_fine} {
 # Presets at the typical corner
 # -----------------------------------------------------------------------------
 
-# DCO bench, typical corner (schematic, tail of 180 units): codes nearest
-# 7.68 GHz and the fine gain about mid code near 7.68 GHz.
-set loop::dco_presets_typ [dict create coarse 25 fine 98 khz_per_fine 205.9]
+# DCO bench, typical corner (schematic): codes nearest 7.68 GHz, the fine
+# gain about mid code and the tail code of the amplitude search.
+set loop::dco_presets_typ [dict create coarse 25 fine 98 khz_per_fine 205.9 tail 7]
 
 # Replica at the typical corner and 240 MHz: controls and line rails averaged
 # over the replica's locked run of the tdc bench (schematic).
 set loop::replica_presets_typ [dict create \
     vctrl_s 0.867 vctrl_f 0.893 supply_s 0.688 supply_f 0.711]
+
+# Fixed gear schedule of the lock pass, written to the logic's acquisition
+# register, and the words that the loop needs to settle after its start.
+set loop::acquire_schedule 520
+set loop::settling_words   16
 
 # The divider's release state.
 set loop::divider_preset_state {0 0 0}
@@ -93,17 +102,17 @@ set loop::divider_preset_state {0 0 0}
 # from a 0.4 V differential kick about its centre tap.
 proc loop::initial_state {replica dco vdd} {
     set state [dict create]
+    set presets $loop::replica_presets_typ
     if {$replica} {
-        set presets $loop::replica_presets_typ
         dict set state xtop.xreplica.vctrl_s [dict get $presets vctrl_s]
         dict set state xtop.xreplica.vctrl_f [dict get $presets vctrl_f]
         dict set state xtop.xreplica.ring_s  [dict get $presets supply_s]
         dict set state xtop.xreplica.ring_f  [dict get $presets supply_f]
-        dict set state xtop.vreg_s           [dict get $presets supply_s]
-        dict set state xtop.vreg_f           [dict get $presets supply_f]
         dict set state xtop.xreplica.tap17   0
         dict set state xtop.xreplica.tap19   0
     }
+    dict set state xtop.vreg_s [dict get $presets supply_s]
+    dict set state xtop.vreg_f [dict get $presets supply_f]
     if {$dco} {
         dict set state xtop.tankp [expr {$vdd + 0.2}]
         dict set state xtop.tankn [expr {$vdd - 0.2}]
@@ -112,9 +121,14 @@ proc loop::initial_state {replica dco vdd} {
 }
 
 # -----------------------------------------------------------------------------
-# Time step
+# Simulator settings
 # -----------------------------------------------------------------------------
 
 # The DCO bench sets its presets at this step, and trap integration runs an
 # LC tank (omega h)^2 / 12 slow, 0.1 % here, so the loop keeps the same step.
 set loop::time_step_s 2.4e-12
+
+# KLU, trtol restored for the XSPICE devices and reltol 1e-3 halve the
+# iterations of the whole deck. The alignment deck takes the same options,
+# because its tank period must be that of the lock pass.
+set loop::options ".option klu xtrtol=7 reltol=1e-3"

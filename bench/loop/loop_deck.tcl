@@ -23,23 +23,43 @@ set loop::address_kp            1
 set loop::address_ki            2
 set loop::address_preset_fine   3
 set loop::address_preset_coarse 4
+set loop::address_acquire       5
 
 # -----------------------------------------------------------------------------
 # Logic sequence in REF edges
 # -----------------------------------------------------------------------------
 
 # Edge 0 is the first REF rise. The logic leaves reset after its two-flop
-# synchroniser and takes one write a cycle on edges 3 to 6. The presets go
-# first, so the codes are final from edge 5 and the divider can be released
-# anywhere in the following 11 ns. Four hold edges after the last write the
-# logic captures the first word of a pair on edge 11. That word is the
-# conversion of edge 9, read at edge 10.
+# synchroniser and takes one write a cycle from edge 3. The presets go first,
+# so the codes are final one edge after the fine preset is written. Tracking
+# starts four edges after the last write, and the first word of a pair that
+# the logic captures is the conversion of the edge before that.
 set loop::edge_first_write  3
-set loop::edge_codes_final  5
-set loop::edge_first_word   9
+set loop::hold_edges        4
 
 proc loop::ref_edge_time {settings n} {
     return [expr {[dict get $settings ref_delay_s] + $n * [dict get $settings period_s]}]
+}
+
+# Register writes in order: presets first, then the gains and the gear.
+# Every register is written, whatever its reset value, so the sequence of a
+# run does not depend on its gains.
+proc loop::write_list {settings} {
+    return [list \
+        $loop::address_preset_coarse [dict get $settings preset_coarse] \
+        $loop::address_preset_fine   [dict get $settings preset_fine] \
+        $loop::address_kp            [dict get $settings kp] \
+        $loop::address_ki            [dict get $settings ki] \
+        $loop::address_acquire       [dict get $settings acquire]]
+}
+
+proc loop::edge_codes_final {settings} {
+    return [expr {$loop::edge_first_write + 2}]
+}
+
+proc loop::edge_first_word {settings} {
+    set last_write [expr {$loop::edge_first_write + [llength [loop::write_list $settings]] / 2 - 1}]
+    return [expr {$last_write + $loop::hold_edges - 1}]
 }
 
 # -----------------------------------------------------------------------------
@@ -64,15 +84,10 @@ proc loop::pwl_steps {name node vdd steps} {
 
 # Write port words, each set half a REF period before the edge that takes it.
 proc loop::config_writes {settings} {
-    set writes [list \
-        $loop::address_preset_coarse [dict get $settings preset_coarse] \
-        $loop::address_preset_fine   [dict get $settings preset_fine] \
-        $loop::address_kp            [dict get $settings kp] \
-        $loop::address_ki            [dict get $settings ki]]
     set half [expr {[dict get $settings period_s] / 2.0}]
     set edge $loop::edge_first_write
     set words {}
-    foreach {address data} $writes {
+    foreach {address data} [loop::write_list $settings] {
         lappend words [expr {[loop::ref_edge_time $settings $edge] - $half}] $address $data
         incr edge
     }
@@ -118,8 +133,8 @@ proc loop::range_nodes {prefix count {first 0}} {
 }
 
 # settings: title includes vdd period_s ref_delay_s release_s preset_state
-# kp ki preset_fine preset_coarse logic_vvp initial tstop_s tmax_s
-# first_rise last_rise samples_path stimulus_path control
+# kp ki acquire preset_fine preset_coarse preset_tail logic_vvp initial
+# tstop_s tmax_s first_rise last_rise samples_path stimulus_path control
 proc loop::deck_text {settings} {
     set vdd    [dict get $settings vdd]
     set period [dict get $settings period_s]
@@ -130,6 +145,12 @@ proc loop::deck_text {settings} {
     foreach path [dict get $settings includes] {
         append text ".include $path\n"
     }
+    append text "$loop::options\n"
+    if {[dict exists $settings parameters]} {
+        dict for {name value} [dict get $settings parameters] {
+            append text ".param $name=$value\n"
+        }
+    }
 
     append text "\n* supplies\nvdd vdd 0 {vdd}\nvss vss 0 0\n"
 
@@ -139,10 +160,16 @@ proc loop::deck_text {settings} {
         [dict get $settings ref_delay_s] $loop::ref_edge_s $loop::ref_edge_s $width $period]
     append text "rref ref_source ref_in $loop::ref_source_ohm\n"
 
+    # The tail trim is held at its preset code, as the sequencer leaves it.
     lassign [dict get $settings preset_state] p0 p1 p2
+    set tail [dict get $settings preset_tail]
+    set tail_pins {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend tail_pins [expr {($tail >> $bit) & 1 ? {vdd} : {vss}}]
+    }
     append text "\n* analog top\n"
     append text "xtop ref_in ref_logic [join [loop::range_nodes therm 15] { }]\n"
-    append text "+ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7\n"
+    append text "+ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 [join $tail_pins { }] amp_osc amp_ok\n"
     append text "+ div_rst_n [expr {$p0 ? {vdd} : {vss}}] [expr {$p1 ? {vdd} : {vss}}] [expr {$p2 ? {vdd} : {vss}}]\n"
     append text "+ vss vss vss ring17_logic ring19_logic clkout_p clkout_n\n"
     append text "+ vdd vdd vdd vdd vdd vdd vss imatra_top\n"
@@ -157,7 +184,7 @@ proc loop::deck_text {settings} {
     set therm_nodes  [loop::range_nodes therm 15]
     set din  [concat [loop::range_nodes din_address 3] [loop::range_nodes din_data 12] \
                      [loop::range_nodes din_therm 15] din_rst_n din_ref]
-    set dout [concat word_valid [loop::range_nodes word 5] \
+    set dout [concat acquire word_valid [loop::range_nodes word 5] \
                      [loop::range_nodes fine_bit 8] [loop::range_nodes coarse_bit 6]]
     set code_nodes [concat [loop::range_nodes f 8] [loop::range_nodes c 6]]
 
@@ -168,7 +195,7 @@ proc loop::deck_text {settings} {
     append text "+ logic_stimulus\n"
     append text ".model logic_stimulus d_source input_file=\"[dict get $settings stimulus_path]\"\n"
     append text "alogic \[$din\]\n+ \[$dout\] logic\n"
-    append text "acode_out \[[lrange $dout 6 end]\]\n+ \[$code_nodes\] output_bridge\n"
+    append text "acode_out \[[lrange $dout 7 end]\]\n+ \[$code_nodes\] output_bridge\n"
     append text [format ".model input_bridge adc_bridge in_low=%g in_high=%g rise_delay=%.3e fall_delay=%.3e\n" \
         $half $half $loop::input_delay_s $loop::input_delay_s]
     append text [format ".model output_bridge dac_bridge out_low=0 out_high=%g t_rise=%.3e t_fall=%.3e\n" \
@@ -255,20 +282,41 @@ proc loop::read_file {path} {
     return $text
 }
 
-# Runs one deck in dir; returns the wall time in seconds. ngspice can exit 0
-# after an aborted transient, so its log is read as well.
-proc loop::run_ngspice {dir deck} {
-    set log [file rootname $deck].log
+# Runs one deck in dir and returns the wall time in seconds. ngspice prints
+# its simulated time to stdout only when no log file is named, so the output
+# is piped through unbuffered and copied to the log here, and a line of
+# progress goes to stderr every progress_s seconds. ngspice can exit 0 after
+# an aborted transient, so its log is read as well.
+proc loop::run_ngspice {dir deck {tstop_s 0} {progress_s 60}} {
+    set log [file join $dir [file rootname $deck].log]
+    set command [list ngspice -b $deck]
+    if {[auto_execok stdbuf] ne ""} {
+        set command [linsert $command 0 stdbuf -o0]
+    }
     set here [pwd]
     cd $dir
     set start [clock milliseconds]
-    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
-    set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
+    set pipe [open |[concat $command [list 2>@1]] r]
     cd $here
-    set text ""
-    if {[file exists [file join $dir $log]]} {
-        set text [loop::read_file [file join $dir $log]]
+    fconfigure $pipe -translation auto -buffering line
+    set channel [open $log w]
+    set reported $start
+    while {[gets $pipe line] >= 0} {
+        if {[regexp {^\s*Reference value\s*:\s*(\S+)} $line -> simulated]} {
+            set now [clock milliseconds]
+            if {$tstop_s > 0 && $now - $reported >= 1000 * $progress_s} {
+                puts stderr [format "%s: %.1f of %.1f ns after %.0f s" $deck \
+                    [expr {$simulated * 1e9}] [expr {$tstop_s * 1e9}] [expr {($now - $start) / 1000.0}]]
+                set reported $now
+            }
+            continue
+        }
+        puts $channel $line
     }
+    close $channel
+    set status [catch {close $pipe} message]
+    set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
+    set text [loop::read_file $log]
     if {$status} {
         error "ngspice failed on $deck: $message"
     }

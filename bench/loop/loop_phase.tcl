@@ -24,12 +24,23 @@ if {$corner ne "typ"} {
     fail "the presets are those of the typical corner, not $corner"
 }
 
-set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                   [file join $root analog top imatra_top.spice]]
+# Block levels above signoff's leaf netlists: every block for the lock pass,
+# the clock path and the alignment stand-ins for the alignment pass.
+set top [file join $root analog top imatra_top.spice]
+set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $top]
+set alignment_includes $includes
 foreach block $loop::blocks {
     set level [file join $root {*}[dict get $loop::block_levels $block]]
-    if {[lindex [file split $level] end-2] eq "analog"} {
+    set analog_level [expr {[lindex [file split $level] end-2] eq "analog"}]
+    if {$analog_level} {
         lappend includes $level
+    }
+    if {$block in $loop::alignment_blocks} {
+        if {$analog_level} {
+            lappend alignment_includes $level
+        }
+    } else {
+        lappend alignment_includes [file join $root bench loop alignment [file tail $level]]
     }
 }
 
@@ -49,26 +60,35 @@ if {![file exists $logic_vvp]} {
 # Run
 # -----------------------------------------------------------------------------
 
-if {[catch {loop::gains [dict get $loop::dco_presets_typ khz_per_fine]} gains]} {
+set dco $loop::dco_presets_typ
+set replica $loop::replica_presets_typ
+if {[catch {loop::gains [dict get $dco khz_per_fine]} gains]} {
     fail $gains
 }
 lassign $gains kp ki
 
 set settings [dict create \
-    includes      $includes \
-    vdd           $vdd \
-    period_s      [expr {1.0 / ($env(SIGNOFF_FREF_MHZ) * 1e6)}] \
-    preset_state  $loop::divider_preset_state \
-    kp            $kp \
-    ki            $ki \
-    preset_fine   [dict get $loop::dco_presets_typ fine] \
-    preset_coarse [dict get $loop::dco_presets_typ coarse] \
-    logic_vvp     $logic_vvp \
-    initial       [loop::initial_state 1 1 $vdd] \
-    tmax_s        $loop::time_step_s]
+    includes           $includes \
+    alignment_includes $alignment_includes \
+    parameters         [dict create vreg_s_preset [dict get $replica supply_s] \
+                                    vreg_f_preset [dict get $replica supply_f]] \
+    vdd                $vdd \
+    period_s           [expr {1.0 / ($env(SIGNOFF_FREF_MHZ) * 1e6)}] \
+    preset_state       $loop::divider_preset_state \
+    kp                 $kp \
+    ki                 $ki \
+    acquire            $loop::acquire_schedule \
+    preset_fine        [dict get $dco fine] \
+    preset_coarse      [dict get $dco coarse] \
+    preset_tail        [dict get $dco tail] \
+    logic_vvp          $logic_vvp \
+    initial            [loop::initial_state 1 1 $vdd] \
+    alignment_initial  [loop::initial_state 0 1 $vdd] \
+    words_total        [loop::words_total $loop::settling_words] \
+    tmax_s             $loop::time_step_s]
 
 set start [clock milliseconds]
-if {[catch {loop::lock_run $dir $settings [dict get $loop::dco_presets_typ khz_per_fine]} result]} {
+if {[catch {loop::lock_run $dir $settings [dict get $dco khz_per_fine]} result]} {
     fail $result
 }
 set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]

@@ -8,32 +8,38 @@ namespace eval loop {}
 # Run plan
 # -----------------------------------------------------------------------------
 
-# Words are fixed in advance: 32 to settle and the 32-word window.
-set loop::words_total      64
 set loop::start_lag_steps  3.5
 set loop::first_ref_s      1e-9
 
-# DIV periods settle about 10 ns after the divider's release. Released near
-# edge 5.65 and shifted by up to 17 DCO periods either way, the divider starts
-# after the codes are final and at least 11.8 ns before edge 9.
-set loop::release_edge     5.65
+# The divider is released after the codes are final, shifted by up to 17 DCO
+# periods either way, and its output settles about 10 ns after the release.
+# A release near edge 6.65 leaves at least 11 ns before the first word, the
+# conversion of edge 10.
+set loop::release_edge     6.65
 
 # The tank is timed over 64 periods from 0.5 ns after the codes are final.
 set loop::tank_periods     64
 set loop::tank_settle_s    0.5e-9
 
+# Words of the lock pass: the acquisition gear, the settling that the loop
+# needs after it with 50 % margin, and the 32-word window.
+proc loop::words_total {settling_words} {
+    return [expr {int(ceil(1.5 * $settling_words)) + 32}]
+}
+
 # -----------------------------------------------------------------------------
 # Alignment pass
 # -----------------------------------------------------------------------------
 
-# Runs the deck to just past the first word's REF edge. Returns the lag of
-# the DIV rise nearest that edge and the DCO period at the preset codes.
+# Runs the alignment deck, the clock path alone, to just past the first
+# word's REF edge. Returns the lag of the DIV rise nearest that edge at the
+# TDC's inputs and the DCO period at the preset codes.
 proc loop::align_pass {dir settings} {
     set period  [dict get $settings period_s]
     set half    [expr {[dict get $settings vdd] / 2.0}]
-    set edge    $loop::edge_first_word
+    set edge    [loop::edge_first_word $settings]
     set t_edge  [loop::ref_edge_time $settings $edge]
-    set t_tank  [expr {[loop::ref_edge_time $settings $loop::edge_codes_final] + $loop::tank_settle_s}]
+    set t_tank  [expr {[loop::ref_edge_time $settings [loop::edge_codes_final $settings]] + $loop::tank_settle_s}]
     set t_stop  [expr {max($t_edge + 0.6 * $period, $t_tank + $loop::tank_periods * 140e-12)}]
 
     set control [join [list \
@@ -44,7 +50,9 @@ proc loop::align_pass {dir settings} {
         "meas tran tank_last when tank=0 rise=[expr {$loop::tank_periods + 1}] td=[format %.6e $t_tank]" \
         "echo \"\$&align_ref \$&align_div \$&tank_first \$&tank_last\" > align.txt"] \n]
 
-    dict set settings title        "Imatra-Lock whole loop, alignment pass"
+    dict set settings title        "Imatra-Lock clock path, alignment pass"
+    dict set settings includes     [dict get $settings alignment_includes]
+    dict set settings initial      [dict get $settings alignment_initial]
     dict set settings tstop_s      $t_stop
     dict set settings samples_path ""
     dict set settings control      $control
@@ -53,11 +61,16 @@ proc loop::align_pass {dir settings} {
     dict set settings stimulus_path align_stimulus.txt
     loop::write_file [file join $dir align_stimulus.txt] [loop::logic_stimulus $settings]
     loop::write_file [file join $dir align.cir] [loop::deck_text $settings]
-    set wall_s [loop::run_ngspice $dir align.cir]
+    set wall_s [loop::run_ngspice $dir align.cir $t_stop]
 
     set values [string trim [loop::read_file [file join $dir align.txt]]]
     if {[llength $values] != 4} {
         error "alignment pass measured '$values'"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "alignment pass measured '$values'"
+        }
     }
     lassign $values t_ref t_div t_first t_last
     set lag_s [expr {$t_div - $t_ref}]
@@ -71,8 +84,8 @@ proc loop::align_pass {dir settings} {
 
 # Trims the fine preset by the measured tank frequency, because a tenth of a
 # femtofarad or a change of integration step moves the tank by a code. The
-# trim shifts DIV from the fine code's load on edge 5 onwards, which the lag
-# takes into account to first order.
+# trim shifts DIV from the fine code's load onwards, which the lag takes into
+# account to first order.
 #
 # Then moves the divider release by whole DCO periods, so the divider starts
 # at the same tank phase, and REF later by less than one DCO period, which
@@ -88,7 +101,7 @@ proc loop::aligned_settings {settings alignment khz_per_fine} {
     if {$fine < 0 || $fine > 255} {
         error "the fine preset trimmed by $trim codes leaves the bank"
     }
-    set t_fine_load [expr {[loop::ref_edge_time $settings $loop::edge_codes_final] \
+    set t_fine_load [expr {[loop::ref_edge_time $settings [loop::edge_codes_final $settings]] \
                            + $loop::clock_to_q_s}]
     set trimmed_hz [expr {$dco_hz - $trim * $hz_per_fine}]
     set lag_s [expr {[dict get $alignment lag_s] + ($dco_hz / $trimmed_hz - 1.0) \
@@ -113,8 +126,9 @@ proc loop::aligned_settings {settings alignment khz_per_fine} {
 
 proc loop::lock_pass {dir settings} {
     set period [dict get $settings period_s]
-    set first  $loop::edge_first_word
-    set last   [expr {$first + $loop::words_total - 1}]
+    set words  [dict get $settings words_total]
+    set first  [loop::edge_first_word $settings]
+    set last   [expr {$first + $words - 1}]
 
     # Conversion of edge n is read at edge n + 1, which is rise n + 2.
     dict set settings title        "Imatra-Lock whole loop, phase step"
@@ -128,11 +142,11 @@ proc loop::lock_pass {dir settings} {
     dict set settings stimulus_path lock_stimulus.txt
     loop::write_file [file join $dir lock_stimulus.txt] [loop::logic_stimulus $settings]
     loop::write_file [file join $dir lock.cir] [loop::deck_text $settings]
-    set wall_s [loop::run_ngspice $dir lock.cir]
+    set wall_s [loop::run_ngspice $dir lock.cir [dict get $settings tstop_s]]
 
     set rows [loop::read_samples [file join $dir samples.txt] [dict get $settings vdd] $period]
-    if {[llength $rows] != $loop::words_total} {
-        error "lock pass sampled [llength $rows] words, not $loop::words_total"
+    if {[llength $rows] != $words} {
+        error "lock pass sampled [llength $rows] words, not $words"
     }
     return [dict create samples [loop::decode_samples $rows [dict get $settings vdd]] \
                         wall_s $wall_s simulated_s [dict get $settings tstop_s]]
@@ -142,16 +156,18 @@ proc loop::lock_pass {dir settings} {
 # Records
 # -----------------------------------------------------------------------------
 
-proc loop::write_records {dir samples} {
+# The gear column is 1 for the words of the acquisition gear's updates,
+# which are the first two words of each of its pairs.
+proc loop::write_records {dir samples acquire_words} {
     set words [open [file join $dir loop_words.txt] w]
     set codes [open [file join $dir loop_codes.txt] w]
-    puts $words "# index  time_ns  word  bubble"
+    puts $words "# index  time_ns  word  bubble  gear"
     puts $codes "# time_ns  fine  coarse"
     set index 0
     foreach sample $samples {
         set time_ns [expr {[dict get $sample time_s] * 1e9}]
-        puts $words [format "%5d  %9.3f  %3d  %d" $index $time_ns \
-            [dict get $sample word] [dict get $sample bubble]]
+        puts $words [format "%5d  %9.3f  %3d  %d  %d" $index $time_ns \
+            [dict get $sample word] [dict get $sample bubble] [expr {$index < $acquire_words}]]
         puts $codes [format "%9.3f  %3d  %2d" $time_ns \
             [dict get $sample fine] [dict get $sample coarse]]
         incr index
@@ -164,10 +180,10 @@ proc loop::write_records {dir samples} {
 # Both passes
 # -----------------------------------------------------------------------------
 
-# settings as for loop::deck_text, less the timing that this procedure sets.
-# Returns the figures with the alignment, run times and sample records.
+# settings as for loop::deck_text, less the timing that this procedure sets,
+# plus alignment_includes, alignment_initial and words_total. Returns the
+# figures with the alignment, run times and sample records.
 proc loop::lock_run {dir settings khz_per_fine} {
-    set period [dict get $settings period_s]
     dict set settings ref_delay_s $loop::first_ref_s
     dict set settings release_s   [loop::ref_edge_time $settings $loop::release_edge]
     dict set settings first_rise  0
@@ -175,12 +191,15 @@ proc loop::lock_run {dir settings khz_per_fine} {
 
     loop::write_spiceinit $dir
     set alignment [loop::align_pass $dir $settings]
+    puts stderr [format "alignment pass: %.0f s, DCO %.5f GHz at the presets, DIV lag %.1f ps" \
+        [dict get $alignment wall_s] [expr {1e-9 / [dict get $alignment dco_period_s]}] \
+        [expr {[dict get $alignment lag_s] * 1e12}]]
     set aligned   [loop::aligned_settings $settings $alignment $khz_per_fine]
     set settings  [dict get $aligned settings]
     set lock      [loop::lock_pass $dir $settings]
 
     set samples [dict get $lock samples]
-    loop::write_records $dir $samples
+    loop::write_records $dir $samples [expr {2 * ([dict get $settings acquire] & 0xff)}]
     set words {}
     set bubbles 0
     foreach sample $samples {

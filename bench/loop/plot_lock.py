@@ -35,7 +35,7 @@ def main():
     arguments = parser.parse_args()
 
     run = pathlib.Path(arguments.run)
-    index, time_ns, word, _ = read_columns(run / "loop_words.txt", 4)
+    index, time_ns, word, _, gear = read_columns(run / "loop_words.txt", 5)
     code_time_ns, fine, coarse = read_columns(run / "loop_codes.txt", 3)
 
     figure, (word_axis, code_axis) = plt.subplots(2, 1, sharex=True, figsize=(7.5, 5.5))
@@ -43,6 +43,10 @@ def main():
     # TDC word
     word_axis.step(time_ns, word, where="post", color="tab:blue")
     word_axis.axhspan(-1, 1, color="tab:green", alpha=0.15, label="|w| <= 1")
+    acquisition = [t for t, g in zip(time_ns, gear) if g > 0]
+    if acquisition:
+        word_axis.axvspan(time_ns[0], time_ns[len(acquisition)], color="tab:orange", alpha=0.12,
+                          label="acquisition gear")
     window_start_ns = time_ns[-32]
     word_axis.axvline(window_start_ns, color="gray", linestyle="--", linewidth=0.8)
     word_axis.text(window_start_ns, max(word) + 0.5, " last 32 words", color="gray", fontsize=8)

@@ -4,7 +4,8 @@
 
 * The centre is set 0.1 % high because trap integration at 2.4 ps steps runs
 * the resonator that much slow, so it sits near 7.68 GHz in the run.
-.subckt dco tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 en vbn vdd vss
+.subckt dco tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2
++ en vbn amp_osc amp_ok vdd vss
 + f_center_ghz=7.6876 coarse_center=32 fine_center=128
 + mhz_per_coarse=20 khz_per_fine=250 amplitude=0.35
 
@@ -38,5 +39,9 @@ btankp tankp_source vss v = v(vdd,vss) + {amplitude}*v(x,vss)*v(en,vss)/v(vdd,vs
 btankn tankn_source vss v = v(vdd,vss) - {amplitude}*v(x,vss)*v(en,vss)/v(vdd,vss)
 rtankp tankp_source tankp 50
 rtankn tankn_source tankn 50
+
+* amplitude flags
+ramp_osc amp_osc vdd 10k
+ramp_ok  amp_ok  vdd 10k
 
 .ends dco

@@ -41,16 +41,30 @@ loop::write_file [file join $dir header.spice] "* typ\n$header\n"
 # Blocks
 # -----------------------------------------------------------------------------
 
+# The alignment deck takes the TDC and replica alignment stand-ins, which
+# hold transistor input loads, when those blocks run as transistors.
 set includes [list [file join $dir header.spice] [file join $root analog top imatra_top.spice]]
+set alignment_includes $includes
 foreach block $loop::blocks {
+    set name [lindex [dict get $loop::block_levels $block] end]
     if {$block in $real} {
-        foreach path [loop::block_files $root $block] {
-            if {$path ni $includes} {
-                lappend includes $path
-            }
-        }
+        set files [loop::block_files $root $block]
     } else {
-        lappend includes [file join $here [lindex [dict get $loop::block_levels $block] end]]
+        set files [list [file join $here $name]]
+    }
+    foreach path $files {
+        if {$path ni $includes} {
+            lappend includes $path
+        }
+    }
+    if {$block in $real && $block ni $loop::alignment_blocks} {
+        set files [concat [list [file join $root bench loop alignment $name]] \
+                          [lrange [loop::block_files $root $block] 1 end]]
+    }
+    foreach path $files {
+        if {$path ni $alignment_includes} {
+            lappend alignment_includes $path
+        }
     }
 }
 
@@ -59,24 +73,32 @@ foreach block $loop::blocks {
 # -----------------------------------------------------------------------------
 
 # The stand-in DCO sits at 7.68 GHz on coarse 32, fine 128, 250 kHz a code.
-set presets [dict create coarse 32 fine 128 khz_per_fine 250]
+set presets [dict create coarse 32 fine 128 khz_per_fine 250 tail 7]
 if {"dco" in $real} {
     set presets $loop::dco_presets_typ
 }
 lassign [loop::gains [dict get $presets khz_per_fine]] kp ki
+set replica $loop::replica_presets_typ
 
 set settings [dict create \
-    includes      $includes \
-    vdd           1.2 \
-    period_s      [expr {1.0 / 240e6}] \
-    preset_state  {0 0 0} \
-    kp            $kp \
-    ki            $ki \
-    preset_fine   [dict get $presets fine] \
-    preset_coarse [dict get $presets coarse] \
-    logic_vvp     [file join $root build logic imatra_logic.vvp] \
-    initial       [loop::initial_state [expr {"replica" in $real}] [expr {"dco" in $real}] 1.2] \
-    tmax_s        $loop::time_step_s]
+    includes           $includes \
+    alignment_includes $alignment_includes \
+    parameters         [dict create vreg_s_preset [dict get $replica supply_s] \
+                                    vreg_f_preset [dict get $replica supply_f]] \
+    vdd                1.2 \
+    period_s           [expr {1.0 / 240e6}] \
+    preset_state       {0 0 0} \
+    kp                 $kp \
+    ki                 $ki \
+    acquire            $loop::acquire_schedule \
+    preset_fine        [dict get $presets fine] \
+    preset_coarse      [dict get $presets coarse] \
+    preset_tail        [dict get $presets tail] \
+    logic_vvp          [file join $root build logic imatra_logic.vvp] \
+    initial            [loop::initial_state [expr {"replica" in $real}] [expr {"dco" in $real}] 1.2] \
+    alignment_initial  [loop::initial_state 0 [expr {"dco" in $real}] 1.2] \
+    words_total        [loop::words_total $loop::settling_words] \
+    tmax_s             $loop::time_step_s]
 
 set result [loop::lock_run $dir $settings [dict get $presets khz_per_fine]]
 dict for {name value} [dict get $result figures] {
