@@ -10,6 +10,7 @@ Imatra-Lock DCO tuning sweep
 
 .param coarse_code = 0
 .param fine_code   = 0
+.param tail_code   = 3
 .func  bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
 * -----------------------------------------------------------------------------
@@ -65,15 +66,28 @@ rf7  f7_src  f7  500
 * DCO and its load
 * -----------------------------------------------------------------------------
 
-xdco  tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 en vbn vdd_dco 0  dco
+* tail code 3, the tuning bench's trim at the typical corner
+vt0  t0_src  0  {vdd*bit(tail_code,0)}
+vt1  t1_src  0  {vdd*bit(tail_code,1)}
+vt2  t2_src  0  {vdd*bit(tail_code,2)}
+rt0  t0_src  t0  500
+rt1  t1_src  t1  500
+rt2  t2_src  t2  500
 
-* divider, running, so its first stage loads the tank
-xdiv  tankp tankn div out2p out2n en 0 0 0 en vbn vdd 0  divider
+xdco  tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 en vbn
++     amp_osc amp_ok vdd_dco 0  dco
 
-* kick start
-.ic v(tankp)={vdd+0.1} v(tankn)={vdd-0.1}
+* divider, running, so its first stage loads the tank, held in reset at the
+* operating point because its divide-by-four has no DC state while it runs
+vreset  reset_src  0  pulse(0 {vdd} 50p 30p 30p 1 2)
+rreset  reset_src  rst_n  500
+xdiv  tankp tankn div out2p out2n rst_n 0 0 0 en vbn vdd 0  divider
 
-.save v(tankp) v(tankn) v(xdco.xcore.sink) i(vdco)
+* A small kick, because an .ic on the tank also sets the coil's current.
+.ic v(tankp)={vdd+0.02} v(tankn)={vdd-0.02}
+.nodeset v(xdco.xcore.basep)={vdd} v(xdco.xcore.basen)={vdd} v(xdco.xcore.tail)=0.35
+
+.save v(tankp) v(tankn) i(vdco)
 .tran 2.4p 11.5n 0 2.4p
 
 * -----------------------------------------------------------------------------
