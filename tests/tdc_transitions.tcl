@@ -93,5 +93,76 @@ expect_error "swapped sign" {transitions::figures $swapped $tref_ps} "*reads 0*a
 set low_only [lrange [lsort -real -index 0 $record] 0 20]
 expect_error "missing window" {transitions::figures $low_only $tref_ps} "*q14 does not change*"
 
+# -----------------------------------------------------------------------------
+# Transitions blurred by the replica
+# -----------------------------------------------------------------------------
+
+# q0 of a measured record: 1 at -76.969 ps, 0 at -76.000 ps, 1 above. Cuts
+# below and above the pair cost one conversion each, so the transition lies
+# midway between them, with both conversions on their wrong side.
+set blurred {{-78.978 000000000000000} {-77.946 000000000000000} {-76.969 100000000000000}
+             {-76.000 000000000000000} {-75.051 100000000000000} {-73.990 100000000000000}}
+expect_near "blurred transition" [transitions::locate $blurred 0] [expr {(-77.946 - 76.969 - 76.000 - 75.051) / 4.0}] 1e-9
+expect_near "blurred, reversed" [transitions::locate [lreverse $blurred] 0] [expr {(-77.946 - 76.969 - 76.000 - 75.051) / 4.0}] 1e-9
+expect_near "blurred disagreement" [transitions::disagreements $blurred {0}] 2
+expect_near "clean sweep disagreement" [transitions::disagreements $record {0 7 14}] 0
+set wide {{-80 000000000000000} {-79 100000000000000} {-76 000000000000000} {-75 100000000000000}}
+expect_error "disagreement wider than the band" {transitions::locate $wide 0} "*q0 reads 0 at -76 ps after reading 1 at -79 ps*"
+
+# -----------------------------------------------------------------------------
+# Even and odd split
+# -----------------------------------------------------------------------------
+
+# Transitions at -91.5 + 13 k ps with every even one 3 ps late: a step of
+# 13 ps and a split of 3/13.
+set shifted [transitions::parse_record [read_case tdc_sweep_split.txt]]
+set found [transitions::thresholds $shifted {0 6 7 8 9 14}]
+expect_near "split transition q6" [dict get $found 6] [expr {-91.5 + 78 + 3}]
+expect_near "split transition q7" [dict get $found 7] [expr {-91.5 + 91}]
+set fit [transitions::even_odd_split $found]
+expect_near "split step"  [dict get $fit step_ps] 13.0 1e-9
+expect_near "split shift" [dict get $fit shift_ps] 3.0 1e-9
+expect_near "split"       [dict get $fit split_lsb] [expr {3.0 / 13.0}] 1e-9
+
+# The same transitions listed from the last bit to the first.
+set backwards [dict create]
+foreach bit [lreverse [dict keys $found]] {
+    dict set backwards $bit [dict get $found $bit]
+}
+expect_near "split, reversed order" [dict get [transitions::even_odd_split $backwards] split_lsb] [expr {3.0 / 13.0}] 1e-9
+
+# Odd transitions late instead: the sign turns over.
+set late_odd [dict create]
+foreach bit {0 1 2 3 4 5} {
+    dict set late_odd $bit [expr {10.0 * $bit + ($bit % 2 ? 4.0 : 0.0)}]
+}
+expect_near "split of late odd bits" [dict get [transitions::even_odd_split $late_odd] split_lsb] -0.4 1e-9
+
+# The window figures of the shifted sweep see no bubble.
+incr checks
+if {[transitions::bubbles $shifted] != 0} {
+    puts "FAIL bubbles in the shifted sweep: [transitions::bubbles $shifted]"
+    incr failures
+}
+
+expect_error "split without even bits" {transitions::even_odd_split {1 -78.5 3 -52.5 5 -26.5}} "*two even and two odd*"
+expect_error "split with a word"       {transitions::even_odd_split {0 -88.5 1 x 2 -62.5 3 -52.5}} "*not a number*"
+expect_error "split with a bad bit"    {transitions::even_odd_split {0 -88.5 one -78.5 2 -62.5 3 -52.5}} "*not a bit number*"
+expect_error "split falling"           {transitions::even_odd_split {0 40 1 30 2 20 3 10}} "*do not rise*"
+expect_error "threshold never reached" {transitions::thresholds $low_only {0 14}} "*q14 does not change*"
+
+# -----------------------------------------------------------------------------
+# Line against ring
+# -----------------------------------------------------------------------------
+
+# Fourteen stages of 125 ps against a 17-cell ring of 122.5 ps cells.
+set ring_period [expr {34 * 122.5e-12}]
+expect_near "line against ring" [transitions::line_ring_pct 1.0e-9 [expr {1.0e-9 + 14 * 125e-12}] 14 $ring_period 17] \
+    [expr {100.0 * (125.0 / 122.5 - 1.0)}] 1e-9
+expect_near "line against a 19-cell ring" [transitions::line_ring_pct 0 [expr {14 * 109.6e-12}] 14 [expr {38 * 109.6e-12}] 19] 0.0 1e-9
+expect_error "line taps swapped" {transitions::line_ring_pct 2.75e-9 1.0e-9 14 $ring_period 17} "*does not follow*"
+expect_error "line without period" {transitions::line_ring_pct 1.0e-9 2.75e-9 14 0 17} "*period*"
+expect_error "line crossing missing" {transitions::line_ring_pct {} 2.75e-9 14 $ring_period 17} "*not a number*"
+
 puts "tdc_transitions: $checks checks, $failures failed"
 exit [expr {$failures > 0}]

@@ -4,236 +4,292 @@ K {}
 V {}
 S {}
 E {}
-T {============================================================
-replica_ring17.sch      17-cell replica ring with line tap loads
-============================================================} -600 -660 0 0 0.3 0.3 {}
-C {opin.sym} -600 -400 0 0 {name=p1 lab=tap}
-C {opin.sym} -600 -370 0 0 {name=p2 lab=tap_b}
-C {iopin.sym} -600 -340 0 0 {name=p3 lab=vreg}
-C {iopin.sym} -600 -310 0 0 {name=p4 lab=vss}
-T {MOS junction areas are left at 0 so the kit computes them from w (pre_layout=1).} -600 -600 0 0 0.2 0.2 {}
-T {Every node carries the load of a line tap, so the locked cell delay is the line's.} -600 -560 0 0 0.2 0.2 {}
-T {The load copies hold their PMOS on the ring rail, close to the 0.7 to 0.9 V arbiter rail they see in the lines.} -600 -520 0 0 0.2 0.2 {}
+T {=============================================================================
+replica_ring17.sch      17-cell replica ring, each node loaded as a line tap
+=============================================================================} -700 -700 0 0 0.3 0.3 {}
+T {Every node carries the next cell, a tap buffer whose output is left open and 5 fF of wire,} -700 -260 0 0 0.2 0.2 {}
+T {exactly the load of a line tap, so the locked cell delay is the line cell delay.} -700 -230 0 0 0.2 0.2 {}
+T {line cell} 0 60 0 0 0.2 0.2 {}
+T {tap buffer, output open} 160 220 0 0 0.2 0.2 {}
+T {5 fF: wire of a line tap} 160 330 0 0 0.2 0.2 {}
+N 0 -120 0 -40 {}
+N 0 40 0 420 {}
+N 40 0 120 0 {}
+N 120 0 200 0 {}
+N 120 0 120 160 {}
+N 120 160 120 260 {}
+N 120 320 120 420 {}
+N 240 -120 240 -40 {}
+N 240 40 240 420 {}
+N 280 0 360 0 {}
+N 360 0 440 0 {}
+N 360 0 360 160 {}
+N 360 160 360 260 {}
+N 360 320 360 420 {}
+N 480 -120 480 -40 {}
+N 480 40 480 420 {}
+N 520 0 600 0 {}
+N 600 0 680 0 {}
+N 600 0 600 160 {}
+N 600 160 600 260 {}
+N 600 320 600 420 {}
+N 720 -120 720 -40 {}
+N 720 40 720 420 {}
+N 760 0 840 0 {}
+N 840 0 920 0 {}
+N 840 0 840 160 {}
+N 840 160 840 260 {}
+N 840 320 840 420 {}
+N 960 -120 960 -40 {}
+N 960 40 960 420 {}
+N 1000 0 1080 0 {}
+N 1080 0 1160 0 {}
+N 1080 0 1080 160 {}
+N 1080 160 1080 260 {}
+N 1080 320 1080 420 {}
+N 1200 -120 1200 -40 {}
+N 1200 40 1200 420 {}
+N 1240 0 1320 0 {}
+N 1320 0 1400 0 {}
+N 1320 0 1320 160 {}
+N 1320 160 1320 260 {}
+N 1320 320 1320 420 {}
+N 1440 -120 1440 -40 {}
+N 1440 40 1440 420 {}
+N 1480 0 1560 0 {}
+N 1560 0 1640 0 {}
+N 1560 0 1560 160 {}
+N 1560 160 1560 260 {}
+N 1560 320 1560 420 {}
+N 1680 -120 1680 -40 {}
+N 1680 40 1680 420 {}
+N 1720 0 1800 0 {}
+N 1800 0 1880 0 {}
+N 1800 0 1800 160 {}
+N 1800 160 1800 260 {}
+N 1800 320 1800 420 {}
+N 1920 -120 1920 -40 {}
+N 1920 40 1920 420 {}
+N 1960 0 2040 0 {}
+N 2040 0 2120 0 {}
+N 2040 0 2040 160 {}
+N 2040 160 2040 260 {}
+N 2040 320 2040 420 {}
+N 2160 -120 2160 -40 {}
+N 2160 40 2160 420 {}
+N 2200 0 2280 0 {}
+N 2280 0 2360 0 {}
+N 2280 0 2280 160 {}
+N 2280 160 2280 260 {}
+N 2280 320 2280 420 {}
+N 2400 -120 2400 -40 {}
+N 2400 40 2400 420 {}
+N 2440 0 2520 0 {}
+N 2520 0 2600 0 {}
+N 2520 0 2520 160 {}
+N 2520 160 2520 260 {}
+N 2520 320 2520 420 {}
+N 2640 -120 2640 -40 {}
+N 2640 40 2640 420 {}
+N 2680 0 2760 0 {}
+N 2760 0 2840 0 {}
+N 2760 0 2760 160 {}
+N 2760 160 2760 260 {}
+N 2760 320 2760 420 {}
+N 2880 -120 2880 -40 {}
+N 2880 40 2880 420 {}
+N 2920 0 3000 0 {}
+N 3000 0 3080 0 {}
+N 3000 0 3000 160 {}
+N 3000 160 3000 260 {}
+N 3000 320 3000 420 {}
+N 3120 -120 3120 -40 {}
+N 3120 40 3120 420 {}
+N 3160 0 3240 0 {}
+N 3240 0 3320 0 {}
+N 3240 0 3240 160 {}
+N 3240 160 3240 260 {}
+N 3240 320 3240 420 {}
+N 3360 -120 3360 -40 {}
+N 3360 40 3360 420 {}
+N 3400 0 3480 0 {}
+N 3480 0 3560 0 {}
+N 3480 0 3480 160 {}
+N 3480 160 3480 260 {}
+N 3480 320 3480 420 {}
+N 3600 -120 3600 -40 {}
+N 3600 40 3600 420 {}
+N 3640 0 3720 0 {}
+N 3720 0 3800 0 {}
+N 3720 0 3720 160 {}
+N 3720 160 3720 260 {}
+N 3720 320 3720 420 {}
+N 3840 -120 3840 -40 {}
+N 3840 40 3840 420 {}
+N 3880 0 3960 0 {}
+N 3960 -200 3960 0 {}
+N -120 -200 3960 -200 {}
+N -120 -200 -120 0 {}
+N -120 0 -40 0 {}
+N 3960 0 3960 160 {}
+N 3960 160 3960 260 {}
+N 3960 320 3960 420 {}
+N -60 -120 0 -120 {}
+N 0 -120 240 -120 {}
+N 240 -120 480 -120 {}
+N 480 -120 720 -120 {}
+N 720 -120 960 -120 {}
+N 960 -120 1200 -120 {}
+N 1200 -120 1440 -120 {}
+N 1440 -120 1680 -120 {}
+N 1680 -120 1920 -120 {}
+N 1920 -120 2160 -120 {}
+N 2160 -120 2400 -120 {}
+N 2400 -120 2640 -120 {}
+N 2640 -120 2880 -120 {}
+N 2880 -120 3120 -120 {}
+N 3120 -120 3360 -120 {}
+N 3360 -120 3600 -120 {}
+N 3600 -120 3840 -120 {}
+N -60 420 0 420 {}
+N 0 420 120 420 {}
+N 120 420 240 420 {}
+N 240 420 360 420 {}
+N 360 420 480 420 {}
+N 480 420 600 420 {}
+N 600 420 720 420 {}
+N 720 420 840 420 {}
+N 840 420 960 420 {}
+N 960 420 1080 420 {}
+N 1080 420 1200 420 {}
+N 1200 420 1320 420 {}
+N 1320 420 1440 420 {}
+N 1440 420 1560 420 {}
+N 1560 420 1680 420 {}
+N 1680 420 1800 420 {}
+N 1800 420 1920 420 {}
+N 1920 420 2040 420 {}
+N 2040 420 2160 420 {}
+N 2160 420 2280 420 {}
+N 2280 420 2400 420 {}
+N 2400 420 2520 420 {}
+N 2520 420 2640 420 {}
+N 2640 420 2760 420 {}
+N 2760 420 2880 420 {}
+N 2880 420 3000 420 {}
+N 3000 420 3120 420 {}
+N 3120 420 3240 420 {}
+N 3240 420 3360 420 {}
+N 3360 420 3480 420 {}
+N 3480 420 3600 420 {}
+N 3600 420 3720 420 {}
+N 3720 420 3840 420 {}
+N 3840 420 3960 420 {}
+C {opin.sym} -700 -400 0 0 {name=p1 lab=tap}
+C {opin.sym} -700 -370 0 0 {name=p2 lab=tap_b}
+C {iopin.sym} -700 -340 0 0 {name=p3 lab=vreg}
+C {iopin.sym} -700 -310 0 0 {name=p4 lab=vss}
 C {analog/replica/tdc_cell_ref.sym} 0 0 0 0 {name=x0}
-C {lab_pin.sym} -40 0 0 0 {name=l100 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 40 0 0 0 {name=l101 sig_type=std_logic lab=tap_b}
-C {lab_pin.sym} 0 -40 0 0 {name=l102 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 0 40 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {line cell} 40 70 0 0 0.2 0.2 {}
-C {analog/replica/tdc_cell_ref.sym} 500 0 0 0 {name=x1}
-C {lab_pin.sym} 460 0 0 0 {name=l104 sig_type=std_logic lab=tap_b}
-C {lab_pin.sym} 540 0 0 0 {name=l105 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 500 -40 0 0 {name=l106 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 40 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 1000 0 0 0 {name=x2}
-C {lab_pin.sym} 960 0 0 0 {name=l108 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1040 0 0 0 {name=l109 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1000 -40 0 0 {name=l110 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1000 40 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 1500 0 0 0 {name=x3}
-C {lab_pin.sym} 1460 0 0 0 {name=l112 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1540 0 0 0 {name=l113 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 1500 -40 0 0 {name=l114 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1500 40 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 2000 0 0 0 {name=x4}
-C {lab_pin.sym} 1960 0 0 0 {name=l116 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 2040 0 0 0 {name=l117 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 2000 -40 0 0 {name=l118 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2000 40 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 2500 0 0 0 {name=x5}
-C {lab_pin.sym} 2460 0 0 0 {name=l120 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 2540 0 0 0 {name=l121 sig_type=std_logic lab=n6}
-C {lab_pin.sym} 2500 -40 0 0 {name=l122 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2500 40 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 0 300 0 0 {name=x6}
-C {lab_pin.sym} -40 300 0 0 {name=l124 sig_type=std_logic lab=n6}
-C {lab_pin.sym} 40 300 0 0 {name=l125 sig_type=std_logic lab=n7}
-C {lab_pin.sym} 0 260 0 0 {name=l126 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 0 340 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 500 300 0 0 {name=x7}
-C {lab_pin.sym} 460 300 0 0 {name=l128 sig_type=std_logic lab=n7}
-C {lab_pin.sym} 540 300 0 0 {name=l129 sig_type=std_logic lab=n8}
-C {lab_pin.sym} 500 260 0 0 {name=l130 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 340 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 1000 300 0 0 {name=x8}
-C {lab_pin.sym} 960 300 0 0 {name=l132 sig_type=std_logic lab=n8}
-C {lab_pin.sym} 1040 300 0 0 {name=l133 sig_type=std_logic lab=n9}
-C {lab_pin.sym} 1000 260 0 0 {name=l134 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1000 340 0 0 {name=l135 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 1500 300 0 0 {name=x9}
-C {lab_pin.sym} 1460 300 0 0 {name=l136 sig_type=std_logic lab=n9}
-C {lab_pin.sym} 1540 300 0 0 {name=l137 sig_type=std_logic lab=n10}
-C {lab_pin.sym} 1500 260 0 0 {name=l138 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1500 340 0 0 {name=l139 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 2000 300 0 0 {name=x10}
-C {lab_pin.sym} 1960 300 0 0 {name=l140 sig_type=std_logic lab=n10}
-C {lab_pin.sym} 2040 300 0 0 {name=l141 sig_type=std_logic lab=n11}
-C {lab_pin.sym} 2000 260 0 0 {name=l142 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2000 340 0 0 {name=l143 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 2500 300 0 0 {name=x11}
-C {lab_pin.sym} 2460 300 0 0 {name=l144 sig_type=std_logic lab=n11}
-C {lab_pin.sym} 2540 300 0 0 {name=l145 sig_type=std_logic lab=n12}
-C {lab_pin.sym} 2500 260 0 0 {name=l146 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2500 340 0 0 {name=l147 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 0 600 0 0 {name=x12}
-C {lab_pin.sym} -40 600 0 0 {name=l148 sig_type=std_logic lab=n12}
-C {lab_pin.sym} 40 600 0 0 {name=l149 sig_type=std_logic lab=n13}
-C {lab_pin.sym} 0 560 0 0 {name=l150 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 0 640 0 0 {name=l151 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 500 600 0 0 {name=x13}
-C {lab_pin.sym} 460 600 0 0 {name=l152 sig_type=std_logic lab=n13}
-C {lab_pin.sym} 540 600 0 0 {name=l153 sig_type=std_logic lab=n14}
-C {lab_pin.sym} 500 560 0 0 {name=l154 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 640 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 1000 600 0 0 {name=x14}
-C {lab_pin.sym} 960 600 0 0 {name=l156 sig_type=std_logic lab=n14}
-C {lab_pin.sym} 1040 600 0 0 {name=l157 sig_type=std_logic lab=n15}
-C {lab_pin.sym} 1000 560 0 0 {name=l158 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1000 640 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 1500 600 0 0 {name=x15}
-C {lab_pin.sym} 1460 600 0 0 {name=l160 sig_type=std_logic lab=n15}
-C {lab_pin.sym} 1540 600 0 0 {name=l161 sig_type=std_logic lab=n16}
-C {lab_pin.sym} 1500 560 0 0 {name=l162 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1500 640 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_cell_ref.sym} 2000 600 0 0 {name=x16}
-C {lab_pin.sym} 1960 600 0 0 {name=l164 sig_type=std_logic lab=n16}
-C {lab_pin.sym} 2040 600 0 0 {name=l165 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 2000 560 0 0 {name=l166 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2000 640 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {analog/replica/tdc_load_ref.sym} 2500 600 0 0 {name=xload0}
-C {lab_pin.sym} 2460 600 0 0 {name=l168 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 2500 560 0 0 {name=l169 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2500 640 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {arbiter input copy, its PMOS on the ring rail} 2540 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l171 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 0 930 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {5 fF: wire load of a line tap} 40 970 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 500 900 0 0 {name=xload1}
-C {lab_pin.sym} 460 900 0 0 {name=l173 sig_type=std_logic lab=tap_b}
-C {lab_pin.sym} 500 860 0 0 {name=l174 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 940 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 0 {name=l176 sig_type=std_logic lab=tap_b}
-C {lab_pin.sym} 1000 930 0 0 {name=l177 sig_type=std_logic lab=vss}
-T {tap wire load} 1040 970 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 1500 900 0 0 {name=xload2}
-C {lab_pin.sym} 1460 900 0 0 {name=l178 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1500 860 0 0 {name=l179 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1500 940 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 900 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 870 0 0 {name=l181 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2000 930 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {tap wire load} 2040 970 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 2500 900 0 0 {name=xload3}
-C {lab_pin.sym} 2460 900 0 0 {name=l183 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2500 860 0 0 {name=l184 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2500 940 0 0 {name=l185 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l186 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 0 1230 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {tap wire load} 40 1270 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 500 1200 0 0 {name=xload4}
-C {lab_pin.sym} 460 1200 0 0 {name=l188 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 500 1160 0 0 {name=l189 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 1240 0 0 {name=l190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 0 {name=l191 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 1000 1230 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {tap wire load} 1040 1270 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 1500 1200 0 0 {name=xload5}
-C {lab_pin.sym} 1460 1200 0 0 {name=l193 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 1500 1160 0 0 {name=l194 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1500 1240 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 1170 0 0 {name=l196 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 2000 1230 0 0 {name=l197 sig_type=std_logic lab=vss}
-T {tap wire load} 2040 1270 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 2500 1200 0 0 {name=xload6}
-C {lab_pin.sym} 2460 1200 0 0 {name=l198 sig_type=std_logic lab=n6}
-C {lab_pin.sym} 2500 1160 0 0 {name=l199 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2500 1240 0 0 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l201 sig_type=std_logic lab=n6}
-C {lab_pin.sym} 0 1530 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {tap wire load} 40 1570 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 500 1500 0 0 {name=xload7}
-C {lab_pin.sym} 460 1500 0 0 {name=l203 sig_type=std_logic lab=n7}
-C {lab_pin.sym} 500 1460 0 0 {name=l204 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 1540 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 1470 0 0 {name=l206 sig_type=std_logic lab=n7}
-C {lab_pin.sym} 1000 1530 0 0 {name=l207 sig_type=std_logic lab=vss}
-T {tap wire load} 1040 1570 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 1500 1500 0 0 {name=xload8}
-C {lab_pin.sym} 1460 1500 0 0 {name=l208 sig_type=std_logic lab=n8}
-C {lab_pin.sym} 1500 1460 0 0 {name=l209 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1500 1540 0 0 {name=l210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 0 {name=l211 sig_type=std_logic lab=n8}
-C {lab_pin.sym} 2000 1530 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {tap wire load} 2040 1570 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 2500 1500 0 0 {name=xload9}
-C {lab_pin.sym} 2460 1500 0 0 {name=l213 sig_type=std_logic lab=n9}
-C {lab_pin.sym} 2500 1460 0 0 {name=l214 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2500 1540 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l216 sig_type=std_logic lab=n9}
-C {lab_pin.sym} 0 1830 0 0 {name=l217 sig_type=std_logic lab=vss}
-T {tap wire load} 40 1870 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 500 1800 0 0 {name=xload10}
-C {lab_pin.sym} 460 1800 0 0 {name=l218 sig_type=std_logic lab=n10}
-C {lab_pin.sym} 500 1760 0 0 {name=l219 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 1840 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1800 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 1770 0 0 {name=l221 sig_type=std_logic lab=n10}
-C {lab_pin.sym} 1000 1830 0 0 {name=l222 sig_type=std_logic lab=vss}
-T {tap wire load} 1040 1870 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 1500 1800 0 0 {name=xload11}
-C {lab_pin.sym} 1460 1800 0 0 {name=l223 sig_type=std_logic lab=n11}
-C {lab_pin.sym} 1500 1760 0 0 {name=l224 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1500 1840 0 0 {name=l225 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1800 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 1770 0 0 {name=l226 sig_type=std_logic lab=n11}
-C {lab_pin.sym} 2000 1830 0 0 {name=l227 sig_type=std_logic lab=vss}
-T {tap wire load} 2040 1870 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 2500 1800 0 0 {name=xload12}
-C {lab_pin.sym} 2460 1800 0 0 {name=l228 sig_type=std_logic lab=n12}
-C {lab_pin.sym} 2500 1760 0 0 {name=l229 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2500 1840 0 0 {name=l230 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l231 sig_type=std_logic lab=n12}
-C {lab_pin.sym} 0 2130 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {tap wire load} 40 2170 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 500 2100 0 0 {name=xload13}
-C {lab_pin.sym} 460 2100 0 0 {name=l233 sig_type=std_logic lab=n13}
-C {lab_pin.sym} 500 2060 0 0 {name=l234 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 2140 0 0 {name=l235 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2100 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 2070 0 0 {name=l236 sig_type=std_logic lab=n13}
-C {lab_pin.sym} 1000 2130 0 0 {name=l237 sig_type=std_logic lab=vss}
-T {tap wire load} 1040 2170 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 1500 2100 0 0 {name=xload14}
-C {lab_pin.sym} 1460 2100 0 0 {name=l238 sig_type=std_logic lab=n14}
-C {lab_pin.sym} 1500 2060 0 0 {name=l239 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 1500 2140 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 0 {name=l241 sig_type=std_logic lab=n14}
-C {lab_pin.sym} 2000 2130 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {tap wire load} 2040 2170 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 2500 2100 0 0 {name=xload15}
-C {lab_pin.sym} 2460 2100 0 0 {name=l243 sig_type=std_logic lab=n15}
-C {lab_pin.sym} 2500 2060 0 0 {name=l244 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 2500 2140 0 0 {name=l245 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 0 {name=l246 sig_type=std_logic lab=n15}
-C {lab_pin.sym} 0 2430 0 0 {name=l247 sig_type=std_logic lab=vss}
-T {tap wire load} 40 2470 0 0 0.2 0.2 {}
-C {analog/replica/tdc_load_ref.sym} 500 2400 0 0 {name=xload16}
-C {lab_pin.sym} 460 2400 0 0 {name=l248 sig_type=std_logic lab=n16}
-C {lab_pin.sym} 500 2360 0 0 {name=l249 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 500 2440 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2400 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 2370 0 0 {name=l251 sig_type=std_logic lab=n16}
-C {lab_pin.sym} 1000 2430 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {tap wire load} 1040 2470 0 0 0.2 0.2 {}
+C {analog/replica/tdc_tap_ref.sym} 160 160 0 0 {name=xtap1}
+C {lab_pin.sym} 160 120 0 1 {name=l5 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 160 200 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 120 290 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 120 0 0 0 {name=l7 sig_type=std_logic lab=tap_b}
+C {analog/replica/tdc_cell_ref.sym} 240 0 0 0 {name=x1}
+C {analog/replica/tdc_tap_ref.sym} 400 160 0 0 {name=xtap2}
+C {lab_pin.sym} 400 120 0 1 {name=l8 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 400 200 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 290 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 0 0 0 {name=l10 sig_type=std_logic lab=n2}
+C {analog/replica/tdc_cell_ref.sym} 480 0 0 0 {name=x2}
+C {analog/replica/tdc_tap_ref.sym} 640 160 0 0 {name=xtap3}
+C {lab_pin.sym} 640 120 0 1 {name=l11 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 640 200 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 290 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 0 0 0 {name=l13 sig_type=std_logic lab=n3}
+C {analog/replica/tdc_cell_ref.sym} 720 0 0 0 {name=x3}
+C {analog/replica/tdc_tap_ref.sym} 880 160 0 0 {name=xtap4}
+C {lab_pin.sym} 880 120 0 1 {name=l14 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 880 200 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 840 290 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 0 0 0 {name=l16 sig_type=std_logic lab=n4}
+C {analog/replica/tdc_cell_ref.sym} 960 0 0 0 {name=x4}
+C {analog/replica/tdc_tap_ref.sym} 1120 160 0 0 {name=xtap5}
+C {lab_pin.sym} 1120 120 0 1 {name=l17 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 1120 200 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 290 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 0 0 0 {name=l19 sig_type=std_logic lab=n5}
+C {analog/replica/tdc_cell_ref.sym} 1200 0 0 0 {name=x5}
+C {analog/replica/tdc_tap_ref.sym} 1360 160 0 0 {name=xtap6}
+C {lab_pin.sym} 1360 120 0 1 {name=l20 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 1360 200 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1320 290 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1320 0 0 0 {name=l22 sig_type=std_logic lab=n6}
+C {analog/replica/tdc_cell_ref.sym} 1440 0 0 0 {name=x6}
+C {analog/replica/tdc_tap_ref.sym} 1600 160 0 0 {name=xtap7}
+C {lab_pin.sym} 1600 120 0 1 {name=l23 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 1600 200 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 290 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1560 0 0 0 {name=l25 sig_type=std_logic lab=n7}
+C {analog/replica/tdc_cell_ref.sym} 1680 0 0 0 {name=x7}
+C {analog/replica/tdc_tap_ref.sym} 1840 160 0 0 {name=xtap8}
+C {lab_pin.sym} 1840 120 0 1 {name=l26 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 1840 200 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 290 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 0 0 0 {name=l28 sig_type=std_logic lab=n8}
+C {analog/replica/tdc_cell_ref.sym} 1920 0 0 0 {name=x8}
+C {analog/replica/tdc_tap_ref.sym} 2080 160 0 0 {name=xtap9}
+C {lab_pin.sym} 2080 120 0 1 {name=l29 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 2080 200 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2040 290 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2040 0 0 0 {name=l31 sig_type=std_logic lab=n9}
+C {analog/replica/tdc_cell_ref.sym} 2160 0 0 0 {name=x9}
+C {analog/replica/tdc_tap_ref.sym} 2320 160 0 0 {name=xtap10}
+C {lab_pin.sym} 2320 120 0 1 {name=l32 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 2320 200 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2280 290 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2280 0 0 0 {name=l34 sig_type=std_logic lab=n10}
+C {analog/replica/tdc_cell_ref.sym} 2400 0 0 0 {name=x10}
+C {analog/replica/tdc_tap_ref.sym} 2560 160 0 0 {name=xtap11}
+C {lab_pin.sym} 2560 120 0 1 {name=l35 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 2560 200 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2520 290 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2520 0 0 0 {name=l37 sig_type=std_logic lab=n11}
+C {analog/replica/tdc_cell_ref.sym} 2640 0 0 0 {name=x11}
+C {analog/replica/tdc_tap_ref.sym} 2800 160 0 0 {name=xtap12}
+C {lab_pin.sym} 2800 120 0 1 {name=l38 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 2800 200 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2760 290 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2760 0 0 0 {name=l40 sig_type=std_logic lab=n12}
+C {analog/replica/tdc_cell_ref.sym} 2880 0 0 0 {name=x12}
+C {analog/replica/tdc_tap_ref.sym} 3040 160 0 0 {name=xtap13}
+C {lab_pin.sym} 3040 120 0 1 {name=l41 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 3040 200 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 290 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3000 0 0 0 {name=l43 sig_type=std_logic lab=n13}
+C {analog/replica/tdc_cell_ref.sym} 3120 0 0 0 {name=x13}
+C {analog/replica/tdc_tap_ref.sym} 3280 160 0 0 {name=xtap14}
+C {lab_pin.sym} 3280 120 0 1 {name=l44 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 3280 200 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3240 290 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3240 0 0 0 {name=l46 sig_type=std_logic lab=n14}
+C {analog/replica/tdc_cell_ref.sym} 3360 0 0 0 {name=x14}
+C {analog/replica/tdc_tap_ref.sym} 3520 160 0 0 {name=xtap15}
+C {lab_pin.sym} 3520 120 0 1 {name=l47 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 3520 200 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3480 290 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3480 0 0 0 {name=l49 sig_type=std_logic lab=n15}
+C {analog/replica/tdc_cell_ref.sym} 3600 0 0 0 {name=x15}
+C {analog/replica/tdc_tap_ref.sym} 3760 160 0 0 {name=xtap16}
+C {lab_pin.sym} 3760 120 0 1 {name=l50 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 3760 200 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3720 290 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3720 0 0 0 {name=l52 sig_type=std_logic lab=n16}
+C {analog/replica/tdc_cell_ref.sym} 3840 0 0 0 {name=x16}
+C {analog/replica/tdc_tap_ref.sym} 4000 160 0 0 {name=xtap0}
+C {lab_pin.sym} 4000 120 0 1 {name=l53 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 4000 200 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3960 290 0 0 {name=C0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3960 -200 0 0 {name=l55 sig_type=std_logic lab=tap}
+C {lab_pin.sym} -60 -120 0 0 {name=l56 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} -60 420 0 0 {name=l57 sig_type=std_logic lab=vss}

@@ -12,6 +12,10 @@ xrail        en      varb    vdd     vss     tdc_rail
 xentry_s     ref     en      s_e     vreg_s  vss     tdc_entry
 xentry_f     div     en      f_e     vreg_f  vss     tdc_entry
 
+* Nine slow cells against eleven fast ones give 8 steps, of which the tap
+* buffers and arbiters take back about 1.3, so that zero phase error falls
+* within half a step of arbiter 7.
+
 * -----------------------------------------------------------------------------
 * Slow offset chain and line
 * -----------------------------------------------------------------------------
@@ -25,8 +29,7 @@ xs_off5      s_o4    s_o5    vreg_s  vss     tdc_cell
 xs_off6      s_o5    s_o6    vreg_s  vss     tdc_cell
 xs_off7      s_o6    s_o7    vreg_s  vss     tdc_cell
 xs_off8      s_o7    s_o8    vreg_s  vss     tdc_cell
-xs_off9      s_o8    s_o9    vreg_s  vss     tdc_cell
-xs_off10     s_o9    s_t0    vreg_s  vss     tdc_cell
+xs_off9      s_o8    s_t0    vreg_s  vss     tdc_cell
 
 * line stages
 xs_line1     s_t0    s_t1    vreg_s  vss     tdc_cell
@@ -47,18 +50,31 @@ xs_line14    s_t13   s_t14   vreg_s  vss     tdc_cell
 * Tap 14 drives one more cell so that the last stage carries a full load.
 xs_end       s_t14   s_end   vreg_s  vss     tdc_cell
 
-* Offset nodes carry a copy of the arbiter input, so offset cells switch
-* like line cells.
-xs_load_e    s_e     varb    vss     tdc_load
-xs_load_o1   s_o1    varb    vss     tdc_load
-xs_load_o2   s_o2    varb    vss     tdc_load
-xs_load_o3   s_o3    varb    vss     tdc_load
-xs_load_o4   s_o4    varb    vss     tdc_load
-xs_load_o5   s_o5    varb    vss     tdc_load
-xs_load_o6   s_o6    varb    vss     tdc_load
-xs_load_o7   s_o7    varb    vss     tdc_load
-xs_load_o8   s_o8    varb    vss     tdc_load
-xs_load_o9   s_o9    varb    vss     tdc_load
+* tap buffers, open on the offset nodes as on the ring nodes
+xs_tap_e     s_e     s_e_b   vreg_s  vss     tdc_tap
+xs_tap_o1    s_o1    s_o1_b  vreg_s  vss     tdc_tap
+xs_tap_o2    s_o2    s_o2_b  vreg_s  vss     tdc_tap
+xs_tap_o3    s_o3    s_o3_b  vreg_s  vss     tdc_tap
+xs_tap_o4    s_o4    s_o4_b  vreg_s  vss     tdc_tap
+xs_tap_o5    s_o5    s_o5_b  vreg_s  vss     tdc_tap
+xs_tap_o6    s_o6    s_o6_b  vreg_s  vss     tdc_tap
+xs_tap_o7    s_o7    s_o7_b  vreg_s  vss     tdc_tap
+xs_tap_o8    s_o8    s_o8_b  vreg_s  vss     tdc_tap
+xs_tap_t0    s_t0    s_b0    vreg_s  vss     tdc_tap
+xs_tap_t1    s_t1    s_b1    vreg_s  vss     tdc_tap
+xs_tap_t2    s_t2    s_b2    vreg_s  vss     tdc_tap
+xs_tap_t3    s_t3    s_b3    vreg_s  vss     tdc_tap
+xs_tap_t4    s_t4    s_b4    vreg_s  vss     tdc_tap
+xs_tap_t5    s_t5    s_b5    vreg_s  vss     tdc_tap
+xs_tap_t6    s_t6    s_b6    vreg_s  vss     tdc_tap
+xs_tap_t7    s_t7    s_b7    vreg_s  vss     tdc_tap
+xs_tap_t8    s_t8    s_b8    vreg_s  vss     tdc_tap
+xs_tap_t9    s_t9    s_b9    vreg_s  vss     tdc_tap
+xs_tap_t10   s_t10   s_b10   vreg_s  vss     tdc_tap
+xs_tap_t11   s_t11   s_b11   vreg_s  vss     tdc_tap
+xs_tap_t12   s_t12   s_b12   vreg_s  vss     tdc_tap
+xs_tap_t13   s_t13   s_b13   vreg_s  vss     tdc_tap
+xs_tap_t14   s_t14   s_b14   vreg_s  vss     tdc_tap
 
 * wire loads
 xs_wire_e    s_e     vss     cparasitic c=5f
@@ -70,7 +86,6 @@ xs_wire_o5   s_o5    vss     cparasitic c=5f
 xs_wire_o6   s_o6    vss     cparasitic c=5f
 xs_wire_o7   s_o7    vss     cparasitic c=5f
 xs_wire_o8   s_o8    vss     cparasitic c=5f
-xs_wire_o9   s_o9    vss     cparasitic c=5f
 xs_wire_t0   s_t0    vss     cparasitic c=5f
 xs_wire_t1   s_t1    vss     cparasitic c=5f
 xs_wire_t2   s_t2    vss     cparasitic c=5f
@@ -86,6 +101,21 @@ xs_wire_t11  s_t11   vss     cparasitic c=5f
 xs_wire_t12  s_t12   vss     cparasitic c=5f
 xs_wire_t13  s_t13   vss     cparasitic c=5f
 xs_wire_t14  s_t14   vss     cparasitic c=5f
+xs_wire_b0   s_b0    vss     cparasitic c=3f
+xs_wire_b1   s_b1    vss     cparasitic c=3f
+xs_wire_b2   s_b2    vss     cparasitic c=3f
+xs_wire_b3   s_b3    vss     cparasitic c=3f
+xs_wire_b4   s_b4    vss     cparasitic c=3f
+xs_wire_b5   s_b5    vss     cparasitic c=3f
+xs_wire_b6   s_b6    vss     cparasitic c=3f
+xs_wire_b7   s_b7    vss     cparasitic c=3f
+xs_wire_b8   s_b8    vss     cparasitic c=3f
+xs_wire_b9   s_b9    vss     cparasitic c=3f
+xs_wire_b10  s_b10   vss     cparasitic c=3f
+xs_wire_b11  s_b11   vss     cparasitic c=3f
+xs_wire_b12  s_b12   vss     cparasitic c=3f
+xs_wire_b13  s_b13   vss     cparasitic c=3f
+xs_wire_b14  s_b14   vss     cparasitic c=3f
 
 * -----------------------------------------------------------------------------
 * Fast offset chain and line
@@ -102,8 +132,7 @@ xf_off7      f_o6    f_o7    vreg_f  vss     tdc_cell
 xf_off8      f_o7    f_o8    vreg_f  vss     tdc_cell
 xf_off9      f_o8    f_o9    vreg_f  vss     tdc_cell
 xf_off10     f_o9    f_o10   vreg_f  vss     tdc_cell
-xf_off11     f_o10   f_o11   vreg_f  vss     tdc_cell
-xf_off12     f_o11   f_t0    vreg_f  vss     tdc_cell
+xf_off11     f_o10   f_t0    vreg_f  vss     tdc_cell
 
 * line stages
 xf_line1     f_t0    f_t1    vreg_f  vss     tdc_cell
@@ -124,20 +153,33 @@ xf_line14    f_t13   f_t14   vreg_f  vss     tdc_cell
 * Tap 14 drives one more cell so that the last stage carries a full load.
 xf_end       f_t14   f_end   vreg_f  vss     tdc_cell
 
-* Offset nodes carry a copy of the arbiter input, so offset cells switch
-* like line cells.
-xf_load_e    f_e     varb    vss     tdc_load
-xf_load_o1   f_o1    varb    vss     tdc_load
-xf_load_o2   f_o2    varb    vss     tdc_load
-xf_load_o3   f_o3    varb    vss     tdc_load
-xf_load_o4   f_o4    varb    vss     tdc_load
-xf_load_o5   f_o5    varb    vss     tdc_load
-xf_load_o6   f_o6    varb    vss     tdc_load
-xf_load_o7   f_o7    varb    vss     tdc_load
-xf_load_o8   f_o8    varb    vss     tdc_load
-xf_load_o9   f_o9    varb    vss     tdc_load
-xf_load_o10  f_o10   varb    vss     tdc_load
-xf_load_o11  f_o11   varb    vss     tdc_load
+* tap buffers, open on the offset nodes as on the ring nodes
+xf_tap_e     f_e     f_e_b   vreg_f  vss     tdc_tap
+xf_tap_o1    f_o1    f_o1_b  vreg_f  vss     tdc_tap
+xf_tap_o2    f_o2    f_o2_b  vreg_f  vss     tdc_tap
+xf_tap_o3    f_o3    f_o3_b  vreg_f  vss     tdc_tap
+xf_tap_o4    f_o4    f_o4_b  vreg_f  vss     tdc_tap
+xf_tap_o5    f_o5    f_o5_b  vreg_f  vss     tdc_tap
+xf_tap_o6    f_o6    f_o6_b  vreg_f  vss     tdc_tap
+xf_tap_o7    f_o7    f_o7_b  vreg_f  vss     tdc_tap
+xf_tap_o8    f_o8    f_o8_b  vreg_f  vss     tdc_tap
+xf_tap_o9    f_o9    f_o9_b  vreg_f  vss     tdc_tap
+xf_tap_o10   f_o10   f_o10_b vreg_f  vss     tdc_tap
+xf_tap_t0    f_t0    f_b0    vreg_f  vss     tdc_tap
+xf_tap_t1    f_t1    f_b1    vreg_f  vss     tdc_tap
+xf_tap_t2    f_t2    f_b2    vreg_f  vss     tdc_tap
+xf_tap_t3    f_t3    f_b3    vreg_f  vss     tdc_tap
+xf_tap_t4    f_t4    f_b4    vreg_f  vss     tdc_tap
+xf_tap_t5    f_t5    f_b5    vreg_f  vss     tdc_tap
+xf_tap_t6    f_t6    f_b6    vreg_f  vss     tdc_tap
+xf_tap_t7    f_t7    f_b7    vreg_f  vss     tdc_tap
+xf_tap_t8    f_t8    f_b8    vreg_f  vss     tdc_tap
+xf_tap_t9    f_t9    f_b9    vreg_f  vss     tdc_tap
+xf_tap_t10   f_t10   f_b10   vreg_f  vss     tdc_tap
+xf_tap_t11   f_t11   f_b11   vreg_f  vss     tdc_tap
+xf_tap_t12   f_t12   f_b12   vreg_f  vss     tdc_tap
+xf_tap_t13   f_t13   f_b13   vreg_f  vss     tdc_tap
+xf_tap_t14   f_t14   f_b14   vreg_f  vss     tdc_tap
 
 * wire loads
 xf_wire_e    f_e     vss     cparasitic c=5f
@@ -151,7 +193,6 @@ xf_wire_o7   f_o7    vss     cparasitic c=5f
 xf_wire_o8   f_o8    vss     cparasitic c=5f
 xf_wire_o9   f_o9    vss     cparasitic c=5f
 xf_wire_o10  f_o10   vss     cparasitic c=5f
-xf_wire_o11  f_o11   vss     cparasitic c=5f
 xf_wire_t0   f_t0    vss     cparasitic c=5f
 xf_wire_t1   f_t1    vss     cparasitic c=5f
 xf_wire_t2   f_t2    vss     cparasitic c=5f
@@ -167,27 +208,44 @@ xf_wire_t11  f_t11   vss     cparasitic c=5f
 xf_wire_t12  f_t12   vss     cparasitic c=5f
 xf_wire_t13  f_t13   vss     cparasitic c=5f
 xf_wire_t14  f_t14   vss     cparasitic c=5f
+xf_wire_b0   f_b0    vss     cparasitic c=3f
+xf_wire_b1   f_b1    vss     cparasitic c=3f
+xf_wire_b2   f_b2    vss     cparasitic c=3f
+xf_wire_b3   f_b3    vss     cparasitic c=3f
+xf_wire_b4   f_b4    vss     cparasitic c=3f
+xf_wire_b5   f_b5    vss     cparasitic c=3f
+xf_wire_b6   f_b6    vss     cparasitic c=3f
+xf_wire_b7   f_b7    vss     cparasitic c=3f
+xf_wire_b8   f_b8    vss     cparasitic c=3f
+xf_wire_b9   f_b9    vss     cparasitic c=3f
+xf_wire_b10  f_b10   vss     cparasitic c=3f
+xf_wire_b11  f_b11   vss     cparasitic c=3f
+xf_wire_b12  f_b12   vss     cparasitic c=3f
+xf_wire_b13  f_b13   vss     cparasitic c=3f
+xf_wire_b14  f_b14   vss     cparasitic c=3f
 
 * -----------------------------------------------------------------------------
-* Arbiters on taps 0 to 14
+* Arbiters on the buffered taps 0 to 14
 * -----------------------------------------------------------------------------
 
-* The entry inverts, so the REF and DIV rising edges fall at even taps and
-* rise at odd taps. q is high when the REF edge reached its tap first.
-xarb0        s_t0    f_t0    q0      varb    vdd     vss     tdc_arbiter_fall
-xarb1        s_t1    f_t1    q1      varb    vdd     vss     tdc_arbiter
-xarb2        s_t2    f_t2    q2      varb    vdd     vss     tdc_arbiter_fall
-xarb3        s_t3    f_t3    q3      varb    vdd     vss     tdc_arbiter
-xarb4        s_t4    f_t4    q4      varb    vdd     vss     tdc_arbiter_fall
-xarb5        s_t5    f_t5    q5      varb    vdd     vss     tdc_arbiter
-xarb6        s_t6    f_t6    q6      varb    vdd     vss     tdc_arbiter_fall
-xarb7        s_t7    f_t7    q7      varb    vdd     vss     tdc_arbiter
-xarb8        s_t8    f_t8    q8      varb    vdd     vss     tdc_arbiter_fall
-xarb9        s_t9    f_t9    q9      varb    vdd     vss     tdc_arbiter
-xarb10       s_t10   f_t10   q10     varb    vdd     vss     tdc_arbiter_fall
-xarb11       s_t11   f_t11   q11     varb    vdd     vss     tdc_arbiter
-xarb12       s_t12   f_t12   q12     varb    vdd     vss     tdc_arbiter_fall
-xarb13       s_t13   f_t13   q13     varb    vdd     vss     tdc_arbiter
-xarb14       s_t14   f_t14   q14     varb    vdd     vss     tdc_arbiter_fall
+* The entry and nine or eleven offset cells invert ten or twelve times, so
+* the REF and DIV rising edges rise at even taps and fall at odd taps, and
+* the tap buffers turn them over once more. q is high when the REF edge
+* reached its tap first.
+xarb0        s_b0    f_b0    q0      varb    vdd     vss     tdc_arbiter_fall
+xarb1        s_b1    f_b1    q1      varb    vdd     vss     tdc_arbiter
+xarb2        s_b2    f_b2    q2      varb    vdd     vss     tdc_arbiter_fall
+xarb3        s_b3    f_b3    q3      varb    vdd     vss     tdc_arbiter
+xarb4        s_b4    f_b4    q4      varb    vdd     vss     tdc_arbiter_fall
+xarb5        s_b5    f_b5    q5      varb    vdd     vss     tdc_arbiter
+xarb6        s_b6    f_b6    q6      varb    vdd     vss     tdc_arbiter_fall
+xarb7        s_b7    f_b7    q7      varb    vdd     vss     tdc_arbiter
+xarb8        s_b8    f_b8    q8      varb    vdd     vss     tdc_arbiter_fall
+xarb9        s_b9    f_b9    q9      varb    vdd     vss     tdc_arbiter
+xarb10       s_b10   f_b10   q10     varb    vdd     vss     tdc_arbiter_fall
+xarb11       s_b11   f_b11   q11     varb    vdd     vss     tdc_arbiter
+xarb12       s_b12   f_b12   q12     varb    vdd     vss     tdc_arbiter_fall
+xarb13       s_b13   f_b13   q13     varb    vdd     vss     tdc_arbiter
+xarb14       s_b14   f_b14   q14     varb    vdd     vss     tdc_arbiter_fall
 
 .ends tdc_core

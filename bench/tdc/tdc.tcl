@@ -42,6 +42,14 @@ set sample_delay_ps 50
 set lead_ps         500
 set words           {q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14}
 
+# The coarse pass steps the whole window in 6 ps; the fine pass finds the end
+# transitions for the window figures and the middle ones for the even and odd
+# split, to 1 ps.
+set coarse_step_ps   6
+set coarse_margin_ps 30
+set fine_bits        {0 6 7 8 9 14}
+set started_ms       [clock milliseconds]
+
 # -----------------------------------------------------------------------------
 # Running ngspice
 # -----------------------------------------------------------------------------
@@ -55,6 +63,8 @@ proc simulate {name text} {
     global run_dir
     set deck [file join $run_dir $name.sp]
     set log  [file join $run_dir $name.log]
+    # One thread a run, so that parallel corners share the machine evenly.
+    set text [regsub {\n\.end\s*$} $text "\n.control\nset num_threads=1\nrun\n.endc\n.end"]
     set handle [open $deck w]
     puts $handle $text
     close $handle
@@ -98,7 +108,7 @@ proc deck_head {title} {
         ".include $netlist" \
         ".include $root/analog/replica/replica.spice" \
         "" \
-        ".option method=trap" \
+        ".option method=trap klu" \
         "vdd  vdd  0  {vdd}"] "\n"]
 }
 
@@ -298,6 +308,8 @@ proc convert {name presets delays lead_ps} {
         "* preset near lock, ring and line supplies included, and a kick for each ring" \
         ".ic v(xrep.vctrl_s)=$vctrl_s v(xrep.vctrl_f)=$vctrl_f v(xrep.ring_s)=$supply_s v(xrep.ring_f)=$supply_f" \
         ".ic v(vreg_s)=$supply_s v(vreg_f)=$supply_f v(xrep.tap17)=0 v(xrep.tap19)=0" \
+        "* The line followers' gates sit behind a 5.8 us filter, so they start on the controls." \
+        ".ic v(xrep.xfollower.gate_s)=$vctrl_s v(xrep.xfollower.gate_f)=$vctrl_f" \
         "" \
         ".tran 10p ${stop_ns}n"
 
@@ -319,6 +331,14 @@ proc convert {name presets delays lead_ps} {
     lappend lines ".meas tran lead trig v(ring17_ls) val=$half_vdd rise=1 td=$tail_from targ v(ref_source) val=$half_vdd rise=1 td=$tail_from"
     foreach {key node} {vctrl_s xrep.vctrl_s vctrl_f xrep.vctrl_f vreg_s vreg_s vreg_f vreg_f ring_s xrep.ring_s ring_f xrep.ring_f} {
         lappend lines ".meas tran ${key}_avg avg v($node) from=$tail_from to=$tail_to"
+    }
+    # Taps 0 and 14 rise on the REF and DIV rising edges.
+    set last_start [format %.3fp [expr {$start_ps + ($cycles - 2) * $tref_ps}]]
+    foreach line {s f} supply [list $supply_s $supply_f] {
+        foreach tap {0 14} {
+            lappend lines [format ".meas tran %s_t%d when v(xtdc.%s_t%d)=%.4f rise=1 td=%s" \
+                $line $tap $line $tap [expr {$supply / 2.0}] $last_start]
+        }
     }
     set last_from [format %.3fn [expr {($start_ps + ($cycles - 2) * $tref_ps) / 1000.0}]]
     set last_to   [format %.3fn [expr {($start_ps + ($cycles - 1) * $tref_ps) / 1000.0}]]
@@ -354,8 +374,7 @@ proc convert {name presets delays lead_ps} {
 # Transition search
 # -----------------------------------------------------------------------------
 
-# A coarse pass brackets q0 and q14 in 6 ps steps around -7 and +7 steps, and a
-# fine pass fills each bracket at 1 ps.
+# Last 0 and first 1 of a bit in the coarse pass
 proc bracket {record bit} {
     set last_zero {}
     set first_one {}
@@ -370,28 +389,28 @@ proc bracket {record bit} {
         }
     }
     if {$last_zero eq "" || $first_one eq ""} {
-        fail "q$bit does not change inside its coarse window"
+        fail "q$bit does not change inside the coarse window"
     }
     return [list $last_zero $first_one]
 }
 
 set presets [preset]
 
-set centres [list [expr {round(-7 * $step_ps)}] [expr {round(7 * $step_ps)}]]
+set reach [expr {round(7.5 * $step_ps) + $coarse_margin_ps}]
 set coarse_delays {}
-foreach centre $centres {
-    foreach offset {-24 -18 -12 -6 0 6 12 18 24} {
-        lappend coarse_delays [expr {$centre + $offset}]
-    }
+for {set d [expr {-$reach}]} {$d <= $reach} {incr d $coarse_step_ps} {
+    lappend coarse_delays $d
 }
 lassign [convert convert_coarse $presets $coarse_delays $lead_ps] coarse_record coarse_values
 set lead_ps [expr {fmod(fmod([value $coarse_values lead "ring lead on REF"] * 1e12, $tref_ps) + $tref_ps, $tref_ps)}]
 
 set fine_delays {}
-foreach bit {0 14} {
+foreach bit $fine_bits {
     lassign [bracket $coarse_record $bit] low high
     for {set d [expr {$low + 1}]} {$d < $high} {incr d} {
-        lappend fine_delays $d
+        if {$d ni $fine_delays} {
+            lappend fine_delays $d
+        }
     }
 }
 lassign [convert convert_fine $presets $fine_delays $lead_ps] fine_record values
@@ -416,6 +435,13 @@ set bubbles [transitions::bubbles $record]
 if {$bubbles} {
     puts stderr "tdc: $bubbles of [llength $record] words are not thermometer codes"
 }
+if {[catch {transitions::even_odd_split [transitions::thresholds $record $fine_bits]} split_fit]} {
+    fail "split: $split_fit (record in [file join $run_dir conversions.txt])"
+}
+set blurred [transitions::disagreements $record $fine_bits]
+if {$blurred} {
+    puts stderr "tdc: $blurred conversions disagree with their transition, all within the band"
+}
 
 set lock_s [expr {[value $values period_17 "ring17 period"] / 4.0 * 1e12 - $tref_ps}]
 set lock_f [expr {[value $values period_19 "ring19 period"] / 4.0 * 1e12 - $tref_ps}]
@@ -423,26 +449,45 @@ set vctrl_s [value $values vctrl_s_avg "slow control"]
 set vctrl_f [value $values vctrl_f_avg "fast control"]
 set vreg_s [value $values vreg_s_avg "slow line supply"]
 set vreg_f [value $values vreg_f_avg "fast line supply"]
+set ring_s [value $values ring_s_avg "ring17 supply"]
+set ring_f [value $values ring_f_avg "ring19 supply"]
+set line_ring {}
+foreach line {s f} ring {17 19} {
+    if {[catch {transitions::line_ring_pct \
+            [value $values ${line}_t0 "first tap of line $line"] \
+            [value $values ${line}_t14 "last tap of line $line"] 14 \
+            [expr {[value $values period_$ring "ring$ring period"] / 4.0}] $ring} pct]} {
+        fail "line against ring: $pct"
+    }
+    lappend line_ring $pct
+}
 set margin_mv [expr {1000.0 * ($vctrl_max - max($vctrl_s, $vctrl_f))}]
 
 puts stderr [format "tdc: line supply moves %.1f mV (slow) and %.1f mV (fast) over the last cycle" \
     [expr {1000.0 * [value $values vreg_s_droop "slow line ripple"]}] \
     [expr {1000.0 * [value $values vreg_f_droop "fast line ripple"]}]]
 puts stderr [format "tdc: line above ring supply by %.1f mV (slow) and %.1f mV (fast)" \
-    [expr {1000.0 * ($vreg_s - [value $values ring_s_avg "ring17 supply"])}] \
-    [expr {1000.0 * ($vreg_f - [value $values ring_f_avg "ring19 supply"])}]]
+    [expr {1000.0 * ($vreg_s - $ring_s)}] [expr {1000.0 * ($vreg_f - $ring_f)}]]
 
 foreach {name number} [list \
-        step_error_pct [dict get $window step_error_pct] \
-        range_ps       [dict get $window range_ps] \
-        low_ps         [dict get $window low_ps] \
-        high_ps        [dict get $window high_ps] \
-        reg_margin_mv  $margin_mv \
-        vctrl_s_v      $vctrl_s \
-        vctrl_f_v      $vctrl_f \
-        vreg_s_v       $vreg_s \
-        vreg_f_v       $vreg_f \
-        lock_s         $lock_s \
-        lock_f         $lock_f] {
+        step_error_pct  [dict get $window step_error_pct] \
+        range_ps        [dict get $window range_ps] \
+        low_ps          [dict get $window low_ps] \
+        high_ps         [dict get $window high_ps] \
+        reg_margin_mv   $margin_mv \
+        vctrl_s_v       $vctrl_s \
+        vctrl_f_v       $vctrl_f \
+        vreg_s_v        $vreg_s \
+        vreg_f_v        $vreg_f \
+        ring_s_v        $ring_s \
+        ring_f_v        $ring_f \
+        lock_s          $lock_s \
+        lock_f          $lock_f \
+        line_ring_s_pct [lindex $line_ring 0] \
+        line_ring_f_pct [lindex $line_ring 1] \
+        split_lsb       [dict get $split_fit split_lsb] \
+        fit_step_ps     [dict get $split_fit step_ps] \
+        bubbles         $bubbles \
+        wall_s          [expr {([clock milliseconds] - $started_ms) / 1000.0}]] {
     puts [format "%s = %.4g" $name $number]
 }

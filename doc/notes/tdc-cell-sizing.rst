@@ -102,14 +102,8 @@ an estimate, and no mismatch run was made.
 Ring load and power
 -------------------
 
-Each ring node should carry what a line node carries. That is the next cell,
-one ``tdc_load`` with its ``vp`` pin on vdd (the arbiters run from vdd
-through a switch) and a 5 fF ``cparasitic`` to vss. The ``tdc_load`` PMOS
-(W 2 um, L 0.13 um) matches the falling-tap arbiter's input. The rising-tap
-arbiter's input PMOS (W 0.5 um, L 0.5 um) has nearly the same gate area but
-less overlap, so odd line nodes carry slightly less than a ring node.
-
-With these loads the charge drawn from the rail per node and cycle, divided
-by the rail, is 98 fF at tt and 0.7 V. The 36 ring nodes then draw about
-0.59 mA from a 0.69 V rail at 240 MHz, or 0.70 mW from vdd, against the
-0.55 mW budgeted for the rings in standby.
+Each ring node carries what a line node carries: the next cell, one tap
+buffer ``tdc_tap`` on the ring's rail with its output left open, and a 5 fF
+``cparasitic`` to vss. The line taps drive their arbiters through the same
+buffer, so a line node and a ring node see one load. The measured node and
+its cost in standby are in note "Ring node load above its budget".

@@ -18,3 +18,11 @@ edge can flip, and the fine run counts 1 to 7 bits per run still resolving
 when they are read. The fix belongs to the arbiter (more gain before the hold
 latch, or a later read), followed by a rerun of the slow corner at all three
 REF frequencies.
+
+With the tap buffers, nine and eleven offset cells and the transition band of
+note "TDC transitions move by about 1 ps on alternate cycles", the slow corner
+finished at all three REF frequencies (``signoff sim`` of the tdc bench,
+schematic). No word carried a bubble. The run at 244 MHz still read one bit
+while it was resolving, and two conversions at 236 MHz disagreed with their
+transition within the band. The arbiter and the read time are unchanged, so
+the second-rank capture stays open.
