@@ -73,12 +73,17 @@ logic-reset: build/logic/imatra_logic.vvp
 # -----------------------------------------------------------------------------
 
 # typical-corner lock of the whole transistor loop, with its plot
-# The plot is drawn from the run folder whatever the rows say, and the
-# target then returns signoff's own status.
+# signoff keeps a command's stderr in its log, so the bench's progress lines
+# are echoed from there. The plot is drawn from the run folder whatever the
+# rows say, and the target then returns signoff's own status.
 LOCK_RUN := build/signoff/imatra.sim.loop_phase/spec/loop_phase/typ
 
 lock: all
-	@status=0; signoff sim signoff/imatra.toml loop_phase --corner typ || status=$$?; \
+	@signoff sim signoff/imatra.toml loop_phase --corner typ > build/lock_sim.log 2>&1 & pid=$$!; \
+	  shown=""; while kill -0 $$pid 2>/dev/null; do sleep 20; \
+	    line=$$(tail -n 1 $(LOCK_RUN)/command.log 2>/dev/null); \
+	    if [ -n "$$line" ] && [ "$$line" != "$$shown" ]; then echo "$$line"; shown="$$line"; fi; done; \
+	  wait $$pid; status=$$?; cat build/lock_sim.log; \
 	  python3 bench/loop/plot_lock.py $(LOCK_RUN) --out doc/plots/lock_typical.png || status=1; \
 	  exit $$status
 

@@ -149,3 +149,144 @@ yet the case stands in the pending list under its own key.
        cycles are counted from STANDBY release with every sequencer delay, in the model and in the
        logic bench alike.
      - Not built yet. Wake, replica_ctrl and the relock row are pending (case-wake-replica-check).
+
+3. Review of the first loop
+===========================
+
+The first cut was reviewed as it landed, from its netlists, decks, logs and notes, with some of its
+benches run again and small decks of single cells beside them. The revised plan was then read again
+for faults between its parts (RR items). The table gives each case with the fix taken so far. Where
+the fix or its covering run belongs to a part not built yet, the last column says so and the item
+stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - LR-1
+     - Typical corner, codes 0 and 0. The npn13G2 pair is forward biased up to 0.87 V base to
+       collector, the frequency follows the tail at about -94 MHz/mA, and transients stop with
+       "timestep too small" at a breakpoint.
+     - high
+     - Bases driven through a capacitive tap of 0.51 from the opposite collectors and held at vdd
+       through rppd. Tail of 90 units plus a 3-bit trim of 30, 60 and 120 units, its mirror gate
+       filtered below 60 kHz. Amplitude detector dco_amp with thresholds near 0.12 V and 0.25 V.
+     - dco bench at every corner (vbc_max_mv, swing_mv, pushing_mhz_per_ma, drift_mhz). The
+       forward bias at the fast corner's trim code is still above 0.4 V (pending).
+   * - LR-2
+     - Fast corner, 240 MHz. Line stages run 2.4 to 2.9 % slower than their ring cells because the
+       falling-tap arbiter loads and kicks back into the line.
+     - high
+     - A two-device tap buffer (tdc_tap) on every tap of both lines and an identical one, output
+       open, on every ring node.
+     - tdc bench at every corner and REF (line_ring_s_pct, line_ring_f_pct).
+   * - LR-3
+     - Every corner. Falling-tap and rising-tap arbiters sit at fixed voltages, so even and odd
+       thresholds split by 1.1 to 1.4 LSB. In lock the word would toggle between -1 and +3.
+     - high
+     - Arbiters on the tap buffers' outputs, the buffer skewed until both arbiter types err alike,
+       the common shift taken back by offset chains of nine slow and eleven fast cells.
+     - tdc bench (split_lsb) and tdc_dnl (not built yet, pending); loop_phase at typical.
+   * - LR-4
+     - Slow corner at 236 and 244 MHz. Arbiter 14 is read 0.9 ns after it decides and its hold
+       latch remembers a tie.
+     - high
+     - Not built yet. A second rank on a delayed REF edge and a filter before the hold latch
+       (RR-1).
+     - tdc bench at slow (bubbles). Pending.
+   * - LR-5
+     - loop_phase at typical runs at 36 s per simulated ns, about 3.5 hours.
+     - high
+     - Every loop deck uses klu, xtrtol=7 and reltol=1e-3 with the 2.4 ps step. The frequency and
+       phase alignment runs in a deck of the clock path alone. The DCO of LR-1 took 17 % of the
+       Newton iterations off, less than the 44 % expected.
+     - loop_phase prints wall_s, s_per_ns and align_wall_s.
+   * - LR-6
+     - A 64-word run leaves too few words for the loop to settle (word 29 to 35).
+     - medium
+     - A fixed gear schedule at the start of tracking and a run length of the settling with 50 %
+       margin plus the 32-word window (section 4, LS-1).
+     - loop_phase (settle_words). The model's settling is not built yet (pending).
+   * - LR-7
+     - Start-up before the DCO swings. The divider chain runs free near 300 MHz out and reads as a
+       band.
+     - high
+     - Not built yet. The sequencer counts only after dco_amp reports and never within 30 ns of
+       the enable.
+     - Logic bench case with a late DCO (pending).
+   * - LR-8
+     - make lock on a fresh clone stops at the bench's limit and never draws its plot.
+     - medium
+     - The main job echoes the bench's progress and draws the plot from the run folder whatever
+       the rows say.
+     - make lock on a clean clone, wall time in the README.
+   * - LR-9
+     - Fast corner with Kdco at half its nominal. kp and ki overflow their 10-bit fields.
+     - medium
+     - Not built yet. Fields for the whole calibration range.
+     - Logic bench calibration case (pending).
+   * - LR-10
+     - tdc bench at fast. The line followers' 5.8 us gate filter holds its preset 0.7 mV away from
+       the locked control, about 3.5 % of step.
+     - medium
+     - The tdc bench presets the line followers' gates with the controls. The loop presets the
+       controls to the tdc bench's locked values, and the gates start on them.
+     - tdc bench (line against ring supply).
+   * - RR-1
+     - 240 MHz. A capture 0.5 ns after the line end leaves arbiter 14 about 0.45 ns.
+     - high
+     - Not built yet. Second rank on the next REF edge after the entry cell and about 8 slow cells.
+     - tdc bench at every corner (pending).
+   * - RR-2
+     - Typical standby. Rings with 100 fF nodes draw 0.73 mW, 1.03 mW with the rest of standby.
+     - high
+     - Ring nodes of at most 80 fF with wire, next cell and tap buffer.
+     - Power bench (not built yet, pending).
+   * - RR-3
+     - 1.14 V and -20 C. The tap, the 0.3 V swing target and the tail headroom do not fit.
+     - high
+     - Target 0.25 V a side, bases at vdd, tap 0.51, top tail code of 300 bias units, a second
+       detector threshold near 0.12 V.
+     - dco bench (tail_mv, swing_mv); the sequencer time-out is not built yet (pending).
+   * - RR-4
+     - The whole CI run at its own load. Loop runs of 300 to 350 ns take 78 to 87 minutes.
+     - high
+     - loop_phase of 50 words after a 10-edge lead, minutes = 75, first in the configuration.
+     - CI wall time in the datasheet.
+   * - RR-5
+     - An acquisition gear ended by the error itself can end a word apart in model and
+       transistors.
+     - medium
+     - One fixed gear schedule, written to the logic as a count of updates.
+     - loop_phase; the model's side comes with the model (pending).
+
+4. Faults found while building the loop
+=======================================
+
+The case below was found while the plan's fixes were built. It changes the plan's acquisition gear,
+so it is kept here with the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - LS-1
+     - Typical corner, phase step of 3 to 7.5 steps, gear of 3 kp and 9 ki for 4 to 16 updates. The
+       integrator takes 6.6 to 16.5 codes while the error is large, and the tracking gear pays them
+       back over 115 to 185 words, with |w| up to 7. The loop settles by word 166 to 227 against 32
+       to 47 with no gear.
+     - high
+     - Gear gains programmable in the acquire register (kp times 1 to 4, ki times 1, 4, 9 or 16),
+       reset at 3 kp and 9 ki. A phase-step start writes 3 kp with ki unchanged for 8 updates.
+     - tb_pi_filter and tb_imatra_logic (gear arithmetic), loop_phase (settle_words), the note on
+       the acquisition gear.

@@ -77,17 +77,19 @@ proc loop::gains {khz_per_fine} {
 
 # DCO bench, typical corner (schematic): codes nearest 7.68 GHz, the fine
 # gain about mid code and the tail code of the amplitude search.
-set loop::dco_presets_typ [dict create coarse 25 fine 98 khz_per_fine 205.9 tail 7]
+set loop::dco_presets_typ [dict create coarse 27 fine 126 khz_per_fine 251.1 tail 3]
 
 # Replica at the typical corner and 240 MHz: controls and line rails averaged
 # over the replica's locked run of the tdc bench (schematic).
 set loop::replica_presets_typ [dict create \
-    vctrl_s 0.867 vctrl_f 0.893 supply_s 0.688 supply_f 0.711]
+    vctrl_s 0.8704 vctrl_f 0.8956 ring_s 0.6894 ring_f 0.7125 supply_s 0.6873 supply_f 0.7103]
 
-# Fixed gear schedule of the lock pass, written to the logic's acquisition
-# register, and the words that the loop needs to settle after its start.
+# Fixed gear schedule of the lock pass: 8 updates at 3 kp with ki unchanged
+# (acquire register 8 + 256 x 2), then the tracking gear. From a start of 3.5
+# steps the loop settles by word 11 with stand-in blocks (typical corner) and
+# by word 12 in a calculation of the logic's own arithmetic at nominal gain.
 set loop::acquire_schedule 520
-set loop::settling_words   16
+set loop::settling_words   12
 
 # The divider's release state.
 set loop::divider_preset_state {0 0 0}
@@ -99,23 +101,24 @@ set loop::divider_preset_state {0 0 0}
 # The replica starts with its controls, ring supplies and line supplies at
 # their running values, so no follower current step drags a control, and one
 # node of each ring low, so no ring sits at its DC midpoint. The tank starts
-# from a 0.4 V differential kick about its centre tap.
+# from a 20 mV differential kick about its centre tap: an .ic on the tank
+# also sets the coil current, 0.15 A a half for a 0.4 V kick.
 proc loop::initial_state {replica dco vdd} {
     set state [dict create]
     set presets $loop::replica_presets_typ
     if {$replica} {
         dict set state xtop.xreplica.vctrl_s [dict get $presets vctrl_s]
         dict set state xtop.xreplica.vctrl_f [dict get $presets vctrl_f]
-        dict set state xtop.xreplica.ring_s  [dict get $presets supply_s]
-        dict set state xtop.xreplica.ring_f  [dict get $presets supply_f]
+        dict set state xtop.xreplica.ring_s  [dict get $presets ring_s]
+        dict set state xtop.xreplica.ring_f  [dict get $presets ring_f]
         dict set state xtop.xreplica.tap17   0
         dict set state xtop.xreplica.tap19   0
     }
     dict set state xtop.vreg_s [dict get $presets supply_s]
     dict set state xtop.vreg_f [dict get $presets supply_f]
     if {$dco} {
-        dict set state xtop.tankp [expr {$vdd + 0.2}]
-        dict set state xtop.tankn [expr {$vdd - 0.2}]
+        dict set state xtop.tankp [expr {$vdd + 0.01}]
+        dict set state xtop.tankn [expr {$vdd - 0.01}]
     }
     return $state
 }

@@ -11,11 +11,12 @@ namespace eval loop {}
 set loop::start_lag_steps  3.5
 set loop::first_ref_s      1e-9
 
-# The divider is released after the codes are final, shifted by up to 17 DCO
-# periods either way, and its output settles about 10 ns after the release.
-# A release near edge 6.65 leaves at least 11 ns before the first word, the
-# conversion of edge 10.
-set loop::release_edge     6.65
+# The divider's output settles about 10 ns after its release, which falls
+# three REF cycles before the first word. The release moves by up to 17 DCO
+# periods either way, by tank crossings taken from the alignment pass, so it
+# may fall before the codes are final.
+set loop::release_lead_edges 3.0
+set loop::release_crossings  48
 
 # The tank is timed over 64 periods from 0.5 ns after the codes are final.
 set loop::tank_periods     64
@@ -42,13 +43,25 @@ proc loop::align_pass {dir settings} {
     set t_tank  [expr {[loop::ref_edge_time $settings [loop::edge_codes_final $settings]] + $loop::tank_settle_s}]
     set t_stop  [expr {max($t_edge + 0.6 * $period, $t_tank + $loop::tank_periods * 140e-12)}]
 
+    # tank crossings about the release, one a line
+    set t_cross [expr {[dict get $settings release_s] - $loop::release_crossings / 2 * 140e-12}]
+    set crossings [join [list \
+        "echo \"# tank rising crossings\" > crossings.txt" \
+        "let crossing = 1" \
+        "while crossing <= $loop::release_crossings" \
+        "  meas tran tank_cross when tank=0 rise=\$&crossing td=[format %.6e $t_cross]" \
+        "  echo \"\$&tank_cross\" >> crossings.txt" \
+        "  let crossing = crossing + 1" \
+        "end"] \n]
+
     set control [join [list \
         "meas tran align_ref when v(xtop.ref_core)=$half rise=[expr {$edge + 1}]" \
         "meas tran align_div when v(xtop.div)=$half rise=1 td=[format %.6e [expr {$t_edge - $period / 2.0}]]" \
         "let tank = v(xtop.tankp) - v(xtop.tankn)" \
         "meas tran tank_first when tank=0 rise=1 td=[format %.6e $t_tank]" \
         "meas tran tank_last when tank=0 rise=[expr {$loop::tank_periods + 1}] td=[format %.6e $t_tank]" \
-        "echo \"\$&align_ref \$&align_div \$&tank_first \$&tank_last\" > align.txt"] \n]
+        "echo \"\$&align_ref \$&align_div \$&tank_first \$&tank_last\" > align.txt" \
+        $crossings] \n]
 
     dict set settings title        "Imatra-Lock clock path, alignment pass"
     dict set settings includes     [dict get $settings alignment_includes]
@@ -57,7 +70,7 @@ proc loop::align_pass {dir settings} {
     dict set settings samples_path ""
     dict set settings control      $control
 
-    file delete [file join $dir align.txt]
+    file delete [file join $dir align.txt] [file join $dir crossings.txt]
     dict set settings stimulus_path align_stimulus.txt
     loop::write_file [file join $dir align_stimulus.txt] [loop::logic_stimulus $settings]
     loop::write_file [file join $dir align.cir] [loop::deck_text $settings]
@@ -79,7 +92,51 @@ proc loop::align_pass {dir settings} {
         error "alignment pass: DIV lag $lag_s s, DCO period $dco_period_s s"
     }
     return [dict create lag_s $lag_s dco_period_s $dco_period_s t_div_s $t_div \
+                        crossings [loop::read_crossings [file join $dir crossings.txt]] \
                         wall_s $wall_s simulated_s $t_stop]
+}
+
+# Tank crossings in rising order. A failed meas repeats its last value, so
+# each crossing must follow the one before it by 100 to 160 ps.
+proc loop::read_crossings {path} {
+    set crossings {}
+    foreach line [split [loop::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is double -strict $line]} {
+            error "tank crossing '$line' is not a number"
+        }
+        if {[llength $crossings] > 0} {
+            set period [expr {$line - [lindex $crossings end]}]
+            if {$period < 100e-12 || $period > 160e-12} {
+                error "tank crossings [lindex $crossings end] s and $line s are not one period apart"
+            }
+        }
+        lappend crossings $line
+    }
+    if {[llength $crossings] != $loop::release_crossings} {
+        error "[llength $crossings] tank crossings, not $loop::release_crossings"
+    }
+    return $crossings
+}
+
+# The release time moved by whole tank periods: the crossing just before
+# the release, and the one that many periods away, keep the same distance
+# to it.
+proc loop::shifted_release {release_s crossings periods} {
+    set before -1
+    foreach crossing $crossings {
+        if {$crossing <= $release_s} {
+            incr before
+        }
+    }
+    set target [expr {$before + $periods}]
+    if {$before < 0 || $target < 0 || $target >= [llength $crossings]} {
+        error "a release moved by $periods periods leaves the recorded tank crossings"
+    }
+    return [expr {$release_s + [lindex $crossings $target] - [lindex $crossings $before]}]
 }
 
 # Trims the fine preset by the measured tank frequency, because a tenth of a
@@ -114,7 +171,8 @@ proc loop::aligned_settings {settings alignment khz_per_fine} {
     set ref_shift_s [expr {$lag_s + $periods * $dco_s - $target_s}]
 
     dict set settings preset_fine $fine
-    dict set settings release_s   [expr {[dict get $settings release_s] + $periods * $dco_s}]
+    dict set settings release_s   [loop::shifted_release [dict get $settings release_s] \
+                                       [dict get $alignment crossings] $periods]
     dict set settings ref_delay_s [expr {[dict get $settings ref_delay_s] + $ref_shift_s}]
     return [dict create settings $settings trim $trim predicted_lag_s $target_s \
                         release_periods $periods ref_shift_s $ref_shift_s]
@@ -185,7 +243,8 @@ proc loop::write_records {dir samples acquire_words} {
 # figures with the alignment, run times and sample records.
 proc loop::lock_run {dir settings khz_per_fine} {
     dict set settings ref_delay_s $loop::first_ref_s
-    dict set settings release_s   [loop::ref_edge_time $settings $loop::release_edge]
+    dict set settings release_s   [loop::ref_edge_time $settings \
+        [expr {[loop::edge_first_word $settings] - $loop::release_lead_edges}]]
     dict set settings first_rise  0
     dict set settings last_rise   -1
 
