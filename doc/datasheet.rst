@@ -35,31 +35,37 @@ typical-corner current from the block benches.
 ============  ==========================================  ==========================  ===========
 Block         Leaf cells                                  Topology                    Current
 ============  ==========================================  ==========================  ===========
-DCO           coil_pi, dco_core, dco_bank_coarse,         npn13G2 pair, switched      3.9 mA
-              dco_bank_fine                               NMOS tail, 6-bit coarse
-                                                          and 8-bit divided fine
-                                                          cmim banks
+DCO           coil_pi, dco_core, dco_bank_coarse,         npn13G2 pair with its       3.6 mA
+              dco_bank_fine, dco_amp                      bases on a capacitive tap
+                                                          of 0.51, NMOS tail of 90
+                                                          units with a 3-bit trim,
+                                                          6-bit coarse and 8-bit
+                                                          divided fine cmim banks,
+                                                          two-threshold amplitude
+                                                          detector
 Divider       cml_div2, cml_div2_small, cml2cmos,         CML /2 (first stage of its  3.1 mA
               cmos_div4                                   own size), two smaller CML
                                                           /2, CML to CMOS, TSPC /4
 Output        cml_buf                                     two-stage CML from the      2.0 mA
                                                           first divider stage
-TDC           tdc_cell, tdc_entry, tdc_arbiter,           two 14-stage inverter       see text
-              tdc_arbiter_fall, tdc_load, tdc_rail        lines, offset chains of 10
-                                                          and 12 cells, 15
-                                                          first-arrival arbiters
-Replica       replica_ring17, replica_ring19, ring_ls,    rings of the line cell,     see text
-              rep_pfd, rep_cp, rep_filter, rep_follower   PFD of kit flip-flops,
+TDC           tdc_cell, tdc_entry, tdc_tap, tdc_arbiter,  two 14-stage lines behind   see text
+              tdc_arbiter_fall, tdc_rail                  offset chains of 9 slow and
+                                                          11 fast cells, a tap buffer
+                                                          on every tap, 15 arbiters
+Replica       replica_ring17, replica_ring19, ring_ls,    rings of the line cell with see text
+              rep_pfd, rep_cp, rep_filter, rep_follower   a tap buffer on every node,
+                                                          PFD of kit flip-flops,
                                                           switched CP, split iNMOS
                                                           followers
 Bias          bias_core                                   beta multiplier with rsil,  0.05 mA
                                                           start-up, 20 uA units
 ============  ==========================================  ==========================  ===========
 
-The TDC's arbiters draw 0.19 mA from vdd at typical with ideal line rails,
-and the rings draw 0.29 mA (ring17) and 0.34 mA (ring19) from their
-followers. The line rails' own current and the rest of the replica have not
-been measured yet, and the power bench is not built yet.
+The DCO current is the supply current at the typical trim code (code 3,
+3.3 mA in the tail). The fast line draws about 0.3 mA from its follower at
+240 MHz, which was inferred from the rail's 24 ns recovery on its 200 pF and
+not measured directly. The rest of the TDC and the replica have not been
+measured, and the power bench is not built yet.
 
 The logic is described in its own document (Imatra-Lock lock logic). Each
 design failure met on the way is kept in a short note under ``doc/notes``
@@ -69,56 +75,80 @@ with its cause and fix.
 =========
 
 The figures below come from the sign-off benches, each run by
-``signoff sim signoff/imatra.toml BENCH --corner CORNER`` on this machine. A
-row that is not met stands in ``signoff/pending`` with its reason.
-
-Every figure in the table was printed by the block benches of the first run
-of ``signoff run signoff/imatra.toml`` on a clean clone (schematic, kit
-models of the corner), which was stopped before its loop bench and fault
-check had finished. TDC figures are the worst of the three REF frequencies at
-that corner. At the slow corner only the 240 MHz run gave figures: at 236
-and 244 MHz the bench stopped because the last arbiter's output went back
-near +80 ps, so every TDC row is open there even where the 240 MHz figure
-meets its limit.
+``signoff sim signoff/imatra.toml BENCH --corner CORNER`` on this machine
+(schematic, kit models of the corner: typ is tt, 1.20 V, 27 C; slow is ss,
+1.14 V, 120 C; fast is ff, 1.26 V, -20 C). The dco and divider figures are
+from their runs of 21 December at all three corners, the TDC figures from
+the tdc runs of 21 December at all three corners and REFs, and the lock figures from the loop_phase bench's run of 21 December at the
+typical corner (the bench's own command with the corner's models and cells,
+as ``make lock`` runs it through signoff). TDC figures are
+the worst of 236, 240 and 244 MHz at the corner. A row that is not met
+stands in ``signoff/pending`` with its reason.
 
 ==================  =================  ==========  ==========  ==========  =========
 Row                 Limit              typ         slow        fast        State
 ==================  =================  ==========  ==========  ==========  =========
-dco_low             at most 7.49 GHz   7.001       6.649       7.217       met
-dco_high            at least 7.87 GHz  8.217       7.981       8.303       met
-dco_overlap         at least 30 %      62.7        63.0        64.8        met
+dco_low             at most 7.49 GHz   6.967       6.634       7.351       met
+dco_high            at least 7.87 GHz  8.388       8.026       8.794       met
+dco_overlap         at least 30 %      65.3        64.7        65.5        met
 div_ratio_low       exactly 32         32          32          32          met
 div_ratio_high      exactly 32         32          32          32          met
-tdc_step            +-10 %             8.08        3.55        12.29       open
-tdc_range           at least 150 ps    205.7       200.4       213.7       open
-tdc_reach_early     at most -75 ps     -109.1      -109.9      -110.8      open
-tdc_reach_late      at least 75 ps     96.6        90.5        102.9       open
-tdc_reg_margin      at least 50 mV     153.6       68.0        284.5       open
+tdc_step            +-10 %             0.875       -0.367      1.647       met
+tdc_range           at least 150 ps    191.9       189.7       192.5       met
+tdc_reach_early     at most -75 ps     -93.05      -91.62      -95.29      met
+tdc_reach_late      at least 75 ps     98.89       98.06       97.23       met
+tdc_reg_margin      at least 50 mV     149.8       58.16       281.3       met
 logic_reset         0 unknown          0           n/a         n/a         met
-lock_typical        at most 1 LSB      not run     n/a         n/a         open
+lock_typical        at most 1 LSB      1.0         n/a         n/a         met
+lock_typical_start  at least 3 LSB     4.0         n/a         n/a         met
 ==================  =================  ==========  ==========  ==========  =========
 
 The DCO bench also prints the figures below, which the model and the loop
 take as inputs. Kdco is the fine gain about mid code at the coarse code
-nearest 7.68 GHz.
+nearest 7.68 GHz. The swing is per side at the trim code, after the
+amplitude has settled.
 
-===================  ==========  ==========  ==========
-Figure               typ         slow        fast
-===================  ==========  ==========  ==========
-kdco_khz             205.9       252.6       182.4
-coarse step, high    22.4 MHz    25.3 MHz    20.4 MHz
-coarse step, low     15.6 MHz    16.0 MHz    13.3 MHz
-least swing          338 mV      209 mV      449 mV
-DCO current          4.6 mA      3.6 mA      6.2 mA
-preset codes         25, 98      11, 128     33, 110
-===================  ==========  ==========  ==========
+=======================  ==========  ==========  ==========
+Figure                   typ         slow        fast
+=======================  ==========  ==========  ==========
+kdco_khz                 251.1       277.3       221.8
+coarse step, high        28.2 MHz    27.6 MHz    28.0 MHz
+coarse step, low         16.6 MHz    16.2 MHz    17.1 MHz
+preset codes             27, 126     12, 110     46, 155
+tail trim code           3           6           2
+swing at the trim code   253 mV      270 mV      313 mV
+largest Vbc at the trim  384 mV      390 mV      481 mV
+pushing                  14.8 MHz/mA 9.3 MHz/mA  12.9 MHz/mA
+drift over the window    0.13 MHz    0.16 MHz    0.11 MHz
+DCO current              3.6 mA      4.3 mA      4.1 mA
+=======================  ==========  ==========  ==========
 
+At the fast corner's trim code the base-collector junction is forward biased
+by 481 mV against the plan's 0.4 V; that case stands in the pending list.
 The divider draws 3.05 mA at typical (2.19 at slow, 3.95 at fast) and the
-output buffer 1.99 mA (1.60, 2.54). The whole transistor loop has not yet
-locked. Its deck holds 1011 MOS, 2 HBT, 59 resistors, 180 capacitors and 4
-isolation diodes, and the run has stopped with "timestep too small" in the
-DCO pair at a breakpoint of the alignment pass, 11.4 ns in. Every row that
-is not met, and every part not yet built, stands in ``signoff/pending``.
+output buffer 1.99 mA (1.60, 2.54).
+
+The tdc bench locks the replica from its preset controls at the corner and
+REF, counts conversions only once both controls have moved less than 0.2 mV
+over four cycles, and then brackets the first, last and middle transitions
+to 1 ps with the transistor TDC on the replica's own rails. Its other
+figures at 240 MHz are below; the stretch row of +-5 % on the step is met at
+every corner and REF as well.
+
+=======================  ==========  ==========  ==========
+Figure at 240 MHz        typ         slow        fast
+=======================  ==========  ==========  ==========
+fitted step              13.01 ps    12.85 ps    13.13 ps
+even and odd split       0.059 LSB   0.283 LSB   -0.299 LSB
+slow line against ring   -0.151 %    -0.480 %    -0.123 %
+fast line against ring   -0.146 %    -0.530 %    -0.128 %
+bubbles                  0           0           0
+=======================  ==========  ==========  ==========
+
+The split is 0.04 to 0.14 LSB at typical, 0.20 to 0.28 at slow and -0.29 to
+-0.31 at fast over the three REF frequencies, against the plan's 0.2 LSB;
+the slow and fast cases stand in the pending list, and the tdc_dnl bench with
+mismatch is not built yet.
 
 4 Tuning curves
 ===============
@@ -129,16 +159,53 @@ about mid code near 7.68 GHz.
 
 The figure below shows the tuning curves at the typical corner from
 ``make tuning`` (schematic, eight coarse codes at both ends of the fine
-range, about 40 minutes while other runs shared the machine). Both ends of
-the coarse range agree with the dco bench of the same run to the digit.
+range, 10 minutes on 21 December while other runs shared the machine).
 
 .. image:: plots/dco_tuning_typical.png
 
-At the typical corner the band runs from 7.001 to 8.217 GHz. The fine range
-spans 45 to 60 MHz against coarse steps of 15.6 to 22.4 MHz, so every coarse
+At the typical corner the band runs from 6.97 to 8.39 GHz. The fine range
+spans 49 to 81 MHz against coarse steps of 16.6 to 28.2 MHz, so every coarse
 code overlaps its neighbour by more than half of its fine range.
 
-5 Run cost
+5 Lock transient
+================
+
+The whole transistor loop (1223 MOS, 2 HBT, 84 resistors, 237 capacitors
+and 4 isolation diodes: every analog block as transistors, the logic in
+``d_cosim``) starts from the preset codes and replica voltages with DIV
+lagging REF by 4.5 TDC steps. The figure shows the loop_phase run of
+21 December at the typical corner, drawn by ``make lock``.
+
+.. image:: plots/lock_typical.png
+
+The alignment pass trimmed the fine preset by -55 codes (the clock path ran
+at 7.6662 GHz at the DCO bench's preset) and moved the divider release by
+-4 DCO periods. The first word read +7, which is 3 to 4 LSB, about 1 LSB below
+the lag that the alignment pass set. The fast line's rail, still 1.7 mV
+high at that word, accounts for about 0.7 LSB of it (see the note on the
+line supplies at the start). In the acquisition gear, 8 updates at three
+times kp, the fine code stepped from 71 to 36 and back up, and the word came
+down to +1 by word 15, twelve words after the first update. It then held +1 and
+toggled between +1 and -1 from word 43 on, with the fine code at 68 and 69
+and the coarse code at 27 throughout. No word had a bubble.
+
+==========================  ==========  ====================================
+Figure                      Value       Note
+==========================  ==========  ====================================
+start_error_lsb             4.0         first word +7; the row asks 3 LSB
+error_lsb                   1.0         last 32 words in +-1
+settle_words                15          first word of the closing run in +-1
+bubbles                     0
+fine_trim                   -55         codes added to the preset of 126
+release_periods             -4          DCO periods
+==========================  ==========  ====================================
+
+A run started at 3.5 steps read +5 first (3.0 LSB, on the start row's
+limit) and settled by word 15 as well. With the divider released 21 ns in,
+an earlier run read -15 first and settled only by word 33, with 4.0 LSB in
+its window.
+
+6 Run cost
 ==========
 
 One device-step costs about 21 us on this machine: a ring of 251 kit
@@ -147,37 +214,28 @@ the machine, with 3 Newton iterations a step, that is 7 us per device and
 iteration. With seven other ngspice runs sharing the machine the same
 quantity rose to 12 us per device and iteration (loop probe, 15 ns).
 
-The wall time of one run of each bench is listed below.
+The wall time of one run of each bench is listed below, from the runs that
+gave the figures above.
 
 =================  =====================  ===========================================
 Bench              Wall time of one run   Conditions
 =================  =====================  ===========================================
-dco                about 7 min            one corner, ten codes, two other runs sharing
-divider            82 to 107 s            one corner, both frequencies
-tdc                949 s                  typ, 240 MHz, two ring searches and two
-                                          conversion runs, other runs sharing
-tdc (CI run)       1433 s                 the same at typ, 240 MHz, with eight other
-                                          runs sharing
+dco                164 to 320 s           one corner, three corners at once
+divider            49 to 58 s             one corner, both frequencies
+tdc                553 to 640 s           one corner and REF, up to three other runs
+                                          sharing; about 80 to 135 s of it is the
+                                          replica's preset search
 logic              under 1 s              Icarus reset test
-loop_phase         795 s to the abort     alignment pass to 11.4 ns, others sharing
-loop_phase         over 28 min            alignment pass (41 ns) not finished, alone
-d_cosim smoke      30 to 38 s             160 ns, 108 MOS
+loop_phase         3756 s                 alignment pass 265 s (44.7 ns), lock pass
+                                          3490 s (250.9 ns, 13.91 s per ns); three
+                                          to six other runs sharing
+tuning             10 min                 16 points at the typical corner
 =================  =====================  ===========================================
 
-The loop deck without the DCO ran at about 25 s per simulated ns with seven
-other runs sharing the machine (a 15 ns probe with every block but the DCO as
-transistors, 2.0 ps mean step, 3.5 Newton iterations a point). The whole
-transistor deck is slower. Its 41 ns alignment pass ran more than 28 minutes
-with the machine otherwise idle, so the whole run of about 340 ns needs more
-than 4 hours, and the bench keeps a 30-minute limit so that CI stays within
-its time. The CPU table of the plan is corrected by
-these figures: the tdc bench costs about 2.2 CPU hours for its nine runs
-against 1.8 planned, and the loop is the longest pole by a wide margin.
-
-6 Plots
-=======
-
-The tuning curves are in section 4. The lock transient of the whole
-transistor loop (``doc/plots/lock_typical.png``) is drawn by ``make lock``
-from a loop_phase run. It is not in the repository yet, because no
-transistor run has reached lock.
+The whole transistor loop runs at 13.9 to 14.5 s per simulated ns in the
+three whole runs made so far, so the loop bench keeps its 75-minute limit
+with 8 to 12 minutes to spare, 3 to 7 minutes over the plan's 60-minute
+budget. The tdc bench's nine runs take about 10 minutes each, inside the
+loop's time on eight cores. The last whole sign-off run on record, before
+these changes, took 6390 s, when each tdc run took 2000 to 2500 s. That
+misses the specification's 30-minute aim.

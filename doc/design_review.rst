@@ -268,8 +268,9 @@ stands in the pending list.
 4. Faults found while building the loop
 =======================================
 
-The case below was found while the plan's fixes were built. It changes the plan's acquisition gear,
-so it is kept here with the others.
+The cases below were found while the plan's fixes were built. The first changes the plan's
+acquisition gear and the second the start of every run and the wake, so they are kept here with the
+others.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +291,14 @@ so it is kept here with the others.
        reset at 3 kp and 9 ki. A phase-step start writes 3 kp with ki unchanged for 8 updates.
      - tb_pi_filter and tb_imatra_logic (gear arithmetic), loop_phase (settle_words), the note on
        the acquisition gear.
+   * - LS-2
+     - Typical corner, whole transistor loop, divider released 21 ns after the first REF edge. The
+       fast line fires only on DIV, so its rail rises about 1.6 mV a ns while it idles and comes
+       back over about 24 ns. The first words read -15 and -9 for a lag of +4 steps, and the TDC's
+       zero moved about 1 LSB a cycle while the loop acquired.
+     - high
+     - The loop bench releases the divider in the first REF cycle and starts REF so that the rings
+       lead it by 0.2 to 0.35 ns. In the product the same rise follows every hold of DIV, so wake
+       must allow for it.
+     - loop_phase (start_error_lsb, settle_words), the note on the line supplies at the start.
+       Wake is not built yet (pending as case-line-supply-idle).

@@ -152,6 +152,196 @@ expect_error "split falling"           {transitions::even_odd_split {0 40 1 30 2
 expect_error "threshold never reached" {transitions::thresholds $low_only {0 14}} "*q14 does not change*"
 
 # -----------------------------------------------------------------------------
+# Transition search
+# -----------------------------------------------------------------------------
+
+proc expect_equal {what got want} {
+    incr ::checks
+    if {$got ne $want} {
+        puts "FAIL $what: got \"$got\", want \"$want\""
+        incr ::failures
+    }
+}
+
+# Word of a TDC whose bit k turns on above thresholds k
+proc model_word {thresholds delay} {
+    set word ""
+    foreach threshold $thresholds {
+        append word [expr {$delay > $threshold}]
+    }
+    return $word
+}
+
+# Runs the search against the model as the bench does: the word of a delay
+# is read two cycles after the delay is chosen, and a cycle with nothing to
+# choose converts without being read. Returns the record and the number of
+# cycles.
+proc model_search {thresholds bits low high {spacing {}} {settled 0} {shift 0.0} {margin 5}} {
+    set record {}
+    set queue {}
+    for {set cycles 1} {$cycles < 200} {incr cycles} {
+        if {[llength $queue] == 2} {
+            set queue [lassign $queue delay]
+            if {$delay ne "idle"} {
+                set converted [expr {$cycles - 1}]
+                if {$converted < $settled} {
+                    set moved [lmap threshold $thresholds {expr {$threshold + $shift}}]
+                    lappend record [list $delay [model_word $moved $delay] $margin]
+                } else {
+                    lappend record [list $delay [model_word $thresholds $delay]]
+                }
+            }
+        }
+        set pending [lsearch -all -inline -not -exact $queue idle]
+        set next [transitions::next_delay $record $pending $bits $low $high $spacing]
+        if {$next ne ""} {
+            lappend queue $next
+        } elseif {$pending ne ""} {
+            lappend queue idle
+        } else {
+            return [list $record $cycles]
+        }
+    }
+    error "the search did not finish in 200 cycles"
+}
+
+# Entries without a margin, as the transition procedures read them
+proc settled_only {record} {
+    set result {}
+    foreach entry $record {
+        if {[llength $entry] == 2} {
+            lappend result $entry
+        }
+    }
+    return $result
+}
+
+# An empty record starts in the middle of the window, and a pending delay
+# counts as read.
+expect_equal "first delay"        [transitions::next_delay {} {} {0 14} -127 127] 0
+expect_equal "second delay"       [transitions::next_delay {} {0} {0 14} -127 127] -64
+expect_equal "delay after -64, 0" [transitions::next_delay {} {0 -64} {0 14} -127 127] 64
+
+# The widest gap wins whichever bit comes first: q0 is bracketed over 10 ps,
+# q14 over 20 ps.
+set brackets {{-100 000000000000000} {-90 100000000000000} {80 111111111111110} {100 111111111111111}}
+expect_equal "widest gap, bits in order"    [transitions::next_delay $brackets {} {0 14} -127 127] 90
+expect_equal "widest gap, bits reversed"    [transitions::next_delay $brackets {} {14 0} -127 127] 90
+expect_equal "widest gap, record reversed"  [transitions::next_delay [lreverse $brackets] {} {0 14} -127 127] 90
+expect_equal "pending delay splits the gap" [transitions::next_delay $brackets {90} {0 14} -127 127] -95
+
+# Brackets of 1 ps, and brackets that overlap within the band, are finished.
+set finished {{-91 000000000000000} {-90 100000000000000} {-88 000000000000000}
+              {90 111111111111110} {91 111111111111111}}
+expect_equal "finished search" [transitions::next_delay $finished {} {0 14} -127 127] ""
+
+# Thresholds a little off the whole ps, even bits 2 ps late, and one
+# middle bit away from the rest, searched with a window of +-127 ps.
+set thresholds {}
+for {set bit 0} {$bit < 15} {incr bit} {
+    lappend thresholds [expr {-90.3 + 12.9 * $bit + ($bit % 2 ? 0.0 : 2.0) + ($bit == 8 ? 4.0 : 0.0)}]
+}
+lassign [model_search $thresholds {0 6 7 8 9 14} -127 127] found cycles
+incr checks
+if {$cycles > 45} {
+    puts "FAIL search length: $cycles cycles"
+    incr failures
+}
+foreach bit {0 6 7 8 9 14} {
+    expect_near "searched transition q$bit" [transitions::locate $found $bit] [lindex $thresholds $bit] 0.5
+}
+expect_near "searched record has no disagreement" [transitions::disagreements $found {0 6 7 8 9 14}] 0
+
+# The spacing bounds every bit from each word's other bits. After one word
+# with q0 to q6 set at 0 ps, q14 lies between 7 short steps less the slack
+# (67 ps) and the window end, and q0 between -115 and -56 ps, so q14's gap
+# is the wider one in either order.
+set spacing {11 15 10}
+set middle {{0 111111100000000}}
+expect_equal "spacing, bits in order"  [transitions::next_delay $middle {} {0 14} -127 127 $spacing] 97
+expect_equal "spacing, bits reversed"  [transitions::next_delay $middle {} {14 0} -127 127 $spacing] 97
+expect_equal "no spacing, same record" [transitions::next_delay $middle {} {0 14} -127 127] -64
+
+# A bound 1 ps from a tested delay gets converted itself.
+expect_equal "spacing, bound tested" \
+    [transitions::next_delay {{0 111111100000000} {12 111111100000000}} {} {7} -127 127 {13 13 0}] 13
+
+# With the spacing the same thresholds need fewer cycles and give the same
+# transitions.
+lassign [model_search $thresholds {0 6 7 8 9 14} -127 127 {10.965 14.835 10}] spaced spaced_cycles
+incr checks
+if {$spaced_cycles >= $cycles} {
+    puts "FAIL spaced search length: $spaced_cycles cycles against $cycles"
+    incr failures
+}
+foreach bit {0 6 7 8 9 14} {
+    expect_near "spaced transition q$bit" [transitions::locate $spaced $bit] [transitions::locate $found $bit] 0.5
+}
+
+# A spacing far from the thresholds (steps of 20 ps against 12.9 ps) still
+# finishes, with the transitions where the conversions put them.
+set wide {}
+for {set bit 0} {$bit < 15} {incr bit} {
+    lappend wide [expr {-120.5 + 17.0 * $bit}]
+}
+lassign [model_search $wide {0 6 7 8 9 14} -127 127 {19 21 1}] wrong_found wrong_cycles
+foreach bit {0 6 7 8 9 14} {
+    expect_near "wrong spacing, transition q$bit" [transitions::locate $wrong_found $bit] [lindex $wide $bit] 0.5
+}
+
+# A conversion with a margin bounds its bit but never ends the bracket: a 1
+# at -9 ps within 5 ps leaves q0 between -10 and -4 ps.
+set steered {{-10 000000000000000} {-9 100000000000000 5}}
+expect_equal "margin steers"          [transitions::next_delay $steered {} {0} -127 127] -7
+expect_equal "margin steers, reversed" [transitions::next_delay [lreverse $steered] {} {0} -127 127] -7
+expect_equal "no margin, finished"    [transitions::next_delay {{-10 000000000000000} {-9 100000000000000}} {} {0} -127 127] ""
+expect_equal "settled again"          [transitions::next_delay [concat $steered {{-9 100000000000000 0}}] {} {0} -127 127] ""
+
+# Thresholds 3 ps later while the controls settle: the settling conversions
+# steer, and the transitions come from the settled ones alone.
+lassign [model_search $thresholds {0 6 7 8 9 14} -127 127 {10.965 14.835 10} 12 3.0] drifted drifted_cycles
+set late [settled_only $drifted]
+foreach bit {0 6 7 8 9 14} {
+    expect_near "settled transition q$bit" [transitions::locate $late $bit] [lindex $thresholds $bit] 0.5
+}
+incr checks
+if {[llength $late] == [llength $drifted]} {
+    puts "FAIL settling search: no conversion was made while settling"
+    incr failures
+}
+
+# Inputs that must fail
+expect_error "search, short word"     {transitions::next_delay {{0 0101}} {} {0} -127 127} "*not 15 bits*"
+expect_error "search, fraction"       {transitions::next_delay {{0.5 000000000000000}} {} {0} -127 127} "*whole number*"
+expect_error "search, pending word"   {transitions::next_delay {} {x} {0} -127 127} "*pending delay*"
+expect_error "search, bit 15"         {transitions::next_delay {} {} {0 15} -127 127} "*not a bit number*"
+expect_error "search, window reversed" {transitions::next_delay {} {} {0} 127 -127} "*window*"
+expect_error "search, 1 at the early end" {transitions::next_delay {{-127 100000000000000}} {} {0} -127 127} "*q0 reads 1 at -127 ps*"
+expect_error "search, 0 at the late end"  {transitions::next_delay {{127 111111111111110}} {} {14} -127 127} "*q14 reads 0 at 127 ps*"
+expect_error "spacing of two numbers"    {transitions::next_delay {} {} {0} -127 127 {11 15}} "*not a short step*"
+expect_error "spacing not a number"     {transitions::next_delay {} {} {0} -127 127 {11 x 10}} "*not three numbers*"
+expect_error "spacing below zero"       {transitions::next_delay {} {} {0} -127 127 {11 15 -1}} "*not three numbers*"
+expect_error "margin not a number"      {transitions::next_delay {{0 000000000000000 x}} {} {0} -127 127} "*margin*"
+expect_error "margin below zero"        {transitions::next_delay {{0 000000000000000 -1}} {} {0} -127 127} "*margin*"
+expect_error "entry of four fields"     {transitions::next_delay {{0 000000000000000 0 1}} {} {0} -127 127} "*not a delay, a word and a margin*"
+expect_error "spacing steps swapped"    {transitions::next_delay {} {} {0} -127 127 {15 11 10}} "*short step above*"
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+# The slow control moves 0.5 mV over four cycles and the fast one 0.3 mV,
+# so the slow one sets the change in either order.
+set history {{0.8700 0.8900} {0.8702 0.8901} {0.8703 0.8902} {0.8704 0.8903} {0.8705 0.8903}}
+expect_near "control change"          [transitions::control_change $history 4] 0.5e-3 1e-9
+expect_near "control change, swapped" [transitions::control_change [lmap pair $history {lreverse $pair}] 4] 0.5e-3 1e-9
+expect_near "control change, span 2"  [transitions::control_change $history 2] 0.2e-3 1e-9
+expect_equal "history too short"      [transitions::control_change [lrange $history 0 3] 4] Inf
+expect_error "controls unpaired"      {transitions::control_change {{0.87 0.89} {0.87}} 1} "*do not pair up*"
+expect_error "control not a number"   {transitions::control_change {{0.87 0.89} {0.87 x}} 1} "*not a number*"
+expect_error "span of none"           {transitions::control_change $history 0} "*span*"
+
+# -----------------------------------------------------------------------------
 # Line against ring
 # -----------------------------------------------------------------------------
 

@@ -95,6 +95,7 @@ xdiv  tankp tankn div out2p out2n rst_n 0 0 0 en vbn vdd 0  divider
 * -----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 compose coarse_list values 0 9 18 27 36 45 54 63
 compose fine_list   values 0 255
 let nc = length(coarse_list)

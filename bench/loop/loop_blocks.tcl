@@ -88,6 +88,8 @@ set loop::replica_presets_typ [dict create \
 # (acquire register 8 + 256 x 2), then the tracking gear. From a start of 3.5
 # steps the loop settles by word 11 with stand-in blocks (typical corner) and
 # by word 12 in a calculation of the logic's own arithmetic at nominal gain.
+# With every block as transistors it settled by word 15 from both 3.5 and 4.5
+# steps (first words 5 and 7), so the run keeps 12 settling words.
 set loop::acquire_schedule 520
 set loop::settling_words   12
 

@@ -113,6 +113,8 @@ puts [format "s_per_ns = %.2f" [expr {[dict get $lock wall_s] / $simulated_ns}]]
 puts [format "align_lag_ps = %.2f" [expr {[dict get $alignment lag_s] * 1e12}]]
 puts [format "dco_preset_ghz = %.5f" [expr {1e-9 / [dict get $alignment dco_period_s]}]]
 puts "fine_trim = [dict get $alignment trim]"
+puts "release_periods = [dict get $alignment release_periods]"
+puts [format "ref_shift_ps = %.2f" [expr {[dict get $alignment ref_shift_s] * 1e12}]]
 dict for {kind count} $devices {
     puts "devices_$kind = $count"
 }

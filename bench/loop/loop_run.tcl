@@ -8,15 +8,27 @@ namespace eval loop {}
 # Run plan
 # -----------------------------------------------------------------------------
 
-set loop::start_lag_steps  3.5
-set loop::first_ref_s      1e-9
+set loop::start_lag_steps  4.5
 
-# The divider's output settles about 10 ns after its release, which falls
-# three REF cycles before the first word. The release moves by up to 17 DCO
-# periods either way, by tank crossings taken from the alignment pass, so it
-# may fall before the codes are final.
-set loop::release_lead_edges 3.0
-set loop::release_crossings  48
+# The rings start from one low node each, and ring17's level shifter first
+# rises 0.35 ns in. REF starts 0.2 ns later, so the rings lead REF's source by
+# 0.2 to 0.35 ns once the lag is aligned: with a lead of 0.77 ns the replica
+# pump pulled vctrl_s down by 1.6 mV over 50 ns, with 0.32 ns by 0.6 mV
+# (doc/notes/loop-line-supply-start.rst).
+set loop::first_ref_s      0.55e-9
+
+# The divider is released in the first REF cycle, once the tank's kick has
+# rung up to its swing, because the fast line fires only on DIV: while it
+# idles its follower's current falls and VREG_F rises by about 1.6 mV a ns,
+# and it comes back with the follower's 24 ns time constant, moving the TDC's
+# zero by about 5 ps a mV (doc/notes/loop-line-supply-start.rst). The release
+# comes before the fine preset reaches the bank, because the fine trim of the
+# lock pass moves the tank's phase from then on and a release after it can
+# catch the next tank cycle. It moves by up to 17 DCO periods either way, by
+# tank crossings taken from the alignment pass, and the divider's output
+# settles about 10 ns after it.
+set loop::release_edge      0.85
+set loop::release_crossings 48
 
 # The tank is timed over 64 periods from 0.5 ns after the codes are final.
 set loop::tank_periods     64
@@ -243,8 +255,7 @@ proc loop::write_records {dir samples acquire_words} {
 # figures with the alignment, run times and sample records.
 proc loop::lock_run {dir settings khz_per_fine} {
     dict set settings ref_delay_s $loop::first_ref_s
-    dict set settings release_s   [loop::ref_edge_time $settings \
-        [expr {[loop::edge_first_word $settings] - $loop::release_lead_edges}]]
+    dict set settings release_s   [loop::ref_edge_time $settings $loop::release_edge]
     dict set settings first_rise  0
     dict set settings last_rise   -1
 

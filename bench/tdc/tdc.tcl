@@ -33,21 +33,33 @@ set coarse_offsets {0.50 0.40 0.30 0.175 0.05}
 set fine_offsets   {-0.015 0 0.015}
 set search_ns      25
 
-# Closed loop: a few settling cycles from the preset, then one conversion a cycle.
-# Locked rings lead REF by about 0.5 ns (pump charge injection), so the first
-# run starts REF that far behind the rings' open-loop edges and the second uses
-# the phase lead that the first one ended with.
-set settle_cycles   5
+# Closed loop: two cycles from the preset, then one conversion a cycle.
+# Locked rings lead REF by about 0.5 ns (pump charge injection), so REF starts
+# that far behind the rings' open-loop edges.
+set settle_cycles   2
 set sample_delay_ps 50
 set lead_ps         500
 set words           {q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14}
 
-# The coarse pass steps the whole window in 6 ps; the fine pass finds the end
-# transitions for the window figures and the middle ones for the even and odd
-# split, to 1 ps.
-set coarse_step_ps   6
-set coarse_margin_ps 30
+# The controls leave the preset by about 1.3 mV over the first 15 cycles, and
+# 0.3 mV moves the end transitions by about 1 ps. Conversions count once both
+# controls have moved less than 0.2 mV over four cycles (same pump phase).
+# Earlier ones only steer the search, as if off by up to 3 ps.
+set settle_span        4
+set settle_v           0.2e-3
+set settling_margin_ps 3
+
+# The search finds the end transitions for the window figures and the middle
+# ones for the even and odd split, to 1 ps, inside a window of the nominal
+# reach plus a margin. Transitions n bits apart are taken to lie between
+# 0.85 n and 1.15 n nominal steps apart, give or take 10 ps, which only
+# steers the search. The run stops once a cycle, a quarter period after REF,
+# where the divider is high for every delay in the window.
 set fine_bits        {0 6 7 8 9 14}
+set window_margin_ps 30
+set spacing_slack_ps 10
+set stop_phase       0.25
+set conversion_limit 70
 set started_ms       [clock milliseconds]
 
 # -----------------------------------------------------------------------------
@@ -59,31 +71,8 @@ proc fail {message} {
     exit 1
 }
 
-proc simulate {name text} {
-    global run_dir
-    set deck [file join $run_dir $name.sp]
-    set log  [file join $run_dir $name.log]
-    # One thread a run, so that parallel corners share the machine evenly.
-    set text [regsub {\n\.end\s*$} $text "\n.control\nset num_threads=1\nrun\n.endc\n.end"]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set started [clock milliseconds]
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts stderr [format "tdc: %s ran %.0f s" $name $seconds]
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    if {$status} {
-        fail "$name: ngspice stopped ($message), see $log"
-    }
-    foreach pattern {{op failed} {could not be simulated} {timestep too small} {simulation interrupted}
-                     {Unable to find definition}} {
-        if {[string match -nocase "*$pattern*" $output]} {
-            fail "$name: ngspice reports \"$pattern\", see $log"
-        }
-    }
+# Output lines of the form name = number
+proc parse_values {output} {
     set values [dict create]
     foreach line [split $output "\n"] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> key value]
@@ -92,6 +81,102 @@ proc simulate {name text} {
         }
     }
     return $values
+}
+
+proc check_output {name output log patterns} {
+    foreach pattern $patterns {
+        if {[string match -nocase "*$pattern*" $output]} {
+            fail "$name: ngspice reports \"$pattern\", see $log"
+        }
+    }
+}
+
+set failure_patterns {{op failed} {could not be simulated} {timestep too small} {Unable to find definition}}
+
+# Batch run of a deck with its own .tran. The control block only sets the
+# thread count, because ngspice -b runs the block and then the deck's own
+# analysis, so a run command in it would simulate the deck twice.
+proc simulate {name text} {
+    global run_dir failure_patterns
+    set deck [file join $run_dir $name.sp]
+    set log  [file join $run_dir $name.log]
+    set text [regsub {\n\.end\s*$} $text "\n.control\nset num_threads=1\n.endc\n.end"]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set started [clock milliseconds]
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    puts stderr [format "tdc: %s ran %.0f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    if {$status} {
+        fail "$name: ngspice stopped ($message), see $log"
+    }
+    check_output $name $output $log [concat $failure_patterns {{simulation interrupted}}]
+    return [parse_values $output]
+}
+
+# Interactive run through ngspice's pipe mode. Every batch of commands ends
+# with an echo of a marker line, and the reply is read up to that line.
+set marker "tdc bench: ready"
+
+proc session_open {name text} {
+    global run_dir
+    set deck [file join $run_dir $name.sp]
+    set log  [file join $run_dir $name.log]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set channel [open |[list ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line
+    return [dict create name $name channel $channel log $log \
+        log_channel [open $log w] started [clock milliseconds]]
+}
+
+proc session_send {session commands} {
+    global marker failure_patterns
+    set channel [dict get $session channel]
+    set log_channel [dict get $session log_channel]
+    puts $channel [join [concat $commands [list "echo $marker"]] "\n"]
+    set output ""
+    while {1} {
+        if {[gets $channel line] < 0} {
+            fail "[dict get $session name]: ngspice ended, see [dict get $session log]"
+        }
+        puts $log_channel $line
+        if {$line eq $marker} {
+            break
+        }
+        append output $line "\n"
+    }
+    check_output [dict get $session name] $output [dict get $session log] $failure_patterns
+    return $output
+}
+
+# Runs the transient on to the given time, where it stops again.
+proc session_advance {session first stop_ps} {
+    set commands [list "stop when time > [format %.2f $stop_ps]p"]
+    lappend commands [expr {$first eq "" ? "resume" : $first}]
+    set output [session_send $session $commands]
+    if {![regexp {(\d+)\s*: condition met} $output -> number]} {
+        fail "[dict get $session name]: the transient ended before [format %.0f $stop_ps] ps, see [dict get $session log]"
+    }
+    session_send $session [list "delete $number"]
+}
+
+proc session_close {session} {
+    set channel [dict get $session channel]
+    puts $channel "quit"
+    while {[gets $channel line] >= 0} {
+        puts [dict get $session log_channel] $line
+    }
+    if {[catch {close $channel} message]} {
+        fail "[dict get $session name]: ngspice did not quit cleanly ($message), see [dict get $session log]"
+    }
+    close [dict get $session log_channel]
+    puts stderr [format "tdc: %s ran %.0f s" [dict get $session name] \
+        [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]]
 }
 
 proc value {values key what} {
@@ -256,30 +341,40 @@ proc preset {} {
 # Closed loop with conversions
 # -----------------------------------------------------------------------------
 
-# Each run starts from the preset, settles, then converts once a cycle at the
-# programmed divider delays. The lag is measured at the TDC's pins and the word
-# is read at the next REF rise, as the logic reads it.
-proc convert {name presets delays lead_ps} {
-    global tref_ps edge_ps source_ohm vdd half_vdd settle_cycles sample_delay_ps words
+# One run starts from the preset, settles, then converts once a cycle. The
+# transient stops in every cycle. There the word of the cycle before is read,
+# the next divider delay is chosen from the words read so far, and the
+# divider source is moved to it. A delay is set two cycles before its word
+# can be read, so the search counts it as pending. The lag is measured at the
+# TDC's pins and the word at the next REF rise, as the logic reads it.
+#
+# The divider is a PWL of the current pulse and the next one, rewritten
+# while the current pulse is high. ngspice sets a PWL's next breakpoint when
+# it lands on a corner, so the current pulse's corners are written again
+# with the same digits and the chain of breakpoints reaches the next rise.
+# A moved pulse source loses that chain, and its edges then came up to
+# 0.5 ps late.
+proc divider_pulse {cycle delay {level "{vdd}"}} {
+    global start_ps tref_ps edge_ps high_ps
+    set rise [expr {$start_ps + $cycle * $tref_ps + $delay}]
+    return [format "%.3fp 0 %.3fp %s %.3fp %s %.3fp 0" $rise [expr {$rise + $edge_ps}] $level \
+        [expr {$rise + $edge_ps + $high_ps}] $level [expr {$rise + 2 * $edge_ps + $high_ps}]]
+}
+
+proc convert {name presets} {
+    global tref_ps step_ps edge_ps source_ohm vdd half_vdd settle_cycles sample_delay_ps words lead_ps
+    global fine_bits window_margin_ps spacing_slack_ps stop_phase conversion_limit
+    global settle_span settle_v settling_margin_ps start_ps high_ps
+    set spacing [list [expr {0.85 * $step_ps}] [expr {1.15 * $step_ps}] $spacing_slack_ps]
     lassign [dict get $presets 17] vctrl_s supply_s
     lassign [dict get $presets 19] vctrl_f supply_f
-    set programmed [concat [lrepeat $settle_cycles 0] $delays]
-    set cycles [expr {[llength $programmed] + 1}]
     set start_ps [expr {fmod([dict get $presets ring_edge_ps] + $lead_ps, $tref_ps)}]
     if {$start_ps < 50.0} {
         set start_ps [expr {$start_ps + $tref_ps}]
     }
     set high_ps [expr {$tref_ps / 2.0 - $edge_ps}]
-    set stop_ns [format %.3f [expr {($start_ps + $cycles * $tref_ps + 200.0) / 1000.0}]]
-
-    set divider {}
-    for {set k 0} {$k < $cycles} {incr k} {
-        set delay [expr {$k < [llength $programmed] ? [lindex $programmed $k] : 0}]
-        set rise [expr {$start_ps + $k * $tref_ps + $delay}]
-        lappend divider [format "%.2fp 0 %.2fp {vdd} %.2fp {vdd} %.2fp 0" \
-            $rise [expr {$rise + $edge_ps}] [expr {$rise + $edge_ps + $high_ps}] \
-            [expr {$rise + 2 * $edge_ps + $high_ps}]]
-    }
+    set reach [expr {round(7.5 * $step_ps) + $window_margin_ps}]
+    set end_ps [expr {$start_ps + ($settle_cycles + $conversion_limit + 4) * $tref_ps}]
 
     set lines [list [deck_head "tdc bench: replica lock and TDC conversions"] \
         ".include [file join $::root analog tdc tdc_core.spice]" \
@@ -290,7 +385,7 @@ proc convert {name presets delays lead_ps} {
         "rref  ref_source  ref_in  $source_ohm" \
         "xref_buffer  ref  ref_in  vdd 0  sg13g2_buf_2" \
         "xrep_buffer  ref_replica  ref_in  vdd 0  sg13g2_buf_2" \
-        "vdiv  div_source  0  pwl(0 0 [join $divider { }])" \
+        "vdiv  div_source  0  pwl([divider_pulse 0 0] [divider_pulse 1 0])" \
         "rdiv  div_source  div_in  $source_ohm" \
         "xdiv_buffer  div  div_in  vdd 0  sg13g2_buf_2" \
         "xdiv_dummy  div_unused  div_in  vdd 0  sg13g2_buf_2" \
@@ -311,117 +406,140 @@ proc convert {name presets delays lead_ps} {
         "* The line followers' gates sit behind a 5.8 us filter, so they start on the controls." \
         ".ic v(xrep.xfollower.gate_s)=$vctrl_s v(xrep.xfollower.gate_f)=$vctrl_f" \
         "" \
-        ".tran 10p ${stop_ns}n"
+        ".end"
+    set session [session_open $name [join $lines "\n"]]
 
-    for {set k $settle_cycles} {$k < [llength $programmed]} {incr k} {
-        set window_start [expr {$start_ps + ($k - 0.4) * $tref_ps}]
-        set sample [expr {$start_ps + ($k + 1) * $tref_ps + $sample_delay_ps}]
-        lappend lines [format ".meas tran lag_%d trig v(ref) val=%s rise=1 td=%.2fp targ v(div) val=%s rise=1 td=%.2fp" \
-            $k $half_vdd $window_start $half_vdd $window_start]
-        for {set bit 0} {$bit < 15} {incr bit} {
-            lappend lines [format ".meas tran q%d_%d find v(q%d) at=%.2fp" $bit $k $bit $sample]
-        }
-    }
+    set saved [concat ref div ref_source ring17_ls ring19_ls vreg_s vreg_f $words \
+        xrep.vctrl_s xrep.vctrl_f xrep.ring_s xrep.ring_f xtdc.s_t0 xtdc.s_t14 xtdc.f_t0 xtdc.f_t14]
+    session_send $session [list "set num_threads=1" "save $saved"]
+    session_advance $session [format "tran 10p %.0fp" $end_ps] [expr {$start_ps + (1 + $stop_phase) * $tref_ps}]
 
-    set tail_from [format %.3fn [expr {($start_ps + ($cycles - 6) * $tref_ps) / 1000.0}]]
-    set tail_to   [format %.3fn [expr {($start_ps + $cycles * $tref_ps) / 1000.0}]]
-    foreach ring {17 19} {
-        lappend lines ".meas tran period_$ring trig v(ring${ring}_ls) val=$half_vdd rise=1 td=$tail_from targ v(ring${ring}_ls) val=$half_vdd rise=5 td=$tail_from"
-    }
-    lappend lines ".meas tran lead trig v(ring17_ls) val=$half_vdd rise=1 td=$tail_from targ v(ref_source) val=$half_vdd rise=1 td=$tail_from"
-    foreach {key node} {vctrl_s xrep.vctrl_s vctrl_f xrep.vctrl_f vreg_s vreg_s vreg_f vreg_f ring_s xrep.ring_s ring_f xrep.ring_f} {
-        lappend lines ".meas tran ${key}_avg avg v($node) from=$tail_from to=$tail_to"
-    }
-    # Taps 0 and 14 rise on the REF and DIV rising edges.
-    set last_start [format %.3fp [expr {$start_ps + ($cycles - 2) * $tref_ps}]]
-    foreach line {s f} supply [list $supply_s $supply_f] {
-        foreach tap {0 14} {
-            lappend lines [format ".meas tran %s_t%d when v(xtdc.%s_t%d)=%.4f rise=1 td=%s" \
-                $line $tap $line $tap [expr {$supply / 2.0}] $last_start]
-        }
-    }
-    set last_from [format %.3fn [expr {($start_ps + ($cycles - 2) * $tref_ps) / 1000.0}]]
-    set last_to   [format %.3fn [expr {($start_ps + ($cycles - 1) * $tref_ps) / 1000.0}]]
-    foreach line {vreg_s vreg_f} {
-        lappend lines ".meas tran ${line}_droop pp v($line) from=$last_from to=$last_to"
-    }
-    lappend lines ".end"
-    set values [simulate $name [join $lines "\n"]]
-
-    # A bit still resolving at the sampling edge is read against half the
-    # supply, as the logic's flip-flop would read it.
+    # Cycle k has just stopped: read conversion k - 1, then set the delay of
+    # cycle k + 1.
+    set programmed [dict create 0 0 1 0]
+    set searched {}
     set record {}
+    set controls {}
+    set settled_from {}
     set unresolved 0
-    for {set k $settle_cycles} {$k < [llength $programmed]} {incr k} {
-        set word ""
-        for {set bit 0} {$bit < 15} {incr bit} {
-            set level [value $values q${bit}_$k "q$bit of conversion $k"]
-            append word [expr {$level > $half_vdd}]
-            if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
-                incr unresolved
+    for {set k 1} {1} {incr k} {
+        set done [expr {$k - 1}]
+        set edge [expr {$start_ps + $done * $tref_ps}]
+        set commands [list \
+            [format "meas tran control_s_%d find v(xrep.vctrl_s) at=%.2fp" $done $edge] \
+            [format "meas tran control_f_%d find v(xrep.vctrl_f) at=%.2fp" $done $edge]]
+        if {$done in $searched} {
+            set window_start [expr {$edge - 0.4 * $tref_ps}]
+            set sample [expr {$edge + $tref_ps + $sample_delay_ps}]
+            lappend commands [format "meas tran lag_%d trig v(ref) val=%s rise=1 td=%.2fp targ v(div) val=%s rise=1 td=%.2fp" \
+                $done $half_vdd $window_start $half_vdd $window_start]
+            for {set bit 0} {$bit < 15} {incr bit} {
+                lappend commands [format "meas tran q%d_%d find v(q%d) at=%.2fp" $bit $done $bit $sample]
             }
         }
-        set lag [expr {[value $values lag_$k "divider lag of conversion $k"] * 1e12}]
-        lappend record [list [lindex $programmed $k] $lag $word]
+        set values [parse_values [session_send $session $commands]]
+
+        # settling
+        lappend controls [list [value $values control_s_$done "slow control in cycle $done"] \
+            [value $values control_f_$done "fast control in cycle $done"]]
+        if {$settled_from eq "" && [transitions::control_change $controls $settle_span] < $settle_v} {
+            set settled_from $done
+        }
+
+        if {$done in $searched} {
+            # A bit still resolving at the sampling edge is read against half
+            # the supply, as the logic's flip-flop would read it.
+            set word ""
+            for {set bit 0} {$bit < 15} {incr bit} {
+                set level [value $values q${bit}_$done "q$bit of conversion $done"]
+                append word [expr {$level > $half_vdd}]
+                if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
+                    incr unresolved
+                }
+            }
+            set lag [expr {[value $values lag_$done "divider lag of conversion $done"] * 1e12}]
+            set margin [expr {$settled_from eq "" ? $settling_margin_ps : 0}]
+            lappend record [list [dict get $programmed $done] $lag $word $margin]
+        }
+
+        # next delay
+        set next 0
+        if {$k + 1 >= $settle_cycles} {
+            set pending [expr {$k in $searched ? [list [dict get $programmed $k]] : {}}]
+            set known [lmap entry $record {list [lindex $entry 0] [lindex $entry 2] [lindex $entry 3]}]
+            if {[catch {transitions::next_delay $known $pending $fine_bits [expr {-$reach}] $reach $spacing} next]} {
+                fail "search: $next"
+            }
+            if {$next eq "" && $pending eq ""} {
+                break
+            }
+            # While the last pending word is on its way there is nothing to
+            # choose, so the cycle converts at the same delay and is not read.
+            if {$next eq ""} {
+                set next [dict get $programmed $k]
+            } else {
+                lappend searched [expr {$k + 1}]
+            }
+        }
+        if {[llength $searched] > $conversion_limit} {
+            fail "search: more than $conversion_limit conversions (controls settled from cycle [expr {$settled_from eq "" ? "none" : $settled_from}])"
+        }
+        dict set programmed [expr {$k + 1}] $next
+        set corners [concat [divider_pulse $k [dict get $programmed $k] $vdd] [divider_pulse [expr {$k + 1}] $next $vdd]]
+        session_send $session [list "alter @vdiv\[pwl\] = \[ $corners \]"]
+        session_advance $session "" [expr {$start_ps + ($k + 1 + $stop_phase) * $tref_ps}]
     }
     if {$unresolved} {
         puts stderr "tdc: $name: $unresolved bits were still resolving when read"
     }
+
+    # Lock, supplies and line delay over the last cycles: cycle k has just
+    # stopped and the last conversion read is k - 1.
+    set tail_from [format %.2fp [expr {$start_ps + ($k - 6) * $tref_ps}]]
+    set tail_to   [format %.2fp [expr {$start_ps + $k * $tref_ps}]]
+    set commands {}
+    foreach ring {17 19} {
+        lappend commands "meas tran period_$ring trig v(ring${ring}_ls) val=$half_vdd rise=1 td=$tail_from targ v(ring${ring}_ls) val=$half_vdd rise=5 td=$tail_from"
+    }
+    lappend commands "meas tran lead trig v(ring17_ls) val=$half_vdd rise=1 td=$tail_from targ v(ref_source) val=$half_vdd rise=1 td=$tail_from"
+    foreach {key node} {vctrl_s xrep.vctrl_s vctrl_f xrep.vctrl_f vreg_s vreg_s vreg_f vreg_f ring_s xrep.ring_s ring_f xrep.ring_f} {
+        lappend commands "meas tran ${key}_avg avg v($node) from=$tail_from to=$tail_to"
+    }
+    # Taps 0 and 14 rise on the REF and DIV rising edges. The divider may lead
+    # REF by the whole window, so the crossings are looked for from a fifth of
+    # a period before REF.
+    set last_from [format %.2fp [expr {$start_ps + ($k - 1) * $tref_ps}]]
+    set taps_from [format %.2fp [expr {$start_ps + ($k - 1.2) * $tref_ps}]]
+    foreach line {s f} supply [list $supply_s $supply_f] {
+        foreach tap {0 14} {
+            lappend commands [format "meas tran %s_t%d when v(xtdc.%s_t%d)=%.4f rise=1 td=%s" \
+                $line $tap $line $tap [expr {$supply / 2.0}] $taps_from]
+        }
+    }
+    foreach line {vreg_s vreg_f} {
+        lappend commands "meas tran ${line}_droop pp v($line) from=$last_from to=$tail_to"
+    }
+    set values [parse_values [session_send $session $commands]]
+    session_close $session
+    puts stderr [format "tdc: %s: %d conversions read in %d cycles, controls settled from cycle %d" \
+        $name [llength $record] [expr {$k + 1}] $settled_from]
     return [list $record $values]
 }
-
-# -----------------------------------------------------------------------------
-# Transition search
-# -----------------------------------------------------------------------------
-
-# Last 0 and first 1 of a bit in the coarse pass
-proc bracket {record bit} {
-    set last_zero {}
-    set first_one {}
-    foreach entry [lsort -real -index 0 $record] {
-        lassign $entry programmed lag word
-        if {[string index $word $bit]} {
-            if {$first_one eq ""} {
-                set first_one $programmed
-            }
-        } elseif {$first_one eq ""} {
-            set last_zero $programmed
-        }
-    }
-    if {$last_zero eq "" || $first_one eq ""} {
-        fail "q$bit does not change inside the coarse window"
-    }
-    return [list $last_zero $first_one]
-}
-
-set presets [preset]
-
-set reach [expr {round(7.5 * $step_ps) + $coarse_margin_ps}]
-set coarse_delays {}
-for {set d [expr {-$reach}]} {$d <= $reach} {incr d $coarse_step_ps} {
-    lappend coarse_delays $d
-}
-lassign [convert convert_coarse $presets $coarse_delays $lead_ps] coarse_record coarse_values
-set lead_ps [expr {fmod(fmod([value $coarse_values lead "ring lead on REF"] * 1e12, $tref_ps) + $tref_ps, $tref_ps)}]
-
-set fine_delays {}
-foreach bit $fine_bits {
-    lassign [bracket $coarse_record $bit] low high
-    for {set d [expr {$low + 1}]} {$d < $high} {incr d} {
-        if {$d ni $fine_delays} {
-            lappend fine_delays $d
-        }
-    }
-}
-lassign [convert convert_fine $presets $fine_delays $lead_ps] fine_record values
 
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
+lassign [convert convert [preset]] conversions values
+
+# Conversions made while the controls settled are kept as comments.
 set text ""
-foreach entry [concat $coarse_record $fine_record] {
-    append text [format "%.3f %s\n" [lindex $entry 1] [lindex $entry 2]]
+set every ""
+foreach entry $conversions {
+    lassign $entry programmed lag word margin
+    set line [format "%.3f %s" $lag $word]
+    append text [expr {$margin > 0 ? "# settling: $line" : $line}] "\n"
+    append every $line "\n"
 }
 set handle [open [file join $run_dir conversions.txt] w]
 puts -nonewline $handle $text
@@ -431,9 +549,10 @@ if {[catch {transitions::parse_record $text} record] ||
         [catch {transitions::figures $record $tref_ps} window]} {
     fail "transitions: [expr {[info exists window] ? $window : $record}] (record in [file join $run_dir conversions.txt])"
 }
-set bubbles [transitions::bubbles $record]
+set all_words [transitions::parse_record $every]
+set bubbles [transitions::bubbles $all_words]
 if {$bubbles} {
-    puts stderr "tdc: $bubbles of [llength $record] words are not thermometer codes"
+    puts stderr "tdc: $bubbles of [llength $all_words] words are not thermometer codes"
 }
 if {[catch {transitions::even_odd_split [transitions::thresholds $record $fine_bits]} split_fit]} {
     fail "split: $split_fit (record in [file join $run_dir conversions.txt])"

@@ -3,7 +3,8 @@
 # =============================================================================
 
 namespace eval transitions {
-    namespace export parse_record locate disagreements figures bubbles thresholds even_odd_split line_ring_pct
+    namespace export parse_record locate disagreements figures bubbles thresholds even_odd_split line_ring_pct \
+        next_delay control_change
 }
 
 # -----------------------------------------------------------------------------
@@ -125,6 +126,189 @@ proc transitions::disagreements {record bits} {
         }
     }
     return $count
+}
+
+# -----------------------------------------------------------------------------
+# Transition search
+# -----------------------------------------------------------------------------
+
+# Next divider delay, in whole ps, for a search that brackets each listed bit
+# between its last 0 and its first 1. The record holds the programmed delays
+# and words read so far. Pending delays are already on their way to the TDC
+# but not yet read, so they split a bracket as if read. The widest gap over
+# all bits is halved. The window ends count as tested one ps outside it,
+# so a bit is never bracketed by a delay that was not converted.
+# An empty result means that every gap is 1 ps or less once the pending
+# words are read. Brackets that overlap (a 0 above a 1) are left to locate.
+#
+# A spacing {short long slack} narrows the search with every other bit of
+# each word: two transitions n bits apart lie at least n short less slack
+# and at most n long plus slack apart. A record entry may carry a third
+# field, a margin in ps, for a conversion made while the replica was still
+# settling. Such an entry only bounds its own bits to within the margin and
+# never ends a bracket. These bounds only choose where to convert. A bracket
+# is finished by conversions without a margin, so a bound that does not hold
+# costs conversions and never moves a transition.
+proc transitions::next_delay {record pending bits low high {spacing {}} {bits_in_word 15}} {
+    if {![string is integer -strict $low] || ![string is integer -strict $high] || $low >= $high} {
+        error "window from \"$low\" to \"$high\" ps is not two rising whole numbers"
+    }
+    foreach delay $pending {
+        if {![string is integer -strict $delay]} {
+            error "pending delay \"$delay\" is not a whole number of ps"
+        }
+    }
+    foreach entry $record {
+        if {[llength $entry] ni {2 3}} {
+            error "record entry \"$entry\" is not a delay, a word and a margin"
+        }
+        lassign $entry delay word margin
+        if {$margin ne "" && (![string is double -strict $margin] || $margin < 0)} {
+            error "margin \"$margin\" is not a number of 0 or more"
+        }
+        if {![string is integer -strict $delay]} {
+            error "delay \"$delay\" is not a whole number of ps"
+        }
+        if {[string length $word] != $bits_in_word || ![regexp {^[01]+$} $word]} {
+            error "word \"$word\" is not $bits_in_word bits of 0 and 1"
+        }
+    }
+    if {$spacing ne ""} {
+        if {[llength $spacing] != 3} {
+            error "spacing \"$spacing\" is not a short step, a long step and a slack"
+        }
+        lassign $spacing short long slack
+        foreach value $spacing {
+            if {![string is double -strict $value] || $value < 0} {
+                error "spacing \"$spacing\" is not three numbers of 0 or more"
+            }
+        }
+        if {$short > $long} {
+            error "spacing \"$spacing\" has its short step above its long one"
+        }
+    }
+
+    set widest 0
+    set choice {}
+    foreach bit $bits {
+        if {![string is integer -strict $bit] || $bit < 0 || $bit >= $bits_in_word} {
+            error "bit \"$bit\" is not a bit number"
+        }
+        set last_zero [expr {$low - 1}]
+        set first_one [expr {$high + 1}]
+        set above -Inf
+        set below Inf
+        foreach entry $record {
+            lassign $entry delay word margin
+            if {$margin eq "" || $margin == 0} {
+                if {[string index $word $bit]} {
+                    set first_one [expr {min($first_one, $delay)}]
+                } else {
+                    set last_zero [expr {max($last_zero, $delay)}]
+                }
+            } elseif {[string index $word $bit]} {
+                set below [expr {min($below, $delay + $margin)}]
+            } else {
+                set above [expr {max($above, $delay - $margin)}]
+            }
+            if {$spacing eq ""} {
+                continue
+            }
+            if {$margin eq ""} {
+                set margin 0
+            }
+            for {set other 0} {$other < $bits_in_word} {incr other} {
+                set apart [expr {$bit - $other}]
+                if {$apart == 0} {
+                    continue
+                }
+                if {[string index $word $other]} {
+                    set reach [expr {$apart > 0 ? $apart * $long : $apart * $short}]
+                    set below [expr {min($below, $delay + $reach + $slack + $margin)}]
+                } else {
+                    set reach [expr {$apart > 0 ? $apart * $short : $apart * $long}]
+                    set above [expr {max($above, $delay + $reach - $slack - $margin)}]
+                }
+            }
+        }
+        if {$first_one <= $low} {
+            error "q$bit reads 1 at $first_one ps, at or before the early end of the window"
+        }
+        if {$last_zero >= $high} {
+            error "q$bit reads 0 at $last_zero ps, at or after the late end of the window"
+        }
+        if {$first_one - $last_zero <= 1} {
+            continue
+        }
+
+        # Search inside the bounds where they leave room, else in the bracket
+        set lower_end $last_zero
+        set upper_end $first_one
+        if {$above > -Inf} {
+            set lower_end [expr {max($last_zero, int(floor($above)))}]
+        }
+        if {$below < Inf} {
+            set upper_end [expr {min($first_one, int(ceil($below)))}]
+        }
+        if {$upper_end - $lower_end < 1} {
+            set lower_end $last_zero
+            set upper_end $first_one
+        }
+        set points [list $lower_end $upper_end]
+        foreach delay $pending {
+            if {$delay > $lower_end && $delay < $upper_end} {
+                lappend points $delay
+            }
+        }
+        set points [lsort -integer -unique $points]
+
+        # A gap of 1 ps whose ends were never converted gets an end tested
+        foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
+            set gap [expr {$upper - $lower}]
+            if {$gap > 1} {
+                set candidate [expr {($lower + $upper) >> 1}]
+            } elseif {$lower != $last_zero && $lower ni $pending} {
+                set candidate $lower
+            } elseif {$upper != $first_one && $upper ni $pending} {
+                set candidate $upper
+            } else {
+                continue
+            }
+            if {$gap > $widest} {
+                set widest $gap
+                set choice $candidate
+            }
+        }
+    }
+    return $choice
+}
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+# The largest change of any control over the last span cycles. The history
+# holds one list of controls a cycle, in volts, oldest first.
+proc transitions::control_change {history span} {
+    if {![string is integer -strict $span] || $span < 1} {
+        error "span \"$span\" is not a whole number of cycles"
+    }
+    if {[llength $history] <= $span} {
+        return Inf
+    }
+    set now [lindex $history end]
+    set then [lindex $history end-$span]
+    if {[llength $now] == 0 || [llength $now] != [llength $then]} {
+        error "controls \"$now\" and \"$then\" do not pair up"
+    }
+    set change 0.0
+    foreach a $now b $then {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "control \"$a\" or \"$b\" is not a number"
+        }
+        set change [expr {max($change, abs($a - $b))}]
+    }
+    return $change
 }
 
 # -----------------------------------------------------------------------------

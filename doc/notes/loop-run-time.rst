@@ -29,3 +29,16 @@ time limit is 30 minutes, so that CI stays within its own limit while the
 row stays open. The levers above are not enough. The run needs fewer devices
 at every time step (the 15 arbiters hold 270 of the 1011 MOS) or the
 two-run scheme of a behavioural settling run and ten transistor cycles.
+
+Whole loop with the loop options
+--------------------------------
+
+With the DCO of the capacitive tap, tap buffers on the TDC's lines and ring
+nodes, ``.option klu xtrtol=7 reltol=1e-3`` and a 50-word lock pass, the
+whole transistor deck holds 1223 MOS, 2 HBT, 84 resistors, 237 capacitors
+and 4 isolation diodes. Three whole runs at the typical corner, each while
+three to six other ngspice runs shared the eight cores, took 13.9 to 14.5 s
+per simulated ns in the lock pass (250.9 ns, 3490 to 3649 s) and 236 to
+344 s for the 44.7 ns alignment pass, 3756 to 3993 s in all. That fits the
+bench's 75 minutes with 8 to 12 minutes to spare, and it is 3 to 7
+minutes over the plan's 60-minute budget.

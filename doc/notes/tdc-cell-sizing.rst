@@ -21,13 +21,12 @@ Measurement
 -----------
 
 A chain of nine cells was driven from a 1.2 V edge through 1 kohm. Every
-node carried the next cell, one arbiter input (NMOS W 4 um L 0.25 um ng 2
-and PMOS W 2 um L 0.13 um, the devices in ``tdc_load``) and a 5 fF
-``cparasitic`` wire load. The delay is the mean of the rising and falling
-delays of the fourth and fifth cells at half the rail. Each corner swept
-the rail from 0.525 V to 0.95 V in 25 mV steps, and the rail for each
-target was interpolated on a log scale. These are schematic figures with
-ideal rails.
+node carried the next cell, one first-cut arbiter input (NMOS W 4 um L 0.25
+um ng 2 and PMOS W 2 um L 0.13 um) and a 5 fF ``cparasitic`` wire load. The
+delay is the mean of the rising and falling delays of the fourth and fifth
+cells at half the rail. Each corner swept the rail from 0.525 V to 0.95 V in
+25 mV steps, and the rail for each target was interpolated on a log scale.
+These are schematic figures with ideal rails.
 
 The table below gives the rail that each target delay needs.
 

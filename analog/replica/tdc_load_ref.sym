@@ -1,20 +1,0 @@
-v {xschem version=3.4.6 file_version=1.2}
-G {}
-K {type=primitive
-format="@name @@a @@vp @@vss tdc_load"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -40 0 -20 0 {}
-L 4 0 -40 0 -20 {}
-L 4 0 20 0 40 {}
-L 4 -20 -20 -20 20 {}
-L 4 -20 -20 20 -20 {}
-L 4 20 -20 20 20 {}
-L 4 20 20 -20 20 {}
-B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=in}
-B 5 -2.5 -42.5 2.5 -37.5 {name=vp dir=inout}
-B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
-T {@name} 10 -35 0 0 0.2 0.2 {}

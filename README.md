@@ -2,7 +2,7 @@
 
 Imatra-Lock is a 7.7 GHz all-digital PLL for the clock generator of a system-on-chip on IHP SG13G2, at 1.2 V +-5 % and -20 to 120 C. It multiplies a 236 to 244 MHz reference by 32 in an LC DCO and delivers DCO/2 through a CML buffer. Its Vernier TDC takes the supplies of its two delay lines from a switched replica ring PLL: a 17-cell slow ring and a 19-cell fast ring lock to the reference on alternate cycles through one PFD and charge pump, so the TDC step stays at Tref/323 (12.9 ps at 240 MHz) across process, voltage and temperature. A PI filter in SystemVerilog, run at REF/2 on the sum of two TDC words, drives the DCO's coarse and fine capacitor banks.
 
-This is the first cut: every analog block is a transistor-level xschem leaf cell on the kit's devices, with a hand-written SPICE level above it, and the logic that acts in lock runs inside ngspice through `d_cosim` with Icarus.
+This is the first cut: every analog block is a transistor-level xschem leaf cell on the kit's devices, with a hand-written SPICE level above it, and the logic that acts in lock runs inside ngspice through `d_cosim` with Icarus. The whole loop of transistors locks at the typical corner in ngspice.
 
 ## Block diagram
 
@@ -13,8 +13,8 @@ REF ----+-> PFD <-----mux (REF/2) ---> CP ---+                          |
    |    |  ring19 -LS-+                      +--> filter B --> SF --+--> VREG_F
    |    +----------------------------------------------------------+     |
    |                                                                      v
-   +--> entry + 10 slow cells --> slow line, 14 stages (VREG_S)    15 arbiters on
-DIV --> entry + 12 fast cells --> fast line, 14 stages (VREG_F)    taps 0 to 14
+   +--> entry + 9 slow cells  --> slow line, 14 stages (VREG_S)    15 arbiters on
+DIV --> entry + 11 fast cells --> fast line, 14 stages (VREG_F)    tap buffers 0 to 14
  ^                                                                 | therm[14:0]
  |                                                                 v
 CMOS /4 <- CML /2 <- CML /2 <- CML /2 <-+            logic (tdc_decode, pi_filter,
@@ -28,26 +28,27 @@ bias: beta multiplier, mirrors to DCO, dividers, buffer, CP and followers   (LS:
 
 ## Results
 
-The table below gives the figures of the block benches in the first sign-off run on a clean clone, which was stopped before its loop bench and fault check had finished. Every figure is from a transistor-level schematic run in ngspice at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads. No figure comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The datasheet (`doc/datasheet.rst`) has the details and the run cost.
+The table gives the sign-off rows measured so far. Every figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads; none comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The dco, divider and tdc figures are from the benches' `signoff sim` runs of 21 December at each corner (TDC figures the worst of 236, 240 and 244 MHz). The lock figures are from the loop_phase bench's run of 21 December at the typical corner: the whole transistor loop (1223 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim`), started with DIV 4.5 TDC steps late, which settled to +-1 by word 15 of 50. The datasheet (`doc/datasheet.rst`) has the details, the plots and the run cost.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
-| DCO lowest frequency | at most 7.49 GHz | 7.001 | 6.649 | 7.217 | met |
-| DCO highest frequency | at least 7.87 GHz | 8.217 | 7.981 | 8.303 | met |
-| Fine-to-coarse overlap | at least 30 % | 62.7 | 63.0 | 64.8 | met |
+| DCO lowest frequency | at most 7.49 GHz | 6.967 | 6.634 | 7.351 | met |
+| DCO highest frequency | at least 7.87 GHz | 8.388 | 8.026 | 8.794 | met |
+| Fine-to-coarse overlap | at least 30 % | 65.3 | 64.7 | 65.5 | met |
 | Divider ratio at 7.49 and 7.87 GHz | exactly 32 | 32, 32 | 32, 32 | 32, 32 | met |
-| TDC step against Tref/323 | +-10 % | 8.08 | 3.55 (240 MHz only) | 12.29 | open |
-| TDC range | at least 150 ps | 205.7 | 200.4 (240 MHz only) | 213.7 | open at slow |
-| TDC reach, early and late | -75 and +75 ps | -109.1, 96.6 | -109.9, 90.5 (240 MHz only) | -110.8, 102.9 | open at slow |
-| Replica follower margin | at least 50 mV | 153.6 | 68.0 (240 MHz only) | 284.5 | open at slow |
+| TDC step against Tref/323 | +-10 % | 0.875 | -0.367 | 1.647 | met |
+| TDC range | at least 150 ps | 191.9 | 189.7 | 192.5 | met |
+| TDC reach, early and late | -75 and +75 ps | -93.05, 98.89 | -91.62, 98.06 | -95.29, 97.23 | met |
+| Replica follower margin | at least 50 mV | 149.8 | 58.16 | 281.3 | met |
 | Logic outputs unknown after reset | 0 | 0 | | | met |
-| Whole transistor loop, lock at typ | at most 1 LSB | no lock yet | | | open |
+| Whole transistor loop, error over the last 32 words | at most 1 LSB | 1.0 | | | met |
+| Whole transistor loop, error at the start | at least 3 LSB | 4.0 | | | met |
 
-TDC figures are the worst of 236, 240 and 244 MHz. At the slow corner the bench stopped at 236 and 244 MHz because the last arbiter's output went back near +80 ps. The whole transistor loop (1011 MOS, every analog block as transistors, the logic in `d_cosim`) has not locked yet. Earlier runs stopped with "timestep too small" in the DCO pair at a breakpoint, and with the machine otherwise idle its 41 ns alignment pass alone ran more than 28 minutes, so the whole 340 ns run needs more than 4 hours. The bench keeps a 30-minute limit so that CI stays within its time, and the row stays open. Every open row and every part not yet built (the phase-domain model, calibration, lock detection, standby and wake, the register block, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints.
+The lock transient is `doc/plots/lock_typical.png` and the typical tuning curves `doc/plots/dco_tuning_typical.png`. Every row not yet met and every part not yet built (the phase-domain model and the rows it judges, the frequency-step, settling and ten-cycle loop runs, the mismatch run of the TDC, calibration, lock detection, standby and wake, the register block, the logic's flow, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints, together with the cases of the plan that the first cut still misses.
 
 ## Running
 
-The main job locks the whole transistor loop at the typical corner and draws its lock transient (`doc/plots/lock_typical.png`):
+The main job locks the whole transistor loop at the typical corner and draws its lock transient (`doc/plots/lock_typical.png`). It takes about 63 to 67 minutes (the three whole runs so far took 3756 to 3993 s, with other runs sharing the machine) and prints its progress every minute:
 
 ```
 make lock
