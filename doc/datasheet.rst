@@ -232,10 +232,17 @@ loop_phase         3756 s                 alignment pass 265 s (44.7 ns), lock p
 tuning             10 min                 16 points at the typical corner
 =================  =====================  ===========================================
 
-The whole transistor loop runs at 13.9 to 14.5 s per simulated ns in the
-three whole runs made so far, so the loop bench keeps its 75-minute limit
-with 8 to 12 minutes to spare, 3 to 7 minutes over the plan's 60-minute
-budget. The tdc bench's nine runs take about 10 minutes each, inside the
-loop's time on eight cores. The last whole sign-off run on record, before
-these changes, took 6390 s, when each tdc run took 2000 to 2500 s. That
-misses the specification's 30-minute aim.
+The whole transistor loop ran at 13.9 to 14.8 s per simulated ns in the
+four whole runs made so far (3756 to 4001 s with the alignment pass), so the
+loop bench keeps its 75-minute limit with 8 to 12 minutes to spare, 3 to 7
+minutes over the plan's 60-minute budget. The tdc bench's nine runs took
+607 to 680 s each in the sign-off run below.
+
+The whole sign-off run of ``.ci/run`` on a clean clone with an empty HOME,
+on 21 December, took 85 minutes and ended SIGNOFF OPEN: the build and the
+project's own tests about 1 minute, the rows 4624 s and the planted fault
+364 s. signoff started the dco, divider and tdc runs first, so the loop run
+began 10 minutes into the rows and was the last to end (4001 s, 3716 s of it
+the lock pass at 14.81 s per ns). That misses the specification's 30-minute
+aim and stays inside CI's 120-minute limit. The last sign-off run before
+these changes, when each tdc run took 2000 to 2500 s, took 6390 s.

@@ -39,6 +39,7 @@ whole transistor deck holds 1223 MOS, 2 HBT, 84 resistors, 237 capacitors
 and 4 isolation diodes. Three whole runs at the typical corner, each while
 three to six other ngspice runs shared the eight cores, took 13.9 to 14.5 s
 per simulated ns in the lock pass (250.9 ns, 3490 to 3649 s) and 236 to
-344 s for the 44.7 ns alignment pass, 3756 to 3993 s in all. That fits the
-bench's 75 minutes with 8 to 12 minutes to spare, and it is 3 to 7
-minutes over the plan's 60-minute budget.
+344 s for the 44.7 ns alignment pass, 3756 to 3993 s in all. The fourth, in
+the sign-off run of a clean clone, took 4001 s (285 s and 3716 s, 14.81 s
+per ns). That fits the bench's 75 minutes with 8 to 12 minutes to spare, and
+it is 3 to 7 minutes over the plan's 60-minute budget.

@@ -28,7 +28,7 @@ bias: beta multiplier, mirrors to DCO, dividers, buffer, CP and followers   (LS:
 
 ## Results
 
-The table gives the sign-off rows measured so far. Every figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads; none comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The dco, divider and tdc figures are from the benches' `signoff sim` runs of 21 December at each corner (TDC figures the worst of 236, 240 and 244 MHz). The lock figures are from the loop_phase bench's run of 21 December at the typical corner: the whole transistor loop (1223 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim`), started with DIV 4.5 TDC steps late, which settled to +-1 by word 15 of 50. The datasheet (`doc/datasheet.rst`) has the details, the plots and the run cost.
+The table gives the sign-off rows measured so far. Every figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads; none comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The dco, divider and tdc figures are from the benches' `signoff sim` runs of 21 December at each corner (TDC figures the worst of 236, 240 and 244 MHz). The lock figures are from the loop_phase bench's run of 21 December at the typical corner: the whole transistor loop (1223 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim`), started with DIV 4.5 TDC steps late, which settled to +-1 by word 15 of 50. The whole sign-off run of `.ci/run` on a clean clone with an empty HOME, on 21 December, printed every figure of the table again to the digit and ended SIGNOFF OPEN after 85 minutes (its loop_phase run took 4001 s). The datasheet (`doc/datasheet.rst`) has the details, the plots and the run cost.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The lock transient is `doc/plots/lock_typical.png` and the typical tuning curves
 
 ## Running
 
-The main job locks the whole transistor loop at the typical corner and draws its lock transient (`doc/plots/lock_typical.png`). It takes about 63 to 67 minutes (the three whole runs so far took 3756 to 3993 s, with other runs sharing the machine) and prints its progress every minute:
+The main job locks the whole transistor loop at the typical corner and draws its lock transient (`doc/plots/lock_typical.png`). It takes about 63 to 67 minutes (the four whole runs so far took 3756 to 4001 s, with other runs sharing the machine) and prints its progress every minute:
 
 ```
 make lock
