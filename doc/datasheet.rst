@@ -63,8 +63,9 @@ Bias          bias_core                                   beta multiplier with r
 
 The DCO current is the supply current at the typical trim code (code 3,
 3.3 mA in the tail). The fast line draws about 0.3 mA from its follower at
-240 MHz, which was inferred from the rail's 24 ns recovery on its 200 pF and
-not measured directly. The rest of the TDC and the replica have not been
+240 MHz, which was inferred from the rail's 24 ns recovery on its 200 pF in
+three 55 ns runs of the whole loop (see the note on the line supplies at the
+start) and not measured directly. The rest of the TDC and the replica have not been
 measured, and the power bench is not built yet.
 
 The logic is described in its own document (Imatra-Lock lock logic). Each

@@ -11,10 +11,10 @@ namespace eval loop {}
 set loop::start_lag_steps  4.5
 
 # The rings start from one low node each, and ring17's level shifter first
-# rises 0.35 ns in. REF starts 0.2 ns later, so the rings lead REF's source by
-# 0.2 to 0.35 ns once the lag is aligned: with a lead of 0.77 ns the replica
-# pump pulled vctrl_s down by 1.6 mV over 50 ns, with 0.32 ns by 0.6 mV
-# (doc/notes/loop-line-supply-start.rst).
+# rises 0.35 ns in. REF starts 0.2 ns later, so the rings run 0.2 to 0.35 ns
+# ahead of REF's source once the lag is aligned: with the rings 0.77 ns ahead
+# the replica pump pulled vctrl_s down by 1.6 mV over 50 ns, with 0.32 ns by
+# 0.6 mV (doc/notes/loop-line-supply-start.rst).
 set loop::first_ref_s      0.55e-9
 
 # The divider is released in the first REF cycle, once the tank's kick has

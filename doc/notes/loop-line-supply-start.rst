@@ -31,7 +31,8 @@ VREG_S, so at the first word the TDC's zero stood about 12 mV, or about
 
 The rings' level shifters first rose 0.35 ns in, and REF's source 0.77 ns
 after that. The replica pump pulled vctrl_s down by 1.6 mV over 50 ns to
-bring the lead in, against 0.6 mV with a lead of 0.32 ns. The line
+close that phase gap, against 0.6 mV when the rings were 0.32 ns ahead of
+REF. The line
 followers' gates are filtered over about 5.6 us, so this moves the line
 rails little, but it is a transient the TDC's zero need not carry.
 

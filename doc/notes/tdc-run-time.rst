@@ -105,7 +105,8 @@ controls, so that part of the difference is open. It is far inside the rows,
 which are met at every corner and REF.
 
 The new bench takes 553 to 640 s a run, four times less than before but
-above the 6-minute aim, and it was not timed with every core busy. The two
+above the 6-minute aim. In the sign-off run of a clean clone, with every
+core busy in its first ten minutes, its nine runs took 607 to 680 s. The two
 search decks of each run take 80 to 135 s of it. The table gives the wall
 time of every run.
 
@@ -116,3 +117,6 @@ typ     599 s       608 s       599 s       39, cycle 14
 slow    640 s       618 s       623 s       45, cycles 25 to 26
 fast    617 s       575 s       553 s       35 to 38, cycles 7 to 9
 ======  ==========  ==========  ==========  ========================
+
+The even and odd split over the nine runs is 0.04 to 0.14 LSB at the typical
+corner, 0.20 to 0.28 LSB at slow and -0.29 to -0.31 LSB at fast.
