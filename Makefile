@@ -104,6 +104,7 @@ tuning: netlist
 test: logic-test
 	tclsh tests/loop/loop_measure.test.tcl
 	tclsh tests/tdc_transitions.tcl
+	tclsh tests/tdc_dnl.tcl
 
 # the check that CI runs
 check: all

@@ -148,10 +148,65 @@ bubbles                  0           0           0
 
 The split is 0.04 to 0.14 LSB at typical, 0.20 to 0.28 at slow and -0.29 to
 -0.31 at fast over the three REF frequencies, against the plan's 0.2 LSB;
-the slow and fast cases stand in the pending list, and the tdc_dnl bench with
-mismatch is not built yet.
+the slow and fast cases stand in the pending list.
 
-4 Tuning curves
+Both arbiter types carry a tie filter between the mutex and the hold latch,
+so a tie cannot set the latch. The arbiter tie testbench raced one arbiter of
+each type 84 times in 0.1 ps steps through its balance point at the typical
+corner and never left the latch between 10 and 90 % of vdd. The word is still
+read at the next REF rise. A second rank on the delayed REF edge was built in
+the TDC and taken out again, because it doubled the TDC's MOS count (note on
+the TDC word read), and stands in the pending list.
+
+The tdc_dnl bench runs the TDC core alone on fixed rails at the typical
+corner's locked line supplies, one mismatch sample a run, and brackets all
+fifteen transitions to 1 ps. In its first ten samples (typical, 240 MHz,
+schematic, run outside sign-off with signoff's mismatch header) the worst
+DNL was 1.38 to 3.84 LSB against the row's 0.5 LSB. The even-tap buffers and
+the arbiters set it, and the line cells take 0.20 LSB (note on the TDC DNL
+under mismatch). The row stands in the pending list.
+
+4 Crossings
+===========
+
+The dco, divider and tdc benches were run once at four crossings of the
+specification's ranges, on the schematic netlists before the arbiters' tie
+filter (note "Block benches at the crossings" lists every figure). Crossing
+A is ss, 1.14 V, -20 C and B is ff, 1.14 V, 120 C, each with its corner's
+passives. C is ss, 1.14 V, 120 C with bcs passives, and D is ff, 1.26 V,
+-20 C with wcs passives. The main figures are listed below.
+
+=======================  ==========  ==========  ==========  ==========
+Figure                   A           B           C           D
+=======================  ==========  ==========  ==========  ==========
+dco_low (GHz)            6.650       7.319       7.310       6.662
+dco_high (GHz)           8.056       8.724       8.716       8.087
+dco_overlap (%)          65.3        64.9        65.0        65.2
+kdco_khz                 280.9       219.1       217.3       281.7
+swing at the trim        208 mV      328 mV      289 mV      268 mV
+largest Vbc at the trim  315 mV      497 mV      439 mV      405 mV
+pushing (MHz/mA)         15.07       2.68        9.01        11.93
+divider counts           32          32          32          32
+tdc step error (%)       1.365       -0.219      0.167       0.571
+tdc range (ps)           196.1       193.1       193.8       194.6
+tdc regulator margin     -72.8 mV    334.7 mV    68.1 mV     283.0 mV
+tdc even and odd split   0.80 LSB    -0.72 LSB   0.23 LSB    -0.33 LSB
+=======================  ==========  ==========  ==========  ==========
+
+Every dco and divider row holds at every crossing. At A the line controls
+settle at 1.041 and 1.063 V, above the 0.99 V ceiling, because the followers'
+gate-source voltage grows in the cold and the rings need 0.78 and 0.80 V, so
+tdc_reg_margin is missed there. At B the tdc bench's preset search started
+no lower than 0.64 V of control, where ring17 already runs faster than REF,
+and it stopped without figures. The search now starts 0.62 V below vdd, and
+the tdc bench at B (with the tie filter, 236, 240 and 244 MHz) meets every
+TDC row there, with a step error of -0.19 to -0.26 %, a range of 189.8 to
+196.4 ps, reach of -97.8 to -101.2 ps and +92.1 to +95.3 ps, and a regulator
+margin of 329 to 340 mV. Its even and odd split of -0.71 to -0.75 LSB is the
+largest of any run. The tdc figures at B in the table are at 240 MHz. The
+cases that still fail stand in the pending list.
+
+5 Tuning curves
 ===============
 
 The dco bench runs each corner at both ends of the band, at both ends of
@@ -168,7 +223,7 @@ At the typical corner the band runs from 6.97 to 8.39 GHz. The fine range
 spans 49 to 81 MHz against coarse steps of 16.6 to 28.2 MHz, so every coarse
 code overlaps its neighbour by more than half of its fine range.
 
-5 Lock transient
+6 Lock transient
 ================
 
 The whole transistor loop (1223 MOS, 2 HBT, 84 resistors, 237 capacitors
@@ -206,7 +261,7 @@ limit) and settled by word 15 as well. With the divider released 21 ns in,
 an earlier run read -15 first and settled only by word 33, with 4.0 LSB in
 its window.
 
-6 Run cost
+7 Run cost
 ==========
 
 One device-step costs about 21 us on this machine: a ring of 251 kit
@@ -221,11 +276,17 @@ gave the figures above.
 =================  =====================  ===========================================
 Bench              Wall time of one run   Conditions
 =================  =====================  ===========================================
-dco                164 to 320 s           one corner, three corners at once
-divider            49 to 58 s             one corner, both frequencies
+dco                310 s                  typical corner, KLU, four to seven other
+                                          runs sharing (349 s with the default
+                                          solver, same figures)
+divider            50 s                   typical corner, both frequencies, KLU
+                                          (68 s with the default solver, same
+                                          figures)
 tdc                553 to 640 s           one corner and REF, up to three other runs
                                           sharing; about 80 to 135 s of it is the
                                           replica's preset search
+tdc_dnl            460 to 588 s           one mismatch sample, TDC core alone on
+                                          fixed rails, two runs at a time
 logic              under 1 s              Icarus reset test
 loop_phase         3756 s                 alignment pass 265 s (44.7 ns), lock pass
                                           3490 s (250.9 ns, 13.91 s per ns); three

@@ -191,14 +191,18 @@ stands in the pending list.
      - high
      - Arbiters on the tap buffers' outputs, the buffer skewed until both arbiter types err alike,
        the common shift taken back by offset chains of nine slow and eleven fast cells.
-     - tdc bench (split_lsb) and tdc_dnl (not built yet, pending); loop_phase at typical.
+     - tdc bench (split_lsb), tdc_dnl (ten samples, row missed, pending), loop_phase at typical.
    * - LR-4
      - Slow corner at 236 and 244 MHz. Arbiter 14 is read 0.9 ns after it decides and its hold
        latch remembers a tie.
      - high
-     - Not built yet. A second rank on a delayed REF edge and a filter before the hold latch
-       (RR-1).
-     - tdc bench at slow (bubbles). Pending.
+     - Tie filter between the mutex and the hold latch in both arbiter types (one device of each
+       decision buffer sourced from the other mutex node). A second rank of kit flip-flops on
+       the REF edge after the entry cell and eight slow cells was built and taken out again,
+       because it doubled the TDC's MOS count and raised the step error by about 3 points
+       (attempt 1, note on the TDC word read).
+     - bench/tdc/arbiter_tie.sp (84 races at typical, none half-set); tdc bench at every corner
+       and REF (bubbles). The second rank is pending (case-tdc-read-time).
    * - LR-5
      - loop_phase at typical runs at 36 s per simulated ns, about 3.5 hours.
      - high
@@ -240,8 +244,10 @@ stands in the pending list.
    * - RR-1
      - 240 MHz. A capture 0.5 ns after the line end leaves arbiter 14 about 0.45 ns.
      - high
-     - Not built yet. Second rank on the next REF edge after the entry cell and about 8 slow cells.
-     - tdc bench at every corner (pending).
+     - Second rank on the next REF edge after the entry cell and 8 slow cells, built in the TDC
+       and taken out (LR-4). The next attempt puts the rank in the logic on a word clock from
+       the TDC.
+     - tdc bench at every corner; pending (case-tdc-read-time).
    * - RR-2
      - Typical standby. Rings with 100 fF nodes draw 0.73 mW, 1.03 mW with the rest of standby.
      - high

@@ -17,7 +17,9 @@ T {W 1u L 0.13u: equal to M6} 740 -360 0 0 0.2 0.2 {}
 T {W 0.5u L 0.5u: equal to M5} 940 -360 0 0 0.2 0.2 {}
 T {W 2u L 0.13u: equal to M2} 940 -180 0 0 0.2 0.2 {}
 T {W 1u L 0.25u: equal to M1} 940 0 0 0 0.2 0.2 {}
-T {W 1u L 0.13u: buffer pull-up} 1180 -360 0 0 0.2 0.2 {}
+T {W 1u L 0.13u: tie filter, sourced from the other node;
+conducts only once as is a threshold below bf,
+so a tie never sets the hold latch} 1180 -400 0 0 0.2 0.2 {}
 T {W 1u L 0.13u: keeps the hold latch
 off the decision node} 1180 -160 0 0 0.2 0.2 {}
 T {W 1u L 0.13u: equal to M10} 1180 40 0 0 0.2 0.2 {}
@@ -276,9 +278,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1160 -350 0 0 {name=l11 sig_type=std_logic lab=varb}
+C {lab_pin.sym} 1160 -350 0 0 {name=l11 sig_type=std_logic lab=bf}
 C {lab_pin.sym} 1200 -300 0 1 {name=l12 sig_type=std_logic lab=varb}
-C {lab_pin.sym} 1160 50 0 0 {name=l13 sig_type=std_logic lab=varb}
+C {lab_pin.sym} 1160 50 0 0 {name=l13 sig_type=std_logic lab=as}
 C {lab_pin.sym} 1200 100 0 1 {name=l14 sig_type=std_logic lab=varb}
 C {lab_pin.sym} 1160 -50 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 -100 0 1 {name=l16 sig_type=std_logic lab=vss}

@@ -19,8 +19,9 @@ T {W 2u L 0.25u: equal to M5} 940 240 0 0 0.2 0.2 {}
 T {W 2u L 0.13u: equal to M2} 940 60 0 0 0.2 0.2 {}
 T {W 1u L 0.25u: equal to M1} 940 -120 0 0 0.2 0.2 {}
 T {W 1u L 0.13u: buffer pull-up} 1180 -360 0 0 0.2 0.2 {}
-T {W 1u L 0.13u: keeps the hold latch
-off the decision node} 1180 -160 0 0 0.2 0.2 {}
+T {W 1u L 0.13u: tie filter, sourced from the other node;
+conducts only once as is a threshold above bf,
+so a tie never sets the hold latch} 1180 -170 0 0 0.2 0.2 {}
 T {W 1u L 0.13u: equal to M10} 1180 40 0 0 0.2 0.2 {}
 T {W 1u L 0.13u: equal to M9} 1180 240 0 0 0.2 0.2 {}
 T {W 0.5u L 0.25u: weak hold} 1680 -360 0 0 0.2 0.2 {}
@@ -283,9 +284,9 @@ C {lab_pin.sym} 1160 -350 0 0 {name=l11 sig_type=std_logic lab=varb}
 C {lab_pin.sym} 1200 -300 0 1 {name=l12 sig_type=std_logic lab=varb}
 C {lab_pin.sym} 1160 50 0 0 {name=l13 sig_type=std_logic lab=varb}
 C {lab_pin.sym} 1200 100 0 1 {name=l14 sig_type=std_logic lab=varb}
-C {lab_pin.sym} 1160 -50 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 -50 0 0 {name=l15 sig_type=std_logic lab=bf}
 C {lab_pin.sym} 1200 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 350 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 350 0 0 {name=l17 sig_type=std_logic lab=as}
 C {lab_pin.sym} 1200 300 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 -200 0 1 {name=l19 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1160 200 0 1 {name=l20 sig_type=std_logic lab=xf}

@@ -110,6 +110,7 @@ xdiv  tankp tankn div out2p out2n rst_n 0 0 0 en vbn vdd 0  divider
 * get a starting guess.
 .nodeset v(xdco.xcore.basep)={vdd} v(xdco.xcore.basen)={vdd} v(xdco.xcore.tail)=0.35
 
+.option klu
 .tran 2.4p 55n 0 2.4p
 
 * -----------------------------------------------------------------------------

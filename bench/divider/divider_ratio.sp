@@ -91,6 +91,7 @@ xcl_highn high_outn 0  cap_cmim w=11.5u l=11.5u
 * =============================================================================
 
 * 50 steps per input cycle at the high end
+.option klu
 .tran 2.5p 19n
 
 * Two DIV periods counted separately, each in input cycles, from 5 ns after release

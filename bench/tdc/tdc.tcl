@@ -29,7 +29,9 @@ set edge_ps    30
 set source_ohm 100
 
 # Preset search: coarse points below vdd, then a narrow bracket around the estimate.
-set coarse_offsets {0.50 0.40 0.30 0.175 0.05}
+# At ff, 1.14 V and 120 C ring17 runs at Tref on a control of about 0.63 V,
+# so the lowest point sits 0.62 V below vdd.
+set coarse_offsets {0.62 0.50 0.40 0.30 0.175 0.05}
 set fine_offsets   {-0.015 0 0.015}
 set search_ns      25
 

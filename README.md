@@ -28,7 +28,7 @@ bias: beta multiplier, mirrors to DCO, dividers, buffer, CP and followers   (LS:
 
 ## Results
 
-The table gives the sign-off rows measured so far. Every figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads; none comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The dco, divider and tdc figures are from the benches' `signoff sim` runs of 21 December at each corner (TDC figures the worst of 236, 240 and 244 MHz). The lock figures are from the loop_phase bench's run of 21 December at the typical corner: the whole transistor loop (1223 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim`), started with DIV 4.5 TDC steps late, which settled to +-1 by word 15 of 50. The whole sign-off run of `.ci/run` on a clean clone with an empty HOME, on 21 December, printed every figure of the table again to the digit and ended SIGNOFF OPEN after 85 minutes (its loop_phase run took 4001 s). The datasheet (`doc/datasheet.rst`) has the details, the plots and the run cost.
+The table gives the sign-off rows measured so far. Every figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads; none comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The dco, divider and tdc figures are from the benches' `signoff sim` runs of 21 December at each corner (TDC figures the worst of 236, 240 and 244 MHz), and the DNL from the first ten tdc_dnl samples at the typical corner, run outside sign-off with its mismatch header. The lock figures are from the loop_phase bench's run of 21 December at the typical corner: the whole transistor loop (1223 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim`), started with DIV 4.5 TDC steps late, which settled to +-1 by word 15 of 50. The whole sign-off run of `.ci/run` on a clean clone with an empty HOME, on 21 December, printed every figure of the table again to the digit and ended SIGNOFF OPEN after 85 minutes (its loop_phase run took 4001 s). The datasheet (`doc/datasheet.rst`) has the details, the plots and the run cost.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
@@ -40,11 +40,12 @@ The table gives the sign-off rows measured so far. Every figure is from a transi
 | TDC range | at least 150 ps | 191.9 | 189.7 | 192.5 | met |
 | TDC reach, early and late | -75 and +75 ps | -93.05, 98.89 | -91.62, 98.06 | -95.29, 97.23 | met |
 | Replica follower margin | at least 50 mV | 149.8 | 58.16 | 281.3 | met |
+| TDC DNL under mismatch, worst of ten samples | at most 0.5 LSB | 3.84 | | | pending |
 | Logic outputs unknown after reset | 0 | 0 | | | met |
 | Whole transistor loop, error over the last 32 words | at most 1 LSB | 1.0 | | | met |
 | Whole transistor loop, error at the start | at least 3 LSB | 4.0 | | | met |
 
-The lock transient is `doc/plots/lock_typical.png` and the typical tuning curves `doc/plots/dco_tuning_typical.png`. Every row not yet met and every part not yet built (the phase-domain model and the rows it judges, the frequency-step, settling and ten-cycle loop runs, the mismatch run of the TDC, calibration, lock detection, standby and wake, the register block, the logic's flow, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints, together with the cases of the plan that the first cut still misses.
+The lock transient is `doc/plots/lock_typical.png` and the typical tuning curves `doc/plots/dco_tuning_typical.png`. Every row not yet met and every part not yet built (the phase-domain model and the rows it judges, the frequency-step, settling and ten-cycle loop runs, calibration, lock detection, standby and wake, the register block, the logic's flow, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints, together with the cases of the plan that the first cut still misses.
 
 ## Running
 
