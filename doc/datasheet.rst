@@ -49,9 +49,11 @@ Divider       cml_div2, cml_div2_small, cml2cmos,         CML /2 (first stage of
 Output        cml_buf                                     two-stage CML from the      2.0 mA
                                                           first divider stage
 TDC           tdc_cell, tdc_entry, tdc_tap, tdc_arbiter,  two 14-stage lines behind   see text
-              tdc_arbiter_fall, tdc_rail                  offset chains of 9 slow and
+              tdc_arbiter_fall, tdc_rail, tdc_clock_ls    offset chains of 9 slow and
                                                           11 fast cells, a tap buffer
                                                           on every tap, 15 arbiters
+                                                          with tie filters, word
+                                                          clock shifter
 Replica       replica_ring17, replica_ring19, ring_ls,    rings of the line cell with see text
               rep_pfd, rep_cp, rep_filter, rep_follower   a tap buffer on every node,
                                                           PFD of kit flip-flops,
@@ -153,10 +155,14 @@ the slow and fast cases stand in the pending list.
 Both arbiter types carry a tie filter between the mutex and the hold latch,
 so a tie cannot set the latch. The arbiter tie testbench raced one arbiter of
 each type 84 times in 0.1 ps steps through its balance point at the typical
-corner and never left the latch between 10 and 90 % of vdd. The word is still
-read at the next REF rise. A second rank on the delayed REF edge was built in
-the TDC and taken out again, because it doubled the TDC's MOS count (note on
-the TDC word read), and stands in the pending list.
+corner and never left the latch between 10 and 90 % of vdd. The held word is
+taken into the logic's second rank by the TDC's word clock, REF after the
+entry cell and eight slow cells, shifted to vdd from the open tap buffers of
+the eighth and seventh slow offset nodes. It comes 1.3 to 1.4 ns after REF,
+which leaves arbiter 14 about 2 ns at 244 MHz, and ahead of the next
+conversion's first decision. A rank of kit flip-flops inside the TDC was
+tried first and taken out, because it doubled the TDC's MOS count (note on
+the TDC word read).
 
 The tdc_dnl bench runs the TDC core alone on fixed rails at the typical
 corner's locked line supplies, one mismatch sample a run, and brackets all

@@ -197,12 +197,12 @@ stands in the pending list.
        latch remembers a tie.
      - high
      - Tie filter between the mutex and the hold latch in both arbiter types (one device of each
-       decision buffer sourced from the other mutex node). A second rank of kit flip-flops on
-       the REF edge after the entry cell and eight slow cells was built and taken out again,
-       because it doubled the TDC's MOS count and raised the step error by about 3 points
-       (attempt 1, note on the TDC word read).
-     - bench/tdc/arbiter_tie.sp (84 races at typical, none half-set); tdc bench at every corner
-       and REF (bubbles). The second rank is pending (case-tdc-read-time).
+       decision buffer sourced from the other mutex node). The second rank is the logic's first
+       register, clocked by the TDC's word clock: REF after the entry cell and eight slow cells,
+       shifted to vdd from the open taps of s_o8 and s_o7. A first rank of kit flip-flops inside
+       the TDC doubled its MOS count and was taken out (note on the TDC word read).
+     - bench/tdc/arbiter_tie.sp (84 races at typical, none half-set); tdc and tdc_dnl benches
+       read the word at the word clock (bubbles); loop_phase at typical.
    * - LR-5
      - loop_phase at typical runs at 36 s per simulated ns, about 3.5 hours.
      - high
@@ -244,10 +244,10 @@ stands in the pending list.
    * - RR-1
      - 240 MHz. A capture 0.5 ns after the line end leaves arbiter 14 about 0.45 ns.
      - high
-     - Second rank on the next REF edge after the entry cell and 8 slow cells, built in the TDC
-       and taken out (LR-4). The next attempt puts the rank in the logic on a word clock from
-       the TDC.
-     - tdc bench at every corner; pending (case-tdc-read-time).
+     - Second rank on the next REF edge after the entry cell and 8 slow cells, in the logic on
+       the TDC's word clock (LR-4). The REF-clocked pair register reads it at the next REF
+       rise, so the loop's latency is unchanged.
+     - tdc bench at every corner and REF; loop_phase at typical.
    * - RR-2
      - Typical standby. Rings with 100 fF nodes draw 0.73 mW, 1.03 mW with the rest of standby.
      - high

@@ -5,8 +5,10 @@ Imatra-Lock lock logic
 1 Design
 ========
 
-The logic that acts in lock runs in one clock domain at REF. The TDC's held
-thermometer word is sampled at each REF rise, bubble-corrected by a
+The logic that acts in lock runs at REF, apart from its second rank. The
+TDC's held thermometer word is taken into that rank by the TDC's word clock,
+which is REF after the TDC's entry cell and eight slow cells, and is then
+bubble-corrected by a
 three-input majority against its neighbours and counted into the odd mid-rise
 word w = 2 ones - 15, in half steps from -15 to +15. A positive word means
 that DIV lags REF. Two consecutive words form the pair sum s, and the PI
@@ -57,10 +59,11 @@ port rather than as parallel pins. The input bits are listed below.
 ============ =================== ===================================================
 Bits         Signal              Description
 ============ =================== ===================================================
-din[0]       ref                 REF, rising edges clock all logic
+din[0]       ref                 REF, rising edges clock all logic but the second rank
 din[1]       rst_n               reset, active low, asynchronous assertion
-din[16:2]    therm[14:0]         TDC thermometer, therm[k] on din[k+2]
-din[28:17]   config_data[11:0]   write data, right-aligned
+din[2]       word_clk            TDC word clock, rising edges clock the second rank
+din[17:3]    therm[14:0]         TDC thermometer, therm[k] on din[k+3]
+din[28:18]   config_data[10:0]   write data, right-aligned
 din[31:29]   config_address[2:0] register address, 0 is idle
 ============ =================== ===================================================
 
@@ -98,9 +101,9 @@ Address Register        Bits  Format               Reset value Reset meaning
 2       ki              9:0   unsigned, 2^-15      500         0.0153 LSB per unit of s
 3       preset_fine     7:0   code                 128         mid-range
 4       preset_coarse   5:0   code                 32          mid-range
-5       acquire.updates 7:0   filter updates       0           no acquisition gear
-5       acquire.kp_gear 9:8   kp x (kp_gear + 1)   2           3 kp in the gear
-5       acquire.ki_gear 11:10 ki x (ki_gear + 1)^2 2           9 ki in the gear
+5       acquire.updates 6:0   filter updates       0           no acquisition gear
+5       acquire.kp_gear 8:7   kp x (kp_gear + 1)   2           3 kp in the gear
+5       acquire.ki_gear 10:9  ki x (ki_gear + 1)^2 2           9 ki in the gear
 ======= =============== ===== ==================== =========== ========================
 
 The code registers reset to 128 and 32 and hold those codes while reset is
@@ -108,17 +111,17 @@ asserted.
 
 The acquire register holds the length of the acquisition gear in filter
 updates and the two gear selects. One write sets all three fields, so the
-word is updates + 256 kp_gear + 1024 ki_gear and the reset word is 2560. A
-word below 256 sets both selects to 0, so its gear takes kp and ki and
+word is updates + 128 kp_gear + 512 ki_gear and the reset word is 1280. A
+word below 128 sets both selects to 0, so its gear takes kp and ki and
 changes only the acquire output. The words for 8 updates in the usual gears
 are listed below.
 
 =========== ======= ======= =============== ======================================
 Gear gains  kp_gear ki_gear Word, 8 updates Use
 =========== ======= ======= =============== ======================================
-3 kp, ki    2       0       520             phase-step start
-3 kp, 9 ki  2       2       2568            architecture gains, selects at reset
-4 kp, 16 ki 3       3       3848            largest gear
+3 kp, ki    2       0       264             phase-step start
+3 kp, 9 ki  2       2       1288            architecture gains, selects at reset
+4 kp, 16 ki 3       3       1928            largest gear
 =========== ======= ======= =============== ======================================
 
 The count resets to 0, so the filter stays in the tracking gear unless a
@@ -130,7 +133,7 @@ gain, worst start phase). The integrator keeps the charge that it took at
 9 ki, and the tracking gear removes it at ki. With 3 kp and ki unchanged the
 same calculation settled by word 16 to 19 with 8 updates, for DCO gains of
 0.8 to 1.25 times nominal. A phase-step start therefore writes 3 kp with ki
-unchanged (word 520). The design note "Logic: the acquisition gear strands
+unchanged (word 264). The design note "Logic: the acquisition gear strands
 integrator charge" gives the figures. A run that uses the gear writes its
 count and selects, and its model takes the same values.
 
@@ -172,9 +175,11 @@ selects.
 5 Timing
 ========
 
-A conversion started at REF edge n is sampled at edge n+1. The first word of
-a pair is captured at edge n+2 while the second is sampled, and the codes are
-registered at edge n+3. The codes therefore follow the first conversion of a
+A conversion started at REF edge n is taken into the second rank by the word
+clock after edge n+1, 1.3 to 1.4 ns late, which leaves arbiter 14 about 2 ns
+and comes before arbiter 0 of edge n+1 decides. The first word of a pair is
+captured at edge n+2 while the second is taken, and the codes are registered
+at edge n+3. The codes therefore follow the first conversion of a
 pair by three REF cycles (12.5 ns at 240 MHz, 12.7 ns at 236 MHz) and the
 second by two, plus the flop's clock-to-Q. This is within the 18 ns loop
 latency of the plan. The sequence after reset release is listed below, with
@@ -255,11 +260,11 @@ tb_imatra_logic     write port, hold restart, first update at edge 12 after rele
                     values before each start and as written after it, twelve
                     updates of the step answer with the acquire register at reset,
                     at 5 and 8 updates of 3 kp and 9 ki and at 8 updates of 3 kp
-                    and ki (word 520), the gear in the strobe cycle of each update,
+                    and ki (word 264), the gear in the strobe cycle of each update,
                     its rise and fall edges and its length in REF cycles, a count
                     lowered during the gear
 dcosim_smoke.sp     the logic in d_cosim on kit cells, ten-ones thermometer (w = +5), 0 failures
-                    kp 0.5, ki 1/64, presets 140 and 20 and the acquire word 2564
+                    kp 0.5, ki 1/64, presets 140 and 20 and the acquire word 1284
                     (4 updates at 3 kp and 9 ki) written through the port, the gear
                     bit at each update
 =================== ================================================================= ==============
@@ -313,7 +318,7 @@ were each caught by the Icarus benches.
 Some errors are caught by one bench only. kp_gear and ki_gear swapped inside
 the filter were caught by tb_pi_filter and tb_imatra_logic, but the same swap
 in the register fields or at the filter's connection in the top was caught by
-tb_imatra_logic alone, in its start at word 520. At equal selects a swap
+tb_imatra_logic alone, in its start at word 264. At equal selects a swap
 changes nothing. The gear taken one REF cycle late in the filter was caught by
 tb_pi_filter alone, because the top holds the gear over both cycles of a pair.
 Selects that reset to 0 were caught only by the reset checks of the fields in

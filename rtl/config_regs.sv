@@ -9,14 +9,14 @@ module config_regs #(
   parameter logic [9:0] KiReset             = 10'd500,
   parameter logic [7:0] PresetFineReset     = 8'd128,
   parameter logic [5:0] PresetCoarseReset   = 6'd32,
-  parameter logic [7:0] AcquireUpdatesReset = 8'd0,
+  parameter logic [6:0] AcquireUpdatesReset = 7'd0,
   parameter logic [1:0] KpGearReset         = 2'd2,
   parameter logic [1:0] KiGearReset         = 2'd2
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic  [2:0] address_i,
-  input  logic [11:0] data_i,
+  input  logic [10:0] data_i,
   output logic        write_o,
   output logic  [9:0] kp_o,
   output logic  [9:0] ki_o,
@@ -40,7 +40,7 @@ module config_regs #(
   logic [9:0] ki_q;
   logic [7:0] preset_fine_q;
   logic [5:0] preset_coarse_q;
-  logic [7:0] acquire_updates_q;
+  logic [6:0] acquire_updates_q;
   logic [1:0] kp_gear_q;
   logic [1:0] ki_gear_q;
 
@@ -67,9 +67,9 @@ module config_regs #(
         // One write sets the count and both gear selects, so a count written
         // alone leaves the gear at 1 kp and 1 ki.
         ADDR_ACQUIRE: begin
-          acquire_updates_q <= data_i[7:0];
-          kp_gear_q         <= data_i[9:8];
-          ki_gear_q         <= data_i[11:10];
+          acquire_updates_q <= data_i[6:0];
+          kp_gear_q         <= data_i[8:7];
+          ki_gear_q         <= data_i[10:9];
         end
 
         default: ;
@@ -82,7 +82,7 @@ module config_regs #(
   assign ki_o              = ki_q;
   assign preset_fine_o     = preset_fine_q;
   assign preset_coarse_o   = preset_coarse_q;
-  assign acquire_updates_o = acquire_updates_q;
+  assign acquire_updates_o = {1'b0, acquire_updates_q};
   assign kp_gear_o         = kp_gear_q;
   assign ki_gear_o         = ki_gear_q;
 

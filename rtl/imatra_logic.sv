@@ -18,8 +18,9 @@ module imatra_logic (
   // port to stay within 32 inputs.
   logic        ref_clk;
   logic        rst_n;
+  logic        word_clk;
   logic [14:0] therm;
-  logic [11:0] config_data;
+  logic [10:0] config_data;
   logic  [2:0] config_address;
 
   logic              acquire;
@@ -30,8 +31,9 @@ module imatra_logic (
 
   assign ref_clk        = din[0];
   assign rst_n          = din[1];
-  assign therm          = din[16:2];
-  assign config_data    = din[28:17];
+  assign word_clk       = din[2];
+  assign therm          = din[17:3];
+  assign config_data    = din[28:18];
   assign config_address = din[31:29];
 
   assign dout = {acquire, word_valid, word, fine, coarse};
@@ -110,6 +112,7 @@ module imatra_logic (
 
   tdc_decode u_tdc_decode (
     .clk_i            (ref_clk),
+    .word_clk_i       (word_clk),
     .rst_ni           (rst_sync_q),
     .therm_i          (therm),
     .capture_first_i  (capture_first),

@@ -6,6 +6,7 @@
 
 module tdc_decode (
   input  logic              clk_i,
+  input  logic              word_clk_i,
   input  logic              rst_ni,
   input  logic       [14:0] therm_i,
   input  logic              capture_first_i,
@@ -23,17 +24,26 @@ module tdc_decode (
   logic signed  [4:0] first_word_d, first_word_q;
 
   // ---------------------------------------------------------------------------
-  // Sample at REF rise
+  // Second rank and pair register
   // ---------------------------------------------------------------------------
 
-  // The held word of the previous conversion is stable from 3.4 ns after REF
-  // until about 1.3 ns after the next REF, so the rising edge lands inside it.
+  // The TDC's word clock is REF after the entry cell and eight slow cells,
+  // 1.3 to 1.4 ns late. It takes the held word of the previous conversion
+  // with about 2 ns left to arbiter 14 and ahead of the next conversion's
+  // first decision. The REF-clocked pair register then reads it at the next
+  // REF rise, as it read the held word before.
+  always_ff @(posedge word_clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      therm_q <= '0;
+    end else begin
+      therm_q <= therm_i;
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      therm_q      <= '0;
       first_word_q <= '0;
     end else begin
-      therm_q      <= therm_i;
       first_word_q <= first_word_d;
     end
   end

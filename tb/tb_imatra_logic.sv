@@ -14,9 +14,10 @@ module tb_imatra_logic;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        word_clk;
   logic [14:0] therm = 15'h03ff;
   logic  [2:0] config_address = '0;
-  logic [11:0] config_data = '0;
+  logic [10:0] config_data = '0;
   logic [31:0] din;
   logic [20:0] dout;
 
@@ -29,7 +30,7 @@ module tb_imatra_logic;
   int passed = 0;
   int failed = 0;
 
-  assign din                                       = {config_address, config_data, therm, rst_n, ref_clk};
+  assign din                                       = {config_address, config_data, therm, word_clk, rst_n, ref_clk};
   assign {acquire, word_valid, word, fine, coarse} = dout;
 
   imatra_logic dut (
@@ -38,6 +39,7 @@ module tb_imatra_logic;
   );
 
   always #RefHalfPeriod ref_clk = !ref_clk;
+  assign #1300 word_clk = ref_clk;
 
   // ---------------------------------------------------------------------------
   // Helpers
@@ -55,7 +57,7 @@ module tb_imatra_logic;
   task automatic write(input logic [2:0] address, input int data);
     @(negedge ref_clk);
     config_address = address;
-    config_data    = 12'(data);
+    config_data    = 11'(data);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -149,11 +151,11 @@ module tb_imatra_logic;
     #1;
     if (acquire_word >= 0) begin
       check({name, ": acquire_updates written"}, dut.u_config_regs.acquire_updates_o,
-            acquire_word % 256);
+            acquire_word % 128);
       check({name, ": kp gear select written"}, dut.u_config_regs.kp_gear_o,
-            (acquire_word / 256) % 4);
+            (acquire_word / 128) % 4);
       check({name, ": ki gear select written"}, dut.u_config_regs.ki_gear_o,
-            (acquire_word / 1024) % 4);
+            (acquire_word / 512) % 4);
     end
     check({name, ": coarse preset during the hold"}, coarse, 20);
     check({name, ": fine preset during the hold"}, fine, 128);
@@ -173,7 +175,7 @@ module tb_imatra_logic;
     check({name, ": coarse held in tracking"}, coarse, 20);
 
     // gear schedule
-    gear_length = acquire_word < 0 ? ResetCount : acquire_word % 256;
+    gear_length = acquire_word < 0 ? ResetCount : acquire_word % 128;
     for (int k = 0; k < Updates; k++) begin
       check($sformatf("%s: gear of update %0d", name, k + 1), gear_of_update[k],
             k < gear_length ? 1 : 0);
@@ -201,9 +203,9 @@ module tb_imatra_logic;
 
     // A fifth write moves tracking one edge later. The acquire word holds
     // the count in bits 7:0, kp_gear in 9:8 and ki_gear in 11:10.
-    start("five updates", 1, 2 * 1024 + 2 * 256 + 5, 13);
-    start("eight updates", 2, 2 * 1024 + 2 * 256 + 8, 13);
-    start("eight updates at 3 kp and ki", 3, 0 * 1024 + 2 * 256 + 8, 13);
+    start("five updates", 1, 2 * 512 + 2 * 128 + 5, 13);
+    start("eight updates", 2, 2 * 512 + 2 * 128 + 8, 13);
+    start("eight updates at 3 kp and ki", 3, 0 * 512 + 2 * 128 + 8, 13);
 
     // A write in tracking is taken at once. Lowering the count below the
     // updates already made ends the gear at the next update.
@@ -215,11 +217,11 @@ module tb_imatra_logic;
     rst_n = 1'b1;
     @(posedge ref_clk);
     @(posedge ref_clk);
-    write(3'd5, 2 * 1024 + 2 * 256 + 6);
+    write(3'd5, 2 * 512 + 2 * 128 + 6);
     write(3'd0, 0);
     repeat (2) @(posedge word_valid);
     @(posedge ref_clk);
-    write(3'd5, 2 * 1024 + 2 * 256 + 1);
+    write(3'd5, 2 * 512 + 2 * 128 + 1);
     write(3'd0, 0);
     repeat (20) @(posedge ref_clk);
     check("lowered count: gear of update 2", gear_of_update[1], 1);

@@ -9,6 +9,7 @@ module tb_pi_filter;
   localparam int unsigned RefHalfPeriod = 2083;
 
   logic              clk = 1'b0;
+  logic              word_clk;
   logic              rst_n = 1'b0;
   logic       [14:0] therm = '0;
   logic              capture_first = 1'b0;
@@ -35,6 +36,7 @@ module tb_pi_filter;
 
   tdc_decode u_tdc_decode (
     .clk_i            (clk),
+    .word_clk_i       (word_clk),
     .rst_ni           (rst_n),
     .therm_i          (therm),
     .capture_first_i  (capture_first),
@@ -66,6 +68,7 @@ module tb_pi_filter;
   assign filter_sum = direct ? direct_sum : pair_sum;
 
   always #RefHalfPeriod clk = !clk;
+  assign #1300 word_clk = clk;
 
   // ---------------------------------------------------------------------------
   // Helpers

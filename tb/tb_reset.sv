@@ -11,9 +11,10 @@ module tb_reset;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        word_clk;
   logic [14:0] therm = '0;
   logic  [2:0] config_address = '0;
-  logic [11:0] config_data = '0;
+  logic [10:0] config_data = '0;
   logic [31:0] din;
   logic [20:0] dout;
 
@@ -22,7 +23,7 @@ module tb_reset;
   int unknown = 0;
   int seed = Seed;
 
-  assign din = {config_address, config_data, therm, rst_n, ref_clk};
+  assign din = {config_address, config_data, therm, word_clk, rst_n, ref_clk};
 
   imatra_logic dut (
     .din  (din),
@@ -30,6 +31,7 @@ module tb_reset;
   );
 
   always #RefHalfPeriod ref_clk = !ref_clk;
+  assign #1300 word_clk = ref_clk;
 
   // ---------------------------------------------------------------------------
   // Helpers
@@ -61,7 +63,7 @@ module tb_reset;
       if (randomize) begin
         therm          = 15'($random(seed));
         config_address = 3'($random(seed));
-        config_data    = 12'($random(seed));
+        config_data    = 11'($random(seed));
       end
       check_known({what, ", mid-cycle"});
       @(posedge ref_clk);
@@ -116,7 +118,7 @@ module tb_reset;
     run_checked(2, "third release", 1'b0);
     // count 8 at 3 kp and 9 ki
     config_address = 3'd5;
-    config_data    = 12'd2568;
+    config_data    = 11'd1288;
     run_checked(1, "write of the acquire register", 1'b0);
     config_address = '0;
     config_data    = '0;

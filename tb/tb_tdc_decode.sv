@@ -7,8 +7,10 @@
 module tb_tdc_decode;
 
   localparam int unsigned RefHalfPeriod = 2083;
+  localparam int unsigned WordClockDelay = 1300;
 
   logic              clk = 1'b0;
+  logic              word_clk;
   logic              rst_n = 1'b0;
   logic       [14:0] therm = '0;
   logic              capture_first = 1'b0;
@@ -22,6 +24,7 @@ module tb_tdc_decode;
 
   tdc_decode dut (
     .clk_i            (clk),
+    .word_clk_i       (word_clk),
     .rst_ni           (rst_n),
     .therm_i          (therm),
     .capture_first_i  (capture_first),
@@ -32,6 +35,7 @@ module tb_tdc_decode;
   );
 
   always #RefHalfPeriod clk = !clk;
+  assign #WordClockDelay word_clk = clk;
 
   // ---------------------------------------------------------------------------
   // Helpers
@@ -46,12 +50,14 @@ module tb_tdc_decode;
     end
   endtask
 
-  // Inputs change on the falling edge, as the held TDC word does mid-cycle.
+  // Inputs change on the falling edge, after the word clock. The word is
+  // checked once the word clock after the next REF rise has taken it.
   task automatic sample(input logic [14:0] pattern, input logic capture);
     @(negedge clk);
     therm         = pattern;
     capture_first = capture;
     @(posedge clk);
+    @(posedge word_clk);
     #1;
   endtask
 

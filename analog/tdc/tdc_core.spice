@@ -2,7 +2,7 @@
 * tdc_core.spice      Vernier lines with their offset chains and arbiters
 * =============================================================================
 
-.subckt tdc_core ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 en vreg_s vreg_f vdd vss
+.subckt tdc_core ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 word_clk en vreg_s vreg_f vdd vss
 
 * -----------------------------------------------------------------------------
 * Arbiter supply and entry cells
@@ -247,5 +247,21 @@ xarb11       s_b11   f_b11   q11     varb    vdd     vss     tdc_arbiter
 xarb12       s_b12   f_b12   q12     varb    vdd     vss     tdc_arbiter_fall
 xarb13       s_b13   f_b13   q13     varb    vdd     vss     tdc_arbiter
 xarb14       s_b14   f_b14   q14     varb    vdd     vss     tdc_arbiter_fall
+
+* -----------------------------------------------------------------------------
+* Word clock
+* -----------------------------------------------------------------------------
+
+* The logic's second rank takes the held word on the next REF edge once it
+* has passed the entry cell and eight slow offset cells (s_o8), which leaves
+* arbiter 14 about 2 ns and still comes before arbiter 0 of that edge
+* decides. The shifter's complement is the open tap buffer one cell earlier
+* (s_o7), so it takes nothing from the line rail but gate charge.
+xword_ls       s_o8_b   s_o7_b   word_clk vdd  vss  tdc_clock_ls
+
+* wire loads: the clock runs to the logic
+xword_wire_8   s_o8_b   vss  cparasitic c=3f
+xword_wire_7   s_o7_b   vss  cparasitic c=3f
+xword_wire_clk word_clk vss  cparasitic c=20f
 
 .ends tdc_core

@@ -4,7 +4,7 @@
 
 .subckt imatra_top ref_in ref_logic
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ therm8 therm9 therm10 therm11 therm12 therm13 therm14
++ therm8 therm9 therm10 therm11 therm12 therm13 therm14 word_clk
 + c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 tail0 tail1 tail2 amp_osc amp_ok
 + div_rst_n div_p0 div_p1 div_p2
 + rep_up rep_dn rep_fll ring17_logic ring19_logic
@@ -35,7 +35,7 @@ xreplica ref_core vreg_s vreg_f ring17_ls ring19_ls rep_up rep_dn rep_fll
 + rep_en vbn vbp vdd vss replica
 
 xtdc ref_core div
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 word_clk
 + tdc_en vreg_s vreg_f vdd vss tdc_core
 
 * -----------------------------------------------------------------------------

@@ -85,12 +85,12 @@ set loop::replica_presets_typ [dict create \
     vctrl_s 0.8704 vctrl_f 0.8956 ring_s 0.6894 ring_f 0.7125 supply_s 0.6873 supply_f 0.7103]
 
 # Fixed gear schedule of the lock pass: 8 updates at 3 kp with ki unchanged
-# (acquire register 8 + 256 x 2), then the tracking gear. From a start of 3.5
+# (acquire register 8 + 128 x 2), then the tracking gear. From a start of 3.5
 # steps the loop settles by word 11 with stand-in blocks (typical corner) and
 # by word 12 in a calculation of the logic's own arithmetic at nominal gain.
 # With every block as transistors it settled by word 15 from both 3.5 and 4.5
 # steps (first words 5 and 7), so the run keeps 12 settling words.
-set loop::acquire_schedule 520
+set loop::acquire_schedule 264
 set loop::settling_words   12
 
 # The divider's release state.

@@ -96,7 +96,7 @@ proc loop::config_writes {settings} {
 }
 
 # The logic's reset and write port come from a d_source table in the order
-# rst_n, address 2 to 0, data 11 to 0. They are digital inputs of the logic,
+# rst_n, address 2 to 0, data 10 to 0. They are digital inputs of the logic,
 # so they add no analog breakpoints to the run.
 proc loop::logic_stimulus {settings} {
     set release [expr {[loop::ref_edge_time $settings 0] + [dict get $settings period_s] / 2.0}]
@@ -112,7 +112,7 @@ proc loop::logic_stimulus {settings} {
         for {set bit 2} {$bit >= 0} {incr bit -1} {
             append states [expr {($address >> $bit) & 1 ? " 1s" : " 0s"}]
         }
-        for {set bit 11} {$bit >= 0} {incr bit -1} {
+        for {set bit 10} {$bit >= 0} {incr bit -1} {
             append states [expr {($data >> $bit) & 1 ? " 1s" : " 0s"}]
         }
         append text [format "%.6e %s\n" $time $states]
@@ -168,7 +168,7 @@ proc loop::deck_text {settings} {
         lappend tail_pins [expr {($tail >> $bit) & 1 ? {vdd} : {vss}}]
     }
     append text "\n* analog top\n"
-    append text "xtop ref_in ref_logic [join [loop::range_nodes therm 15] { }]\n"
+    append text "xtop ref_in ref_logic [join [loop::range_nodes therm 15] { }] word_logic\n"
     append text "+ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 [join $tail_pins { }] amp_osc amp_ok\n"
     append text "+ div_rst_n [expr {$p0 ? {vdd} : {vss}}] [expr {$p1 ? {vdd} : {vss}}] [expr {$p2 ? {vdd} : {vss}}]\n"
     append text "+ vss vss vss ring17_logic ring19_logic clkout_p clkout_n\n"
@@ -182,8 +182,8 @@ proc loop::deck_text {settings} {
     append text "[loop::pwl_steps div_rst_n div_rst_n $vdd [list [dict get $settings release_s] 1]]\n"
 
     set therm_nodes  [loop::range_nodes therm 15]
-    set din  [concat [loop::range_nodes din_address 3] [loop::range_nodes din_data 12] \
-                     [loop::range_nodes din_therm 15] din_rst_n din_ref]
+    set din  [concat [loop::range_nodes din_address 3] [loop::range_nodes din_data 11] \
+                     [loop::range_nodes din_therm 15] din_word din_rst_n din_ref]
     set dout [concat acquire word_valid [loop::range_nodes word 5] \
                      [loop::range_nodes fine_bit 8] [loop::range_nodes coarse_bit 6]]
     set code_nodes [concat [loop::range_nodes f 8] [loop::range_nodes c 6]]
@@ -191,7 +191,8 @@ proc loop::deck_text {settings} {
     append text "\n* logic in d_cosim\n"
     append text "aref_in \[ref_logic\] \[din_ref\] input_bridge\n"
     append text "atherm_in \[$therm_nodes\]\n+ \[[loop::range_nodes din_therm 15]\] input_bridge\n"
-    append text "acontrol_in \[din_rst_n [loop::range_nodes din_address 3] [loop::range_nodes din_data 12]\]\n"
+    append text "aword_in \[word_logic\] \[din_word\] input_bridge\n"
+    append text "acontrol_in \[din_rst_n [loop::range_nodes din_address 3] [loop::range_nodes din_data 11]\]\n"
     append text "+ logic_stimulus\n"
     append text ".model logic_stimulus d_source input_file=\"[dict get $settings stimulus_path]\"\n"
     append text "alogic \[$din\]\n+ \[$dout\] logic\n"

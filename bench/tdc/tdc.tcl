@@ -39,7 +39,6 @@ set search_ns      25
 # Locked rings lead REF by about 0.5 ns (pump charge injection), so REF starts
 # that far behind the rings' open-loop edges.
 set settle_cycles   2
-set sample_delay_ps 50
 set lead_ps         500
 set words           {q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14}
 
@@ -55,12 +54,13 @@ set settling_margin_ps 3
 # ones for the even and odd split, to 1 ps, inside a window of the nominal
 # reach plus a margin. Transitions n bits apart are taken to lie between
 # 0.85 n and 1.15 n nominal steps apart, give or take 10 ps, which only
-# steers the search. The run stops once a cycle, a quarter period after REF,
-# where the divider is high for every delay in the window.
+# steers the search. The run stops once a cycle, 0.42 of a period after REF,
+# past the word clock and while the divider is high for every delay in the
+# window.
 set fine_bits        {0 6 7 8 9 14}
 set window_margin_ps 30
 set spacing_slack_ps 10
-set stop_phase       0.25
+set stop_phase       0.42
 set conversion_limit 70
 set started_ms       [clock milliseconds]
 
@@ -348,7 +348,8 @@ proc preset {} {
 # the next divider delay is chosen from the words read so far, and the
 # divider source is moved to it. A delay is set two cycles before its word
 # can be read, so the search counts it as pending. The lag is measured at the
-# TDC's pins and the word at the next REF rise, as the logic reads it.
+# TDC's pins and the word at the word clock after the next REF rise, as the
+# logic's second rank takes it.
 #
 # The divider is a PWL of the current pulse and the next one, rewritten
 # while the current pulse is high. ngspice sets a PWL's next breakpoint when
@@ -364,7 +365,7 @@ proc divider_pulse {cycle delay {level "{vdd}"}} {
 }
 
 proc convert {name presets} {
-    global tref_ps step_ps edge_ps source_ohm vdd half_vdd settle_cycles sample_delay_ps words lead_ps
+    global tref_ps step_ps edge_ps source_ohm vdd half_vdd settle_cycles words lead_ps
     global fine_bits window_margin_ps spacing_slack_ps stop_phase conversion_limit
     global settle_span settle_v settling_margin_ps start_ps high_ps
     set spacing [list [expr {0.85 * $step_ps}] [expr {1.15 * $step_ps}] $spacing_slack_ps]
@@ -395,10 +396,10 @@ proc convert {name presets} {
         "* bias, replica and TDC" \
         "xbias  vbn vbp vdd 0  bias_core" \
         "xrep  ref_replica vreg_s vreg_f ring17_ls ring19_ls 0 0 0 vdd vbn vbp vdd 0  replica" \
-        "xtdc  ref div $words vdd vreg_s vreg_f vdd 0  tdc_core" \
+        "xtdc  ref div $words word_clk vdd vreg_s vreg_f vdd 0  tdc_core" \
         "" \
         "* next stages: the logic's inputs"]
-    foreach net [concat ring17_ls ring19_ls $words] {
+    foreach net [concat ring17_ls ring19_ls $words word_clk] {
         lappend lines "xload_$net  ${net}_n $net vdd 0  sg13g2_inv_1"
     }
     lappend lines "" \
@@ -411,7 +412,7 @@ proc convert {name presets} {
         ".end"
     set session [session_open $name [join $lines "\n"]]
 
-    set saved [concat ref div ref_source ring17_ls ring19_ls vreg_s vreg_f $words \
+    set saved [concat ref div ref_source ring17_ls ring19_ls vreg_s vreg_f $words word_clk \
         xrep.vctrl_s xrep.vctrl_f xrep.ring_s xrep.ring_f xtdc.s_t0 xtdc.s_t14 xtdc.f_t0 xtdc.f_t14]
     session_send $session [list "set num_threads=1" "save $saved"]
     session_advance $session [format "tran 10p %.0fp" $end_ps] [expr {$start_ps + (1 + $stop_phase) * $tref_ps}]
@@ -432,11 +433,12 @@ proc convert {name presets} {
             [format "meas tran control_f_%d find v(xrep.vctrl_f) at=%.2fp" $done $edge]]
         if {$done in $searched} {
             set window_start [expr {$edge - 0.4 * $tref_ps}]
-            set sample [expr {$edge + $tref_ps + $sample_delay_ps}]
+            set next_edge [expr {$edge + 0.5 * $tref_ps}]
             lappend commands [format "meas tran lag_%d trig v(ref) val=%s rise=1 td=%.2fp targ v(div) val=%s rise=1 td=%.2fp" \
                 $done $half_vdd $window_start $half_vdd $window_start]
             for {set bit 0} {$bit < 15} {incr bit} {
-                lappend commands [format "meas tran q%d_%d find v(q%d) at=%.2fp" $bit $done $bit $sample]
+                lappend commands [format "meas tran q%d_%d find v(q%d) when v(word_clk)=%s rise=1 td=%.2fp" \
+                    $bit $done $bit $half_vdd $next_edge]
             }
         }
         set values [parse_values [session_send $session $commands]]
@@ -449,7 +451,7 @@ proc convert {name presets} {
         }
 
         if {$done in $searched} {
-            # A bit still resolving at the sampling edge is read against half
+            # A bit still resolving at the word clock is read against half
             # the supply, as the logic's flip-flop would read it.
             set word ""
             for {set bit 0} {$bit < 15} {incr bit} {

@@ -58,8 +58,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 # Settings
 # -----------------------------------------------------------------------------
 
-# The word of conversion k is read at the next REF rise, 50 ps after it, as
-# the logic reads the hold latches.
+# The word of conversion k is read at the TDC's word clock after the next REF
+# rise, as the logic's second rank takes it.
 set read_rises 1
 
 foreach key {DIR HEADER NETLIST FREF_MHZ VDD} {
@@ -98,8 +98,7 @@ set rail_pf  200
 # which only steers the search: a sample outside these bounds costs more
 # conversions and reads the same transitions.
 set start_ps         500
-set sample_delay_ps  50
-set stop_phase       0.25
+set stop_phase       0.42
 set window_margin_ps 60
 set spacing          {0.9 1.1 4}
 set conversion_limit 110
@@ -249,24 +248,25 @@ proc deck {} {
         "xdiv_buffer  div  div_in  vdd 0  sg13g2_buf_2" \
         "xdiv_dummy  div_unused  div_in  vdd 0  sg13g2_buf_2" \
         "" \
-        "xtdc  ref div $words vdd vreg_s vreg_f vdd 0  tdc_core" \
+        "xtdc  ref div $words word_clk vdd vreg_s vreg_f vdd 0  tdc_core" \
         "" \
         "* next stages: the logic's inputs"]
-    foreach net $words {
+    foreach net [concat $words word_clk] {
         lappend lines "xload_$net  ${net}_n $net vdd 0  sg13g2_inv_1"
     }
     lappend lines "" ".ic v(vreg_s)=$vreg_s_v v(vreg_f)=$vreg_f_v" "" ".end"
     return [join $lines "\n"]
 }
 
-# The transient stops once a cycle, a quarter period after REF. At the stop
+# The transient stops once a cycle, 0.42 of a period after REF, past the word
+# clock and while the divider is still high. At the stop
 # in cycle k the word of conversion k - read_rises is read and the delay of
 # cycle k + 1 is chosen. The conversions not yet read are pending, so the
 # search splits its brackets at them. Once nothing is left to choose while
 # words are still pending, the cycle converts at its last delay and is not
 # read. The lag is measured at the TDC's pins.
 proc convert {name} {
-    global tref_ps step_ps half_vdd vdd start_ps high_ps edge_ps read_rises sample_delay_ps
+    global tref_ps step_ps half_vdd vdd start_ps high_ps edge_ps read_rises
     global stop_phase window_margin_ps spacing conversion_limit bits words
     set high_ps [expr {$tref_ps / 2.0 - $edge_ps}]
     set reach [expr {round(7.5 * $step_ps) + $window_margin_ps}]
@@ -276,7 +276,7 @@ proc convert {name} {
 
     puts stderr "tdc_dnl: words read $read_rises REF rises after their conversion"
     set session [session_open $name [deck]]
-    session_send $session [list "set num_threads=1" "save [concat ref div vreg_s vreg_f $words]"]
+    session_send $session [list "set num_threads=1" "save [concat ref div vreg_s vreg_f $words word_clk]"]
     session_advance $session [format "tran 10p %.0fp" $end_ps] [expr {$start_ps + $stop_phase * $tref_ps}]
 
     set programmed [dict create 0 0]
@@ -288,11 +288,12 @@ proc convert {name} {
         if {$done in $searched} {
             set edge [expr {$start_ps + $done * $tref_ps}]
             set window_start [expr {$edge - 0.4 * $tref_ps}]
-            set sample [expr {$edge + $read_rises * $tref_ps + $sample_delay_ps}]
+            set clock_after [expr {$edge + ($read_rises - 0.5) * $tref_ps}]
             set commands [list [format "meas tran lag_%d trig v(ref) val=%s rise=1 td=%.2fp targ v(div) val=%s rise=1 td=%.2fp" \
                 $done $half_vdd $window_start $half_vdd $window_start]]
             foreach bit $bits {
-                lappend commands [format "meas tran q%d_%d find v(q%d) at=%.2fp" $bit $done $bit $sample]
+                lappend commands [format "meas tran q%d_%d find v(q%d) when v(word_clk)=%s rise=1 td=%.2fp" \
+                    $bit $done $bit $half_vdd $clock_after]
             }
             set values [parse_values [session_send $session $commands]]
 

@@ -191,12 +191,32 @@ The second rank was taken out and the tie filter kept, for three reasons.
 * The count of conversions the tdc bench needs rose from 34 to 37 to 44 to
   53, because a delay is then chosen three cycles before its word is read.
 
-The next attempt keeps the capture on the same edge but puts the rank into
-the logic. The TDC then gives the logic a word clock from the open tap
-buffers of ``s_o8`` and ``s_o7`` through a shifter on vdd alone, which takes
-only gate charge from the line rail, and the logic takes the thermometer
-into its first register on that clock. This adds about six MOS to the
-analog netlist, but it needs one more input bit at the logic's d_cosim
-port, whose 32 bits are all in use (note "Logic: d_cosim input vector wider
-than 32 bits"). Until then the word is read at the next REF rise, as before,
-and the case stands in the pending list.
+Second attempt
+--------------
+
+The rank was moved into the logic. tdc_decode takes the thermometer into its
+first register on the TDC's word clock, and the REF-clocked pair register
+reads that register at the next REF rise, so the loop's latency is unchanged.
+The TDC makes the word clock in ``tdc_clock_ls`` from the open tap buffers of
+``s_o8`` and ``s_o7``, a cross-coupled shifter on vdd whose two inputs need no
+local complement on the line rail. The clock needs one more input bit at the
+logic's 32-bit d_cosim port, so the write data port lost its top bit and the
+acquire register holds the update count in 7 bits (updates + 128 kp_gear +
+512 ki_gear).
+
+The logic's benches, the d_cosim smoke deck and the behavioural loop gave the
+same figures as before (start 5.0 LSB, 1.0 LSB over the last 32 words,
+settled at word 12). The tdc bench at the typical corner and 240 MHz read the
+word at the word clock with no bubble and met every TDC row, but its step
+error rose from 0.88 % to 4.25 %, the last transition moved from +101.0 to
++108.4 ps, and the slow line ran 0.19 % slower than its ring against 0.15 %
+faster before. The slow line rail settled 0.6 mV lower (0.6868 V against
+0.6874 V). The shifter's inputs take their gate charge from the line rail
+through the two tap buffers, and the ring's follower does not see that
+current, so the line slows against the ring and the Vernier difference
+magnifies it about ten times.
+
+The next step is a load on ring17's rail that draws the same change of
+voltage, which is the shifter's input charge scaled by the ring follower's
+width against the line follower's (1700 um against 2420 um). Until it is
+measured the case stands in the pending list.

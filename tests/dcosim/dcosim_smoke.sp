@@ -25,6 +25,11 @@ vref       ref_source  0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tref/2-tedge} {
 rref       ref_source  ref_pad   50
 xref       ref_logic   ref_pad   vdd vss sg13g2_buf_1
 
+* word clock, REF 1.3 ns late as the TDC's shifter gives it
+vword      word_source 0 pulse(0 {vdd} {tstart+1.3n} {tedge} {tedge} {tref/2-tedge} {tref})
+rword      word_source word_pad  50
+xword      word_logic  word_pad  vdd vss sg13g2_buf_1
+
 vreset     reset_source 0 pwl(0 0 {tstart+2.5*tref} 0 {tstart+2.5*tref+tedge} {vdd})
 rreset     reset_source reset_pad 50
 xreset     reset_logic  reset_pad vdd vss sg13g2_buf_1
@@ -65,7 +70,7 @@ xtherm14   therm14  therm_pad14  vdd vss sg13g2_buf_1
 
 * configuration writes
 * Writes land on REF edges 5 to 9: kp 256 (0.5), ki 512 (1/64), preset fine
-* 140, preset coarse 20, and the acquire register 2564 (4 updates at 3 kp and
+* 140, preset coarse 20, and the acquire register 1284 (4 updates at 3 kp and
 * 9 ki). The port stands for the register block, which sits inside the logic,
 * so its bits go straight to the bridge.
 vaddress0  address0  0 pwl(0 0 {tstart+4.5*tref} 0 {tstart+4.5*tref+tedge} {vdd} {tstart+5.5*tref} {vdd}
@@ -85,11 +90,11 @@ vdata4     data4     0 pwl(0 0 {tstart+7.5*tref} 0 {tstart+7.5*tref+tedge} {vdd}
 vdata7     data7     0 pwl(0 0 {tstart+6.5*tref} 0 {tstart+6.5*tref+tedge} {vdd} {tstart+7.5*tref} {vdd}
 +                          {tstart+7.5*tref+tedge} 0)
 vdata8     data8     0 pwl(0 0 {tstart+4.5*tref} 0 {tstart+4.5*tref+tedge} {vdd} {tstart+5.5*tref} {vdd}
-+                          {tstart+5.5*tref+tedge} 0)
-vdata9     data9     0 pwl(0 0 {tstart+5.5*tref} 0 {tstart+5.5*tref+tedge} {vdd} {tstart+6.5*tref} {vdd}
-+                          {tstart+6.5*tref+tedge} 0 {tstart+8.5*tref} 0 {tstart+8.5*tref+tedge} {vdd}
++                          {tstart+5.5*tref+tedge} 0 {tstart+8.5*tref} 0 {tstart+8.5*tref+tedge} {vdd}
 +                          {tstart+9.5*tref} {vdd} {tstart+9.5*tref+tedge} 0)
-vdata11    data11    0 pwl(0 0 {tstart+8.5*tref} 0 {tstart+8.5*tref+tedge} {vdd} {tstart+9.5*tref} {vdd}
+vdata9     data9     0 pwl(0 0 {tstart+5.5*tref} 0 {tstart+5.5*tref+tedge} {vdd} {tstart+6.5*tref} {vdd}
++                          {tstart+6.5*tref+tedge} 0)
+vdata10    data10    0 pwl(0 0 {tstart+8.5*tref} 0 {tstart+8.5*tref+tedge} {vdd} {tstart+9.5*tref} {vdd}
 +                          {tstart+9.5*tref+tedge} 0)
 
 * =============================================================================
@@ -98,10 +103,10 @@ vdata11    data11    0 pwl(0 0 {tstart+8.5*tref} 0 {tstart+8.5*tref+tedge} {vdd}
 
 * din[31:0], listed from bit 31 down
 aadc_logic [ address2 address1 address0
-+            data11 0 data9 data8 data7 0 0 data4 data3 data2 0 0
++            data10 data9 data8 data7 0 0 data4 data3 data2 0 0
 +            therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7
 +            therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+            reset_logic ref_logic ]
++            word_logic reset_logic ref_logic ]
 +          [ din31 din30 din29 din28 din27 din26 din25 din24 din23 din22 din21 din20
 +            din19 din18 din17 din16 din15 din14 din13 din12 din11 din10 din9 din8
 +            din7 din6 din5 din4 din3 din2 din1 din0 ] adc_logic

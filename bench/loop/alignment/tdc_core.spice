@@ -5,7 +5,7 @@
 * The alignment deck times DIV against REF at the TDC's pins, so it keeps the
 * two entry cells on their rails and holds the word low.
 .subckt tdc_core ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-+ en vreg_s vreg_f vdd vss
++ word_clk en vreg_s vreg_f vdd vss
 
 * entry cells
 xentry_s  ref  en  s_e  vreg_s  vss  tdc_entry
@@ -13,7 +13,8 @@ xentry_f  div  en  f_e  vreg_f  vss  tdc_entry
 xwire_s   s_e  vss cparasitic c=5f
 xwire_f   f_e  vss cparasitic c=5f
 
-* held word
+* held word and word clock
+rword_clk word_clk vss 10k
 rq0  q0  vss 10k
 rq1  q1  vss 10k
 rq2  q2  vss 10k

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt tdc_core ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-+ en vreg_s vreg_f vdd vss
++ word_clk en vreg_s vreg_f vdd vss
 
 * input bridges
 aedges [ref div] [ref_edge div_edge] edge_bridge
@@ -62,6 +62,14 @@ aarbiter12 div_late clock12 null null sample12 word12 arbiter
 aarbiter13 div_late clock13 null null sample13 word13 arbiter
 aarbiter14 div_late clock14 null null sample14 word14 arbiter
 .model arbiter d_dff clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
+
+* word clock
+* These arbiters decide within 0.3 ns of REF, so the word clock comes 50 ps
+* after REF, ahead of them, and takes the word of the conversion before, as
+* the transistor TDC's clock does 1.3 ns after REF.
+aword_delay ref_edge word_edge late_word
+.model late_word d_buffer rise_delay=50e-12 fall_delay=50e-12
+aword_out [word_edge] [word_clk] output_bridge
 
 * held outputs
 aout [word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14]
