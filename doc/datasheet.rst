@@ -160,7 +160,8 @@ taken into the logic's second rank by the TDC's word clock, REF after the
 entry cell and eight slow cells, shifted to vdd from the open tap buffers of
 the eighth and seventh slow offset nodes. It comes 1.3 to 1.4 ns after REF,
 which leaves arbiter 14 about 2 ns at 244 MHz, and ahead of the next
-conversion's first decision. A rank of kit flip-flops inside the TDC was
+conversion's first decision. Ring17 carries a copy of the shifter on two of
+its tap buffers, so its rail carries the slow line rail's load. A rank of kit flip-flops inside the TDC was
 tried first and taken out, because it doubled the TDC's MOS count (note on
 the TDC word read).
 

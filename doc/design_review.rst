@@ -199,8 +199,9 @@ stands in the pending list.
      - Tie filter between the mutex and the hold latch in both arbiter types (one device of each
        decision buffer sourced from the other mutex node). The second rank is the logic's first
        register, clocked by the TDC's word clock: REF after the entry cell and eight slow cells,
-       shifted to vdd from the open taps of s_o8 and s_o7. A first rank of kit flip-flops inside
-       the TDC doubled its MOS count and was taken out (note on the TDC word read).
+       shifted to vdd from the open taps of s_o8 and s_o7, with a copy of the shifter on ring17 so
+       that the rings see the line rail's load. A first rank of kit flip-flops inside the TDC
+       doubled its MOS count and was taken out (note on the TDC word read).
      - bench/tdc/arbiter_tie.sp (84 races at typical, none half-set); tdc and tdc_dnl benches
        read the word at the word clock (bubbles); loop_phase at typical.
    * - LR-5

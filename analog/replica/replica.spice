@@ -5,7 +5,7 @@
 .subckt replica ref vreg_s vreg_f ring17_ls ring19_ls rep_up rep_dn rep_fll en vbn vbp vdd vss
 
 * rings
-xring17     tap17 tap17_b ring_s vss                       replica_ring17
+xring17     tap17 tap17_b ring_s vss vdd                   replica_ring17
 xring19     tap19 tap19_b ring_f vss                       replica_ring19
 
 * level shifters

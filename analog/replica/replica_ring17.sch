@@ -12,6 +12,20 @@ T {exactly the load of a line tap, so the locked cell delay is the line cell del
 T {line cell} 0 60 0 0 0.2 0.2 {}
 T {tap buffer, output open} 160 220 0 0 0.2 0.2 {}
 T {5 fF: wire of a line tap} 160 330 0 0 0.2 0.2 {}
+T {copy of the TDC's word clock shifter on the tap buffers of nodes 8 and 9,
+as on the slow offset nodes 7 and 8, so that this rail carries the line
+rail's load: without it the slow line rail sat 0.6 mV low and the step
+error rose from 0.9 to 4.3 % at typical} 1760 640 0 0 0.2 0.2 {}
+T {20 fF: word clock wire} 2120 600 0 0 0.2 0.2 {}
+N 1880 160 1900 160 {}
+N 1900 160 1900 570 {}
+N 1900 570 1960 570 {}
+N 2120 160 2140 160 {}
+N 2140 160 2140 490 {}
+N 2140 490 1930 490 {}
+N 1930 490 1930 550 {}
+N 1930 550 1960 550 {}
+N 2040 560 2100 560 {}
 N 0 -120 0 -40 {}
 N 0 40 0 420 {}
 N 40 0 120 0 {}
@@ -189,6 +203,12 @@ C {opin.sym} -700 -400 0 0 {name=p1 lab=tap}
 C {opin.sym} -700 -370 0 0 {name=p2 lab=tap_b}
 C {iopin.sym} -700 -340 0 0 {name=p3 lab=vreg}
 C {iopin.sym} -700 -310 0 0 {name=p4 lab=vss}
+C {iopin.sym} -700 -280 0 0 {name=p5 lab=vdd}
+C {analog/replica/tdc_clock_ls_ref.sym} 2000 560 0 0 {name=xword_copy}
+C {lab_pin.sym} 2000 520 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 600 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 590 0 0 {name=C17 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2100 620 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {analog/replica/tdc_cell_ref.sym} 0 0 0 0 {name=x0}
 C {analog/replica/tdc_tap_ref.sym} 160 160 0 0 {name=xtap1}
 C {lab_pin.sym} 160 120 0 1 {name=l5 sig_type=std_logic lab=vreg}

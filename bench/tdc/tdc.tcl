@@ -220,7 +220,7 @@ proc characterise {name controls_s controls_f} {
         foreach ring $rings {
             set supply [expr {$ring == 17 ? "rs$j" : "rf$j"}]
             lappend lines \
-                "xring${ring}_$j  a${ring}_$j b${ring}_$j $supply 0  replica_ring$ring" \
+                "xring${ring}_$j  a${ring}_$j b${ring}_$j $supply 0 [expr {$ring == 17 ? "vdd " : ""}] replica_ring$ring" \
                 "xls${ring}_$j  a${ring}_$j b${ring}_$j o${ring}_$j vbp vdd 0  ring_ls" \
                 ".ic v(a${ring}_$j)=0" \
                 ".meas tran p${ring}_$j trig v(o${ring}_$j) val=$half_vdd rise=2 targ v(o${ring}_$j) val=$half_vdd rise=4" \

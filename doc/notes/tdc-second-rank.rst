@@ -216,7 +216,11 @@ through the two tap buffers, and the ring's follower does not see that
 current, so the line slows against the ring and the Vernier difference
 magnifies it about ten times.
 
-The next step is a load on ring17's rail that draws the same change of
-voltage, which is the shifter's input charge scaled by the ring follower's
-width against the line follower's (1700 um against 2420 um). Until it is
-measured the case stands in the pending list.
+Ring17 now carries a copy of the shifter on the tap buffers of its nodes 8
+and 9, with the 20 fF of the word clock wire on its output, so its rail sees
+the same load as the slow line rail. The tdc bench at the typical corner and
+240 MHz then gave a step error of 0.34 %, transitions at -95.1 and +99.0 ps,
+a slow line rail of 0.6874 V and the slow line 0.13 % faster than its ring,
+against 0.88 %, -94.2 and +101.0 ps, 0.6874 V and 0.15 % before the word
+clock (schematic, one run beside the sign-off run). The copy's shifter draws
+its own current from vdd only.
