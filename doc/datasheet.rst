@@ -49,16 +49,18 @@ Divider       cml_div2, cml_div2_small, cml2cmos,         CML /2 (first stage of
 Output        cml_buf                                     two-stage CML from the      2.0 mA
                                                           first divider stage
 TDC           tdc_cell, tdc_entry, tdc_tap, tdc_arbiter,  two 14-stage lines behind   see text
-              tdc_arbiter_fall, tdc_rail, tdc_clock_ls    offset chains of 9 slow and
-                                                          11 fast cells, a tap buffer
-                                                          on every tap, 15 arbiters
-                                                          with tie filters, word
-                                                          clock shifter
-Replica       replica_ring17, replica_ring19, ring_ls,    rings of the line cell with see text
-              rep_pfd, rep_cp, rep_filter, rep_follower   a tap buffer on every node,
-                                                          PFD of kit flip-flops,
-                                                          switched CP, split iNMOS
-                                                          followers
+              tdc_arbiter_fall, tdc_rail, tdc_clock_ls    offset chains of 9 slow
+                                                          and 11 fast cells, tap
+                                                          buffer on every tap, 15
+                                                          arbiters with tie
+                                                          filters, word clock
+                                                          shifter
+Replica       replica_ring17, replica_ring19, ring_ls,    rings of the line cell,     see text
+              rep_pfd, rep_cp, rep_filter, rep_follower   a tap buffer on every
+                                                          node, word clock shifter
+                                                          copy on ring17, PFD of kit
+                                                          flip-flops, switched CP,
+                                                          split iNMOS followers
 Bias          bias_core                                   beta multiplier with rsil,  0.05 mA
                                                           start-up, 20 uA units
 ============  ==========================================  ==========================  ===========
@@ -77,15 +79,11 @@ with its cause and fix.
 3 Results
 =========
 
-The figures below come from the sign-off benches, each run by
-``signoff sim signoff/imatra.toml BENCH --corner CORNER`` on this machine
-(schematic, kit models of the corner: typ is tt, 1.20 V, 27 C; slow is ss,
-1.14 V, 120 C; fast is ff, 1.26 V, -20 C). The dco and divider figures are
-from their runs of 21 December at all three corners, the TDC figures from
-the tdc runs of 21 December at all three corners and REFs, and the lock figures from the loop_phase bench's run of 21 December at the
-typical corner (the bench's own command with the corner's models and cells,
-as ``make lock`` runs it through signoff). TDC figures are
-the worst of 236, 240 and 244 MHz at the corner. A row that is not met
+The figures below come from the sign-off benches in the whole sign-off run
+of ``.ci/run`` of 21 December on a clean clone (schematic, kit models of the
+corner: typ is tt, 1.20 V, 27 C; slow is ss, 1.14 V, 120 C; fast is ff,
+1.26 V, -20 C). TDC figures are the worst of 236, 240 and 244 MHz at the
+corner, and the DNL is the worst of ten mismatch samples at typical. A row that is not met
 stands in ``signoff/pending`` with its reason.
 
 ==================  =================  ==========  ==========  ==========  =========
@@ -96,11 +94,12 @@ dco_high            at least 7.87 GHz  8.388       8.026       8.794       met
 dco_overlap         at least 30 %      65.3        64.7        65.5        met
 div_ratio_low       exactly 32         32          32          32          met
 div_ratio_high      exactly 32         32          32          32          met
-tdc_step            +-10 %             0.875       -0.367      1.647       met
-tdc_range           at least 150 ps    191.9       189.7       192.5       met
-tdc_reach_early     at most -75 ps     -93.05      -91.62      -95.29      met
-tdc_reach_late      at least 75 ps     98.89       98.06       97.23       met
-tdc_reg_margin      at least 50 mV     149.8       58.16       281.3       met
+tdc_step            +-10 %             1.422       0.723       2.051       met
+tdc_range           at least 150 ps    191.9       190.8       193.5       met
+tdc_reach_early     at most -75 ps     -93.05      -91.73      -96.26      met
+tdc_reach_late      at least 75 ps     98.89       99.05       97.23       met
+tdc_reg_margin      at least 50 mV     149.8       58.18       281.3       met
+tdc_dnl             at most 0.5 LSB    3.84        n/a         n/a         pending
 logic_reset         0 unknown          0           n/a         n/a         met
 lock_typical        at most 1 LSB      1.0         n/a         n/a         met
 lock_typical_start  at least 3 LSB     4.0         n/a         n/a         met
@@ -121,7 +120,7 @@ preset codes             27, 126     12, 110     46, 155
 tail trim code           3           6           2
 swing at the trim code   253 mV      270 mV      313 mV
 largest Vbc at the trim  384 mV      390 mV      481 mV
-pushing                  14.8 MHz/mA 9.3 MHz/mA  12.9 MHz/mA
+pushing (MHz/mA)         14.8        9.3         12.9
 drift over the window    0.13 MHz    0.16 MHz    0.11 MHz
 DCO current              3.6 mA      4.3 mA      4.1 mA
 =======================  ==========  ==========  ==========
@@ -141,15 +140,15 @@ every corner and REF as well.
 =======================  ==========  ==========  ==========
 Figure at 240 MHz        typ         slow        fast
 =======================  ==========  ==========  ==========
-fitted step              13.01 ps    12.85 ps    13.13 ps
-even and odd split       0.059 LSB   0.283 LSB   -0.299 LSB
-slow line against ring   -0.151 %    -0.480 %    -0.123 %
-fast line against ring   -0.146 %    -0.530 %    -0.128 %
+fitted step              13.08 ps    12.99 ps    13.13 ps
+even and odd split       0.045 LSB   0.193 LSB   -0.228 LSB
+slow line against ring   -0.072 %    -0.390 %    -0.046 %
+fast line against ring   -0.151 %    -0.531 %    -0.121 %
 bubbles                  0           0           0
 =======================  ==========  ==========  ==========
 
-The split is 0.04 to 0.14 LSB at typical, 0.20 to 0.28 at slow and -0.29 to
--0.31 at fast over the three REF frequencies, against the plan's 0.2 LSB;
+The split is 0.04 to 0.07 LSB at typical, 0.18 to 0.22 at slow and -0.23 to
+-0.25 at fast over the three REF frequencies, against the plan's 0.2 LSB;
 the slow and fast cases stand in the pending list.
 
 Both arbiter types carry a tie filter between the mutex and the hold latch,
@@ -167,9 +166,9 @@ the TDC word read).
 
 The tdc_dnl bench runs the TDC core alone on fixed rails at the typical
 corner's locked line supplies, one mismatch sample a run, and brackets all
-fifteen transitions to 1 ps. In its first ten samples (typical, 240 MHz,
-schematic, run outside sign-off with signoff's mismatch header) the worst
-DNL was 1.38 to 3.84 LSB against the row's 0.5 LSB. The even-tap buffers and
+fifteen transitions to 1 ps. In the sign-off run's ten samples (typical,
+240 MHz, schematic) the worst DNL of a sample was 1.29 to 3.84 LSB against
+the row's 0.5 LSB. The even-tap buffers and
 the arbiters set it, and the line cells take 0.20 LSB (note on the TDC DNL
 under mismatch). The row stands in the pending list.
 
@@ -233,11 +232,12 @@ code overlaps its neighbour by more than half of its fine range.
 6 Lock transient
 ================
 
-The whole transistor loop (1223 MOS, 2 HBT, 84 resistors, 237 capacitors
+The whole transistor loop (1235 MOS, 2 HBT, 84 resistors, 241 capacitors
 and 4 isolation diodes: every analog block as transistors, the logic in
 ``d_cosim``) starts from the preset codes and replica voltages with DIV
-lagging REF by 4.5 TDC steps. The figure shows the loop_phase run of
-21 December at the typical corner, drawn by ``make lock``.
+lagging REF by 4.5 TDC steps. The figure shows the loop_phase run of the
+sign-off run of 21 December at the typical corner, drawn from its run folder
+by ``bench/loop/plot_lock.py``.
 
 .. image:: plots/lock_typical.png
 
@@ -247,17 +247,17 @@ at 7.6662 GHz at the DCO bench's preset) and moved the divider release by
 the lag that the alignment pass set. The fast line's rail, still 1.7 mV
 high at that word, accounts for about 0.7 LSB of it (see the note on the
 line supplies at the start). In the acquisition gear, 8 updates at three
-times kp, the fine code stepped from 71 to 36 and back up, and the word came
-down to +1 by word 15, twelve words after the first update. It then held +1 and
-toggled between +1 and -1 from word 43 on, with the fine code at 68 and 69
-and the coarse code at 27 throughout. No word had a bubble.
+times kp, the fine code stepped from 71 to 35 and back up, and the word came
+down to +1 by word 14, eleven words after the first update. It then held +1,
+with one word of -1 at word 48, the fine code at 68 and the coarse code at 27
+throughout. No word had a bubble.
 
 ==========================  ==========  ====================================
 Figure                      Value       Note
 ==========================  ==========  ====================================
 start_error_lsb             4.0         first word +7; the row asks 3 LSB
 error_lsb                   1.0         last 32 words in +-1
-settle_words                15          first word of the closing run in +-1
+settle_words                14          first word of the closing run in +-1
 bubbles                     0
 fine_trim                   -55         codes added to the preset of 126
 release_periods             -4          DCO periods
@@ -289,29 +289,32 @@ dco                310 s                  typical corner, KLU, four to seven oth
 divider            50 s                   typical corner, both frequencies, KLU
                                           (68 s with the default solver, same
                                           figures)
-tdc                553 to 640 s           one corner and REF, up to three other runs
-                                          sharing; about 80 to 135 s of it is the
-                                          replica's preset search
-tdc_dnl            460 to 588 s           one mismatch sample, TDC core alone on
-                                          fixed rails, two runs at a time
+tdc                664 to 803 s           one corner and REF in the sign-off run,
+                                          seven other runs sharing; 315 to 449 s
+                                          with one other run
+tdc_dnl            454 to 535 s           one mismatch sample in the sign-off run,
+                                          TDC core alone on fixed rails
 logic              under 1 s              Icarus reset test
-loop_phase         3756 s                 alignment pass 265 s (44.7 ns), lock pass
-                                          3490 s (250.9 ns, 13.91 s per ns); three
-                                          to six other runs sharing
+loop_phase         3886 s                 alignment pass 306 s (44.7 ns), lock pass
+                                          3581 s (250.9 ns, 14.27 s per ns), in the
+                                          sign-off run
 tuning             10 min                 16 points at the typical corner
 =================  =====================  ===========================================
 
 The whole transistor loop ran at 13.9 to 14.8 s per simulated ns in the
-four whole runs made so far (3756 to 4001 s with the alignment pass), so the
-loop bench keeps its 75-minute limit with 8 to 12 minutes to spare, 3 to 7
-minutes over the plan's 60-minute budget. The tdc bench's nine runs took
-607 to 680 s each in the sign-off run below.
+six whole runs made so far (3756 to 4096 s with the alignment pass), so the
+loop bench keeps its 75-minute limit with 7 to 12 minutes to spare, 3 to 8
+minutes over the plan's 60-minute budget. The tdc and tdc_dnl benches miss
+the plan's 6 minutes a run, because the tdc bench locks the replica before
+it converts and both bracket every transition they need to 1 ps (notes on
+the tdc run time and the TDC DNL run time). The dco bench stays within its 6
+minutes, so the planted DCO fault keeps its target.
 
 The whole sign-off run of ``.ci/run`` on a clean clone with an empty HOME,
-on 21 December, took 85 minutes and ended SIGNOFF OPEN: the build and the
-project's own tests about 1 minute, the rows 4624 s and the planted fault
-364 s. signoff started the dco, divider and tdc runs first, so the loop run
-began 10 minutes into the rows and was the last to end (4001 s, 3716 s of it
-the lock pass at 14.81 s per ns). That misses the specification's 30-minute
-aim and stays inside CI's 120-minute limit. The last sign-off run before
-these changes, when each tdc run took 2000 to 2500 s, took 6390 s.
+on 21 December, took 94 minutes and ended SIGNOFF OPEN: the build and the
+project's own tests about 1 minute, the rows 5275 s and the planted fault
+347 s. signoff started the dco, divider, tdc and tdc_dnl runs first, so the
+loop run began about 23 minutes into the rows and was the last to end
+(3886 s). Another sign-off run shared the machine for its first 50 minutes.
+That misses the specification's 30-minute aim and stays inside CI's
+120-minute limit.

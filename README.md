@@ -28,7 +28,7 @@ bias: beta multiplier, mirrors to DCO, dividers, buffer, CP and followers   (LS:
 
 ## Results
 
-The table gives the sign-off rows measured so far. Every figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads; none comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. The dco, divider and tdc figures are from the benches' `signoff sim` runs of 21 December at each corner (TDC figures the worst of 236, 240 and 244 MHz), and the DNL from the first ten tdc_dnl samples at the typical corner, run outside sign-off with its mismatch header. The lock figures are from the loop_phase bench's run of 21 December at the typical corner: the whole transistor loop (1223 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim`), started with DIV 4.5 TDC steps late, which settled to +-1 by word 15 of 50. The whole sign-off run of `.ci/run` on a clean clone with an empty HOME, on 21 December, printed every figure of the table again to the digit and ended SIGNOFF OPEN after 85 minutes (its loop_phase run took 4001 s). The datasheet (`doc/datasheet.rst`) has the details, the plots and the run cost.
+The table gives the sign-off rows measured so far. Every figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads; none comes from the phase-domain model, which is not built yet, and nothing is drawn or extracted yet. Every figure is from the whole sign-off run of `.ci/run` on a clean clone with an empty HOME, on 21 December (TDC figures the worst of 236, 240 and 244 MHz, the DNL the worst of ten mismatch samples at typical). The lock figures are from its loop_phase run at the typical corner: the whole transistor loop (1235 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim`), started with DIV 4.5 TDC steps late, which settled to +-1 by word 14 of 50. That run ended SIGNOFF OPEN after 94 minutes (its loop_phase run took 3886 s). The datasheet (`doc/datasheet.rst`) has the details, the plots, the crossings and the run cost.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
@@ -36,10 +36,10 @@ The table gives the sign-off rows measured so far. Every figure is from a transi
 | DCO highest frequency | at least 7.87 GHz | 8.388 | 8.026 | 8.794 | met |
 | Fine-to-coarse overlap | at least 30 % | 65.3 | 64.7 | 65.5 | met |
 | Divider ratio at 7.49 and 7.87 GHz | exactly 32 | 32, 32 | 32, 32 | 32, 32 | met |
-| TDC step against Tref/323 | +-10 % | 0.875 | -0.367 | 1.647 | met |
-| TDC range | at least 150 ps | 191.9 | 189.7 | 192.5 | met |
-| TDC reach, early and late | -75 and +75 ps | -93.05, 98.89 | -91.62, 98.06 | -95.29, 97.23 | met |
-| Replica follower margin | at least 50 mV | 149.8 | 58.16 | 281.3 | met |
+| TDC step against Tref/323 | +-10 % | 1.422 | 0.723 | 2.051 | met |
+| TDC range | at least 150 ps | 191.9 | 190.8 | 193.5 | met |
+| TDC reach, early and late | -75 and +75 ps | -93.05, 98.89 | -91.73, 99.05 | -96.26, 97.23 | met |
+| Replica follower margin | at least 50 mV | 149.8 | 58.18 | 281.3 | met |
 | TDC DNL under mismatch, worst of ten samples | at most 0.5 LSB | 3.84 | | | pending |
 | Logic outputs unknown after reset | 0 | 0 | | | met |
 | Whole transistor loop, error over the last 32 words | at most 1 LSB | 1.0 | | | met |
@@ -49,7 +49,7 @@ The lock transient is `doc/plots/lock_typical.png` and the typical tuning curves
 
 ## Running
 
-The main job locks the whole transistor loop at the typical corner and draws its lock transient (`doc/plots/lock_typical.png`). It takes about 63 to 67 minutes (the four whole runs so far took 3756 to 4001 s, with other runs sharing the machine) and prints its progress every minute:
+The main job locks the whole transistor loop at the typical corner and draws its lock transient (`doc/plots/lock_typical.png`). It takes about 63 to 68 minutes (the six whole runs so far took 3756 to 4096 s, with other runs sharing the machine) and prints its progress every minute:
 
 ```
 make lock
