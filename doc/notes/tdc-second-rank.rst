@@ -218,9 +218,20 @@ magnifies it about ten times.
 
 Ring17 now carries a copy of the shifter on the tap buffers of its nodes 8
 and 9, with the 20 fF of the word clock wire on its output, so its rail sees
-the same load as the slow line rail. The tdc bench at the typical corner and
-240 MHz then gave a step error of 0.34 %, transitions at -95.1 and +99.0 ps,
-a slow line rail of 0.6874 V and the slow line 0.13 % faster than its ring,
-against 0.88 %, -94.2 and +101.0 ps, 0.6874 V and 0.15 % before the word
-clock (schematic, one run beside the sign-off run). The copy's shifter draws
-its own current from vdd only.
+the same load as the slow line rail. The copy's shifter draws its own current
+from vdd only. Before the schematic was changed, the copy was tried by adding
+it to ring17's netlist by hand, with an ideal 1.2 V source for its vdd. The
+tdc bench at the typical corner and 240 MHz then gave a step error of 0.34 %,
+transitions at -95.1 and +99.0 ps, a slow line rail of 0.6874 V and the slow
+line 0.13 % faster than its ring, against 0.88 %, -94.2 and +101.0 ps,
+0.6874 V and 0.15 % before the word clock (one run beside a sign-off run).
+
+With the copy drawn in the ring17 schematic, the sign-off run of
+21 December (schematic, nine tdc runs, seven other runs sharing the machine)
+gave at the typical corner and 240 MHz a step error of 1.42 %, transitions at
+-95.2 and +101.1 ps, a slow line rail of 0.6873 V and the slow line 0.07 %
+faster than its ring. Over all nine runs the step error was 0.24 to 2.05 %,
+every TDC row was met and no word had a bubble. The difference between 0.34
+and 1.42 % at the same point was not examined. The two runs' conversion
+searches differ, and the typical corner's fitted step moved from 12.95 to
+13.08 ps between them.
