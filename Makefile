@@ -53,7 +53,7 @@ LOGIC_BENCHES := tdc_decode pi_filter reset imatra_logic
 # Icarus unit benches, then the d_cosim smoke run on kit cells
 logic-test: build/logic/imatra_logic.vvp
 	@for bench in $(LOGIC_BENCHES); do \
-	  iverilog -g2012 -o build/logic/tb_$$bench.vvp -s tb_$$bench $(RTL) tb/tb_$$bench.sv || exit 1; \
+	  iverilog -g2012 -I tb -o build/logic/tb_$$bench.vvp -s tb_$$bench $(RTL) tb/tb_$$bench.sv || exit 1; \
 	  vvp -n build/logic/tb_$$bench.vvp > build/logic/tb_$$bench.log; \
 	  echo "tb_$$bench: $$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/logic/tb_$$bench.log)"; \
 	  grep -qE '^[1-9][0-9]* passed, 0 failed$$' build/logic/tb_$$bench.log || exit 1; \
@@ -64,7 +64,7 @@ logic-test: build/logic/imatra_logic.vvp
 
 # reset test alone, for the logic bench of the sign-off
 logic-reset: build/logic/imatra_logic.vvp
-	@iverilog -g2012 -o build/logic/tb_reset.vvp -s tb_reset $(RTL) tb/tb_reset.sv
+	@iverilog -g2012 -I tb -o build/logic/tb_reset.vvp -s tb_reset $(RTL) tb/tb_reset.sv
 	@vvp -n build/logic/tb_reset.vvp > build/logic/tb_reset.log
 	@grep -E '^reset_unknown = [0-9]+$$' build/logic/tb_reset.log
 

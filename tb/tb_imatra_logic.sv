@@ -27,8 +27,7 @@ module tb_imatra_logic;
   logic        [7:0] fine;
   logic        [5:0] coarse;
 
-  int passed = 0;
-  int failed = 0;
+  `include "tb_check.svh"
 
   assign din                                       = {config_address, config_data, therm, word_clk, rst_n, ref_clk};
   assign {acquire, word_valid, word, fine, coarse} = dout;
@@ -44,15 +43,6 @@ module tb_imatra_logic;
   // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
-
-  task automatic check(input string what, input int got, input int expected);
-    if (got === expected) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s: got %0d, expected %0d", what, got, expected);
-    end
-  endtask
 
   task automatic write(input logic [2:0] address, input int data);
     @(negedge ref_clk);

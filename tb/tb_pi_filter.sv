@@ -31,8 +31,7 @@ module tb_pi_filter;
   logic        [7:0] fine;
   logic        [5:0] coarse;
 
-  int passed = 0;
-  int failed = 0;
+  `include "tb_check.svh"
 
   tdc_decode u_tdc_decode (
     .clk_i            (clk),
@@ -73,15 +72,6 @@ module tb_pi_filter;
   // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
-
-  task automatic check(input string what, input int got, input int expected);
-    if (got === expected) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s: got %0d, expected %0d", what, got, expected);
-    end
-  endtask
 
   function automatic logic [14:0] thermometer_of(input int word_value);
     return 15'((32'd1 << ((word_value + 15) / 2)) - 1);

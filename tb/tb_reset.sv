@@ -18,8 +18,7 @@ module tb_reset;
   logic [31:0] din;
   logic [20:0] dout;
 
-  int passed = 0;
-  int failed = 0;
+  `include "tb_check.svh"
   int unknown = 0;
   int seed = Seed;
 
@@ -44,15 +43,6 @@ module tb_reset;
       failed++;
       unknown++;
       $display("FAIL %s: dout = %b at %0t ps", what, dout, $time);
-    end
-  endtask
-
-  task automatic check(input string what, input int got, input int expected);
-    if (got === expected) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s: got %0d, expected %0d", what, got, expected);
     end
   endtask
 

@@ -19,8 +19,7 @@ module tb_tdc_decode;
   logic              saturated_low;
   logic signed [5:0] pair_sum;
 
-  int passed = 0;
-  int failed = 0;
+  `include "tb_check.svh"
 
   tdc_decode dut (
     .clk_i            (clk),
@@ -40,15 +39,6 @@ module tb_tdc_decode;
   // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
-
-  task automatic check(input string what, input int got, input int expected);
-    if (got === expected) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s: got %0d, expected %0d", what, got, expected);
-    end
-  endtask
 
   // Inputs change on the falling edge, after the word clock. The word is
   // checked once the word clock after the next REF rise has taken it.

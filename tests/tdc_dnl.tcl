@@ -5,34 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. bench tdc tdc_dnl.tcl]
 
-set failures 0
-set checks 0
-
-proc read_case {name} {
-    set handle [open [file join $::here cases $name] r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc expect_near {what got want {tolerance 1e-9}} {
-    incr ::checks
-    if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
-        puts "FAIL $what: got $got, want $want"
-        incr ::failures
-    }
-}
-
-proc expect_error {what script pattern} {
-    incr ::checks
-    if {![catch {uplevel 1 $script} message]} {
-        puts "FAIL $what: no error"
-        incr ::failures
-    } elseif {![string match $pattern $message]} {
-        puts "FAIL $what: error \"$message\" does not match \"$pattern\""
-        incr ::failures
-    }
-}
+source [file join $here checks.tcl]
+set tolerance 1e-9
 
 # -----------------------------------------------------------------------------
 # Known sweep
@@ -99,5 +73,4 @@ expect_error "word for a number" {dnl::codes {0 x 20}} "*not a number*"
 expect_error "falling ends"      {dnl::codes {30 20 10}} "*does not lie after the first*"
 expect_error "flat ends"         {dnl::codes {5 9 5}} "*does not lie after the first*"
 
-puts "tdc_dnl: $checks checks, $failures failed"
-exit [expr {$failures > 0}]
+finish tdc_dnl

@@ -5,34 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. bench tdc transitions.tcl]
 
-set failures 0
-set checks 0
-
-proc read_case {name} {
-    set handle [open [file join $::here cases $name] r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc expect_near {what got want {tolerance 1e-6}} {
-    incr ::checks
-    if {abs($got - $want) > $tolerance} {
-        puts "FAIL $what: got $got, want $want"
-        incr ::failures
-    }
-}
-
-proc expect_error {what script pattern} {
-    incr ::checks
-    if {![catch {uplevel 1 $script} message]} {
-        puts "FAIL $what: no error"
-        incr ::failures
-    } elseif {![string match $pattern $message]} {
-        puts "FAIL $what: error \"$message\" does not match \"$pattern\""
-        incr ::failures
-    }
-}
+source [file join $here checks.tcl]
 
 # -----------------------------------------------------------------------------
 # Known sweep
@@ -354,5 +327,4 @@ expect_error "line taps swapped" {transitions::line_ring_pct 2.75e-9 1.0e-9 14 $
 expect_error "line without period" {transitions::line_ring_pct 1.0e-9 2.75e-9 14 0 17} "*period*"
 expect_error "line crossing missing" {transitions::line_ring_pct {} 2.75e-9 14 $ring_period 17} "*not a number*"
 
-puts "tdc_transitions: $checks checks, $failures failed"
-exit [expr {$failures > 0}]
+finish tdc_transitions

@@ -8,22 +8,10 @@ source [file join [file dirname [info script]] transitions.tcl]
 # Settings
 # -----------------------------------------------------------------------------
 
-foreach key {DIR HEADER NETLIST FREF_MHZ VDD} {
-    if {![info exists env(SIGNOFF_$key)]} {
-        puts stderr "SIGNOFF_$key is not set"
-        exit 2
-    }
-}
-set run_dir  $env(SIGNOFF_DIR)
-set header   $env(SIGNOFF_HEADER)
-set netlist  $env(SIGNOFF_NETLIST)
-set fref_mhz $env(SIGNOFF_FREF_MHZ)
-set vdd      $env(SIGNOFF_VDD)
-set root     [file normalize [file join [file dirname [info script]] .. ..]]
+set bench_name tdc
+source [file join [file dirname [info script]] session.tcl]
+read_environment
 
-set tref_ps    [expr {1e6 / $fref_mhz}]
-set step_ps    [expr {$tref_ps / 323.0}]
-set half_vdd   [expr {$vdd / 2.0}]
 set vctrl_max  [expr {$vdd - 0.15}]
 set edge_ps    30
 set source_ohm 100
@@ -63,130 +51,6 @@ set spacing_slack_ps 10
 set stop_phase       0.42
 set conversion_limit 70
 set started_ms       [clock milliseconds]
-
-# -----------------------------------------------------------------------------
-# Running ngspice
-# -----------------------------------------------------------------------------
-
-proc fail {message} {
-    puts stderr "tdc: $message"
-    exit 1
-}
-
-# Output lines of the form name = number
-proc parse_values {output} {
-    set values [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> key value]
-                && [string is double -strict $value]} {
-            dict set values [string tolower $key] $value
-        }
-    }
-    return $values
-}
-
-proc check_output {name output log patterns} {
-    foreach pattern $patterns {
-        if {[string match -nocase "*$pattern*" $output]} {
-            fail "$name: ngspice reports \"$pattern\", see $log"
-        }
-    }
-}
-
-set failure_patterns {{op failed} {could not be simulated} {timestep too small} {Unable to find definition}}
-
-# Batch run of a deck with its own .tran. The control block only sets the
-# thread count, because ngspice -b runs the block and then the deck's own
-# analysis, so a run command in it would simulate the deck twice.
-proc simulate {name text} {
-    global run_dir failure_patterns
-    set deck [file join $run_dir $name.sp]
-    set log  [file join $run_dir $name.log]
-    set text [regsub {\n\.end\s*$} $text "\n.control\nset num_threads=1\n.endc\n.end"]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set started [clock milliseconds]
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    puts stderr [format "tdc: %s ran %.0f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    if {$status} {
-        fail "$name: ngspice stopped ($message), see $log"
-    }
-    check_output $name $output $log [concat $failure_patterns {{simulation interrupted}}]
-    return [parse_values $output]
-}
-
-# Interactive run through ngspice's pipe mode. Every batch of commands ends
-# with an echo of a marker line, and the reply is read up to that line.
-set marker "tdc bench: ready"
-
-proc session_open {name text} {
-    global run_dir
-    set deck [file join $run_dir $name.sp]
-    set log  [file join $run_dir $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set channel [open |[list ngspice -p $deck 2>@1] r+]
-    fconfigure $channel -buffering line
-    return [dict create name $name channel $channel log $log \
-        log_channel [open $log w] started [clock milliseconds]]
-}
-
-proc session_send {session commands} {
-    global marker failure_patterns
-    set channel [dict get $session channel]
-    set log_channel [dict get $session log_channel]
-    puts $channel [join [concat $commands [list "echo $marker"]] "\n"]
-    set output ""
-    while {1} {
-        if {[gets $channel line] < 0} {
-            fail "[dict get $session name]: ngspice ended, see [dict get $session log]"
-        }
-        puts $log_channel $line
-        if {$line eq $marker} {
-            break
-        }
-        append output $line "\n"
-    }
-    check_output [dict get $session name] $output [dict get $session log] $failure_patterns
-    return $output
-}
-
-# Runs the transient on to the given time, where it stops again.
-proc session_advance {session first stop_ps} {
-    set commands [list "stop when time > [format %.2f $stop_ps]p"]
-    lappend commands [expr {$first eq "" ? "resume" : $first}]
-    set output [session_send $session $commands]
-    if {![regexp {(\d+)\s*: condition met} $output -> number]} {
-        fail "[dict get $session name]: the transient ended before [format %.0f $stop_ps] ps, see [dict get $session log]"
-    }
-    session_send $session [list "delete $number"]
-}
-
-proc session_close {session} {
-    set channel [dict get $session channel]
-    puts $channel "quit"
-    while {[gets $channel line] >= 0} {
-        puts [dict get $session log_channel] $line
-    }
-    if {[catch {close $channel} message]} {
-        fail "[dict get $session name]: ngspice did not quit cleanly ($message), see [dict get $session log]"
-    }
-    close [dict get $session log_channel]
-    puts stderr [format "tdc: %s ran %.0f s" [dict get $session name] \
-        [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]]
-}
-
-proc value {values key what} {
-    if {![dict exists $values $key]} {
-        fail "$what ($key) was not measured"
-    }
-    return [dict get $values $key]
-}
 
 proc deck_head {title} {
     global header netlist root
@@ -349,21 +213,8 @@ proc preset {} {
 # divider source is moved to it. A delay is set two cycles before its word
 # can be read, so the search counts it as pending. The lag is measured at the
 # TDC's pins and the word at the word clock after the next REF rise, as the
-# logic's second rank takes it.
-#
-# The divider is a PWL of the current pulse and the next one, rewritten
-# while the current pulse is high. ngspice sets a PWL's next breakpoint when
-# it lands on a corner, so the current pulse's corners are written again
-# with the same digits and the chain of breakpoints reaches the next rise.
-# A moved pulse source loses that chain, and its edges then came up to
-# 0.5 ps late.
-proc divider_pulse {cycle delay {level "{vdd}"}} {
-    global start_ps tref_ps edge_ps high_ps
-    set rise [expr {$start_ps + $cycle * $tref_ps + $delay}]
-    return [format "%.3fp 0 %.3fp %s %.3fp %s %.3fp 0" $rise [expr {$rise + $edge_ps}] $level \
-        [expr {$rise + $edge_ps + $high_ps}] $level [expr {$rise + 2 * $edge_ps + $high_ps}]]
-}
-
+# logic's second rank takes it. The divider source is rewritten in every
+# cycle (divider_pulse, in the session file).
 proc convert {name presets} {
     global tref_ps step_ps edge_ps source_ohm vdd half_vdd settle_cycles words lead_ps
     global fine_bits window_margin_ps spacing_slack_ps stop_phase conversion_limit
@@ -451,16 +302,7 @@ proc convert {name presets} {
         }
 
         if {$done in $searched} {
-            # A bit still resolving at the word clock is read against half
-            # the supply, as the logic's flip-flop would read it.
-            set word ""
-            for {set bit 0} {$bit < 15} {incr bit} {
-                set level [value $values q${bit}_$done "q$bit of conversion $done"]
-                append word [expr {$level > $half_vdd}]
-                if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
-                    incr unresolved
-                }
-            }
+            set word [read_word $values $done {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} unresolved]
             set lag [expr {[value $values lag_$done "divider lag of conversion $done"] * 1e12}]
             set margin [expr {$settled_from eq "" ? $settling_margin_ps : 0}]
             lappend record [list [dict get $programmed $done] $lag $word $margin]
@@ -471,18 +313,9 @@ proc convert {name presets} {
         if {$k + 1 >= $settle_cycles} {
             set pending [expr {$k in $searched ? [list [dict get $programmed $k]] : {}}]
             set known [lmap entry $record {list [lindex $entry 0] [lindex $entry 2] [lindex $entry 3]}]
-            if {[catch {transitions::next_delay $known $pending $fine_bits [expr {-$reach}] $reach $spacing} next]} {
-                fail "search: $next"
-            }
-            if {$next eq "" && $pending eq ""} {
+            set next [choose_delay $known $pending $fine_bits $reach $spacing [dict get $programmed $k] $k searched]
+            if {$next eq "done"} {
                 break
-            }
-            # While the last pending word is on its way there is nothing to
-            # choose, so the cycle converts at the same delay and is not read.
-            if {$next eq ""} {
-                set next [dict get $programmed $k]
-            } else {
-                lappend searched [expr {$k + 1}]
             }
         }
         if {[llength $searched] > $conversion_limit} {

@@ -62,22 +62,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 # rise, as the logic's second rank takes it.
 set read_rises 1
 
-foreach key {DIR HEADER NETLIST FREF_MHZ VDD} {
-    if {![info exists env(SIGNOFF_$key)]} {
-        puts stderr "SIGNOFF_$key is not set"
-        exit 2
-    }
-}
-set run_dir  $env(SIGNOFF_DIR)
-set header   $env(SIGNOFF_HEADER)
-set netlist  $env(SIGNOFF_NETLIST)
-set fref_mhz $env(SIGNOFF_FREF_MHZ)
-set vdd      $env(SIGNOFF_VDD)
-set root     [file normalize [file join [file dirname [info script]] .. ..]]
+set bench_name tdc_dnl
+source [file join [file dirname [info script]] session.tcl]
+read_environment
 
-set tref_ps    [expr {1e6 / $fref_mhz}]
-set step_ps    [expr {$tref_ps / 323.0}]
-set half_vdd   [expr {$vdd / 2.0}]
 set edge_ps    30
 set source_ohm 100
 
@@ -107,117 +95,11 @@ set words            [lmap bit $bits {string cat q $bit}]
 set started_ms       [clock milliseconds]
 
 # -----------------------------------------------------------------------------
-# Running ngspice
-# -----------------------------------------------------------------------------
-
-proc fail {message} {
-    puts stderr "tdc_dnl: $message"
-    exit 1
-}
-
-# Output lines of the form name = number
-proc parse_values {output} {
-    set values [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> key value]
-                && [string is double -strict $value]} {
-            dict set values [string tolower $key] $value
-        }
-    }
-    return $values
-}
-
-set failure_patterns {{op failed} {could not be simulated} {timestep too small} {Unable to find definition}
-    {interrupted due to error} {no circuit loaded} {unknown subckt} {no such vector}}
-
-# Pipe-mode session: every batch of commands ends with an echo of a marker
-# line, and the reply is read up to that line.
-set marker "tdc_dnl bench: ready"
-
-proc session_open {name text} {
-    global run_dir
-    set deck [file join $run_dir $name.sp]
-    set log  [file join $run_dir $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set channel [open |[list ngspice -p $deck 2>@1] r+]
-    fconfigure $channel -buffering line
-    return [dict create name $name channel $channel log $log \
-        log_channel [open $log w] started [clock milliseconds]]
-}
-
-proc session_send {session commands} {
-    global marker failure_patterns
-    set channel [dict get $session channel]
-    set log_channel [dict get $session log_channel]
-    puts $channel [join [concat $commands [list "echo $marker"]] "\n"]
-    set output ""
-    while {1} {
-        if {[gets $channel line] < 0} {
-            fail "[dict get $session name]: ngspice ended, see [dict get $session log]"
-        }
-        puts $log_channel $line
-        if {$line eq $marker} {
-            break
-        }
-        append output $line "\n"
-    }
-    foreach pattern $failure_patterns {
-        if {[string match -nocase "*$pattern*" $output]} {
-            fail "[dict get $session name]: ngspice reports \"$pattern\", see [dict get $session log]"
-        }
-    }
-    return $output
-}
-
-# Runs the transient on to the given time, where it stops again.
-proc session_advance {session first stop_ps} {
-    set commands [list "stop when time > [format %.2f $stop_ps]p"]
-    lappend commands [expr {$first eq "" ? "resume" : $first}]
-    set output [session_send $session $commands]
-    if {![regexp {(\d+)\s*: condition met} $output -> number]} {
-        fail "[dict get $session name]: the transient ended before [format %.0f $stop_ps] ps, see [dict get $session log]"
-    }
-    session_send $session [list "delete $number"]
-}
-
-proc session_close {session} {
-    set channel [dict get $session channel]
-    puts $channel "quit"
-    while {[gets $channel line] >= 0} {
-        puts [dict get $session log_channel] $line
-    }
-    if {[catch {close $channel} message]} {
-        fail "[dict get $session name]: ngspice did not quit cleanly ($message), see [dict get $session log]"
-    }
-    close [dict get $session log_channel]
-    puts stderr [format "tdc_dnl: %s ran %.0f s" [dict get $session name] \
-        [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]]
-}
-
-proc value {values key what} {
-    if {![dict exists $values $key]} {
-        fail "$what ($key) was not measured"
-    }
-    return [dict get $values $key]
-}
-
-# -----------------------------------------------------------------------------
 # Conversions
 # -----------------------------------------------------------------------------
 
-# The divider is a PWL of the current pulse and the next one, rewritten while
-# the current pulse is high, with the current pulse's corners in the same
-# digits. A moved pulse source loses ngspice's chain of PWL breakpoints and
-# its edges come late (tdc bench).
-proc divider_pulse {cycle delay {level "{vdd}"}} {
-    global start_ps tref_ps edge_ps high_ps
-    set rise [expr {$start_ps + $cycle * $tref_ps + $delay}]
-    return [format "%.3fp 0 %.3fp %s %.3fp %s %.3fp 0" $rise [expr {$rise + $edge_ps}] $level \
-        [expr {$rise + $edge_ps + $high_ps}] $level [expr {$rise + 2 * $edge_ps + $high_ps}]]
-}
-
+# The divider source is rewritten in every cycle (divider_pulse, in the
+# session file), as in the tdc bench.
 proc deck {} {
     global header netlist root start_ps edge_ps high_ps tref_ps source_ohm words
     global vreg_s_v vreg_f_v rail_ohm rail_pf
@@ -297,16 +179,7 @@ proc convert {name} {
             }
             set values [parse_values [session_send $session $commands]]
 
-            # A bit still resolving when read counts against half the supply,
-            # as the logic's flip-flop would read it.
-            set word ""
-            foreach bit $bits {
-                set level [value $values q${bit}_$done "q$bit of conversion $done"]
-                append word [expr {$level > $half_vdd}]
-                if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
-                    incr unresolved
-                }
-            }
+            set word [read_word $values $done $bits unresolved]
             set lag [expr {[value $values lag_$done "divider lag of conversion $done"] * 1e12}]
             lappend record [list [dict get $programmed $done] $lag $word]
         }
@@ -319,16 +192,9 @@ proc convert {name} {
             }
         }
         set known [lmap entry $record {list [lindex $entry 0] [lindex $entry 2]}]
-        if {[catch {transitions::next_delay $known $pending $bits [expr {-$reach}] $reach $bounds} next]} {
-            fail "search: $next"
-        }
-        if {$next eq "" && $pending eq ""} {
+        set next [choose_delay $known $pending $bits $reach $bounds [dict get $programmed $k] $k searched]
+        if {$next eq "done"} {
             break
-        }
-        if {$next eq ""} {
-            set next [dict get $programmed $k]
-        } else {
-            lappend searched [expr {$k + 1}]
         }
         if {[llength $searched] > $conversion_limit} {
             fail "search: more than $conversion_limit conversions"
