@@ -15,7 +15,7 @@ RTL        := $(wildcard rtl/*.sv)
 
 vpath %.sch $(sort $(dir $(SCHEMATICS)))
 
-.PHONY: all netlist logic lock tuning check test clean
+.PHONY: all netlist logic lock lock-freq tuning check test clean
 
 all: netlist logic
 
@@ -87,6 +87,15 @@ lock: all
 	  python3 bench/loop/plot_lock.py $(LOCK_RUN) --out doc/plots/lock_typical.png || status=1; \
 	  exit $$status
 
+# typical-corner frequency step of the whole transistor loop, with its plot
+# The run needs 110 words, about two hours, so it stays outside the sign-off.
+LOCK_FREQ_RUN := build/loop/behavioural/freq_transistors
+
+lock-freq: all
+	tclsh bench/loop/behavioural/loop_behavioural.tcl -real bias,replica,tdc,dco,divider,cml_buf \
+	  -run freq -name freq_transistors
+	python3 bench/loop/plot_lock.py $(LOCK_FREQ_RUN) --out doc/plots/lock_freq_typical.png
+
 # DCO tuning sweep at the typical corner, with its plot (about 15 minutes)
 tuning: netlist
 	mkdir -p build/tuning
@@ -103,8 +112,13 @@ tuning: netlist
 # own tests of the measurement code and the logic
 test: logic-test
 	tclsh tests/loop/loop_measure.test.tcl
+	tclsh tests/loop/loop_freq.test.tcl
+	tclsh tests/loop/settle_fit.test.tcl
+	tclsh tests/loop/lock10_measure.test.tcl
+	tclsh tests/model_bench/measure.test.tcl
 	tclsh tests/tdc_transitions.tcl
 	tclsh tests/tdc_dnl.tcl
+	python3 -m unittest discover -s tests/model
 
 # the check that CI runs
 check: all

@@ -18,6 +18,7 @@ module config_regs #(
   input  logic  [2:0] address_i,
   input  logic [10:0] data_i,
   output logic        write_o,
+  output logic        coarse_write_o,
   output logic  [9:0] kp_o,
   output logic  [9:0] ki_o,
   output logic  [7:0] preset_fine_o,
@@ -78,6 +79,7 @@ module config_regs #(
   end
 
   assign write_o           = (address_i != ADDR_IDLE);
+  assign coarse_write_o    = (address_i == ADDR_PRESET_COARSE);
   assign kp_o              = kp_q;
   assign ki_o              = ki_q;
   assign preset_fine_o     = preset_fine_q;

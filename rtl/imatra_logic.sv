@@ -60,6 +60,7 @@ module imatra_logic (
   // ---------------------------------------------------------------------------
 
   logic       config_write;
+  logic       coarse_write;
   logic [9:0] kp;
   logic [9:0] ki;
   logic [7:0] preset_fine;
@@ -74,6 +75,7 @@ module imatra_logic (
     .address_i         (config_address),
     .data_i            (config_data),
     .write_o           (config_write),
+    .coarse_write_o    (coarse_write),
     .kp_o              (kp),
     .ki_o              (ki),
     .preset_fine_o     (preset_fine),
@@ -127,6 +129,7 @@ module imatra_logic (
     .rst_ni          (rst_sync_q),
     .load_i          (load),
     .update_i        (update),
+    .coarse_write_i  (coarse_write),
     .acquire_i       (acquire),
     .kp_gear_i       (kp_gear),
     .ki_gear_i       (ki_gear),

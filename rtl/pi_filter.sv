@@ -12,6 +12,7 @@ module pi_filter #(
   input  logic              rst_ni,
   input  logic              load_i,
   input  logic              update_i,
+  input  logic              coarse_write_i,
   input  logic              acquire_i,
   input  logic        [1:0] kp_gear_i,
   input  logic        [1:0] ki_gear_i,
@@ -39,6 +40,7 @@ module pi_filter #(
   logic        [22:0] integrator_d, integrator_q;
   logic         [7:0] fine_d, fine_q;
   logic         [5:0] coarse_d, coarse_q;
+  logic               coarse_pending_d, coarse_pending_q;
 
   logic         [2:0] kp_scale;
   logic         [4:0] ki_scale;
@@ -108,36 +110,52 @@ module pi_filter #(
   // Next state
   // ---------------------------------------------------------------------------
 
+  // A coarse write in tracking reaches the bank at the next update, which
+  // also moves the fine code as usual. The register takes the new code on
+  // the write's edge, so a write on an update edge waits for the next one.
   always_comb begin
-    integrator_d = integrator_q;
-    fine_d       = fine_q;
-    coarse_d     = coarse_q;
+    integrator_d     = integrator_q;
+    fine_d           = fine_q;
+    coarse_d         = coarse_q;
+    coarse_pending_d = coarse_pending_q;
 
     if (load_i) begin
-      integrator_d = {preset_fine_i, 15'd0};
-      fine_d       = preset_fine_i;
-      coarse_d     = preset_coarse_i;
-    end else if (update_i) begin
-      integrator_d = integrator_next;
-      if (fine_sum < 0) begin
-        fine_d = 8'd0;
-      end else if (fine_sum > IntegratorMax) begin
-        fine_d = 8'd255;
-      end else begin
-        fine_d = fine_rounded;
+      integrator_d     = {preset_fine_i, 15'd0};
+      fine_d           = preset_fine_i;
+      coarse_d         = preset_coarse_i;
+      coarse_pending_d = 1'b0;
+    end else begin
+      if (update_i) begin
+        integrator_d = integrator_next;
+        if (fine_sum < 0) begin
+          fine_d = 8'd0;
+        end else if (fine_sum > IntegratorMax) begin
+          fine_d = 8'd255;
+        end else begin
+          fine_d = fine_rounded;
+        end
+        if (coarse_pending_q) begin
+          coarse_d         = preset_coarse_i;
+          coarse_pending_d = 1'b0;
+        end
+      end
+      if (coarse_write_i) begin
+        coarse_pending_d = 1'b1;
       end
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      integrator_q <= {FineReset, 15'd0};
-      fine_q       <= FineReset;
-      coarse_q     <= CoarseReset;
+      integrator_q     <= {FineReset, 15'd0};
+      fine_q           <= FineReset;
+      coarse_q         <= CoarseReset;
+      coarse_pending_q <= 1'b0;
     end else begin
-      integrator_q <= integrator_d;
-      fine_q       <= fine_d;
-      coarse_q     <= coarse_d;
+      integrator_q     <= integrator_d;
+      fine_q           <= fine_d;
+      coarse_q         <= coarse_d;
+      coarse_pending_q <= coarse_pending_d;
     end
   end
 

@@ -192,7 +192,7 @@ module tb_imatra_logic;
     start("reset count", 0, -1, 12);
 
     // A fifth write moves tracking one edge later. The acquire word holds
-    // the count in bits 7:0, kp_gear in 9:8 and ki_gear in 11:10.
+    // the count in bits 6:0, kp_gear in 8:7 and ki_gear in 10:9.
     start("five updates", 1, 2 * 512 + 2 * 128 + 5, 13);
     start("eight updates", 2, 2 * 512 + 2 * 128 + 8, 13);
     start("eight updates at 3 kp and ki", 3, 0 * 512 + 2 * 128 + 8, 13);
@@ -218,6 +218,40 @@ module tb_imatra_logic;
     check("lowered count: gear of update 3", gear_of_update[2], 1);
     check("lowered count: gear of update 4", gear_of_update[3], 0);
     check("lowered count: REF cycles in the acquisition gear", gear_cycles, 6);
+
+    // A coarse write in tracking reaches the bank at the next update and
+    // leaves the fine codes of the reset-count start unchanged.
+    @(negedge ref_clk);
+    rst_n          = 1'b0;
+    config_address = '0;
+    config_data    = '0;
+    repeat (3) @(posedge ref_clk);
+    clear_monitor();
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    @(posedge ref_clk);
+    @(posedge ref_clk);
+    write(3'd1, 256);
+    write(3'd2, 512);
+    write(3'd3, 128);
+    write(3'd4, 20);
+    write(3'd0, 0);
+    for (int k = 0; k < 6; k++) begin
+      @(posedge word_valid);
+      if (k == 3) begin
+        check("coarse before the write", coarse, 20);
+        @(posedge ref_clk);
+        write(3'd4, 19);
+        write(3'd0, 0);
+        check("coarse held until the next update", coarse, 20);
+        check("update strobe high before the next update", word_valid, 1);
+      end
+      @(posedge ref_clk);
+      #1;
+      check($sformatf("coarse write: fine after update %0d", k + 1), fine,
+            expected_fine[0][k + (k >= 3 ? 1 : 0)]);
+      check($sformatf("coarse write: coarse after update %0d", k + 1), coarse, k < 3 ? 20 : 19);
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

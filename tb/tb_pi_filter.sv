@@ -15,6 +15,7 @@ module tb_pi_filter;
   logic              capture_first = 1'b0;
   logic              load = 1'b0;
   logic              update = 1'b0;
+  logic              coarse_write = 1'b0;
   logic              acquire = 1'b1;
   logic              gear = 1'b0;
   logic        [1:0] kp_gear = 2'd3;
@@ -50,6 +51,7 @@ module tb_pi_filter;
     .rst_ni          (rst_n),
     .load_i          (load),
     .update_i        (update),
+    .coarse_write_i  (coarse_write),
     .acquire_i       (acquire),
     .kp_gear_i       (kp_gear),
     .ki_gear_i       (ki_gear),
@@ -121,6 +123,27 @@ module tb_pi_filter;
     update  = 1'b0;
     acquire = !gear;
     direct  = 1'b0;
+  endtask
+
+  // The preset input changes just after the write's edge, as the register
+  // that drives it does. With on_update the write shares its edge with the
+  // update of the pair that run_pair has just captured.
+  task automatic write_coarse(input int code, input logic on_update);
+    if (!on_update) @(negedge clk);
+    coarse_write = 1'b1;
+    @(posedge clk);
+    #1;
+    coarse_write  = 1'b0;
+    preset_coarse = 6'(code);
+    if (on_update) begin
+      update  = 1'b0;
+      acquire = !gear;
+    end
+  endtask
+
+  task automatic capture_pair(input int first, input int second);
+    cycle(thermometer_of(first), 1'b0, 1'b0);
+    cycle(thermometer_of(second), 1'b1, 1'b1);
   endtask
 
   task automatic load_preset(input int fine_code, input int coarse_code, input int kp_value,
@@ -206,6 +229,69 @@ module tb_pi_filter;
         failed++;
         $display("FAIL only %0d case lines read", count);
       end
+    end
+
+    // coarse write in tracking
+    // The same pairs run from one preset with and without coarse writes, and
+    // only the coarse code may differ: it moves at the first update after the
+    // write and never between updates.
+    begin
+      static int pairs [6][2] = '{'{-9, -11}, '{-7, -7}, '{5, 3}, '{-3, -1}, '{1, 1}, '{-1, 1}};
+      int fine_plain [6];
+      int integrator_plain [6];
+      static int coarse_expected [6] = '{20, 19, 19, 19, 19, 21};
+
+      gear = 1'b1;
+      kp_gear = 2'd3;
+      ki_gear = 2'd3;
+      load_preset(120, 20, 430, 500);
+      foreach (pairs[k]) begin
+        run_pair(pairs[k][0], pairs[k][1]);
+        fine_plain[k]       = fine;
+        integrator_plain[k] = u_pi_filter.integrator_q;
+        check($sformatf("no coarse write: coarse after pair %0d", k), coarse, 20);
+      end
+
+      load_preset(120, 20, 430, 500);
+      for (int k = 0; k < 6; k++) begin
+        if (k == 1) begin
+          write_coarse(19, 1'b0);
+          check("coarse held from the write to the next update", coarse, 20);
+          check("fine held from the write to the next update", fine, fine_plain[0]);
+        end
+        if (k == 4) begin
+          capture_pair(pairs[k][0], pairs[k][1]);
+          write_coarse(21, 1'b1);
+          check("coarse held on the update that shares the write's edge", coarse, 19);
+        end else begin
+          run_pair(pairs[k][0], pairs[k][1]);
+        end
+        check($sformatf("coarse write: coarse after pair %0d", k), coarse, coarse_expected[k]);
+        check($sformatf("coarse write: fine after pair %0d", k), fine, fine_plain[k]);
+        check($sformatf("coarse write: integrator after pair %0d", k),
+              u_pi_filter.integrator_q, integrator_plain[k]);
+      end
+      run_pair(1, 1);
+      check("coarse written on an update edge moves at the next update", coarse, 21);
+
+      // A write during the load is taken by the load and leaves nothing pending.
+      @(negedge clk);
+      load         = 1'b1;
+      coarse_write = 1'b1;
+      @(posedge clk);
+      #1;
+      coarse_write  = 1'b0;
+      preset_coarse = 6'd25;
+      @(posedge clk);
+      #1;
+      load = 1'b0;
+      check("coarse written during the load", coarse, 25);
+      preset_coarse = 6'd30;
+      run_pair(1, -1);
+      run_pair(1, -1);
+      check("no pending coarse write after the load", coarse, 25);
+      preset_coarse = 6'd0;
+      gear = 1'b0;
     end
 
     // no update without the enable, in either gear

@@ -72,17 +72,40 @@ proc loop::gains {khz_per_fine} {
 }
 
 # -----------------------------------------------------------------------------
-# Presets at the typical corner
+# Presets at each corner
 # -----------------------------------------------------------------------------
 
-# DCO bench, typical corner (schematic): codes nearest 7.68 GHz, the fine
-# gain about mid code and the tail code of the amplitude search.
-set loop::dco_presets_typ [dict create coarse 27 fine 126 khz_per_fine 251.1 tail 3]
+# DCO bench (schematic), sign-off run of the datasheet: codes nearest
+# 32 x 240 MHz, the fine gain about mid code there and the tail code of the
+# amplitude search.
+set loop::dco_presets [dict create \
+    typ  [dict create coarse 27 fine 126 khz_per_fine 251.1 tail 3] \
+    slow [dict create coarse 12 fine 110 khz_per_fine 277.3 tail 6] \
+    fast [dict create coarse 46 fine 155 khz_per_fine 221.8 tail 2]]
 
-# Replica at the typical corner and 240 MHz: controls and line rails averaged
-# over the replica's locked run of the tdc bench (schematic).
-set loop::replica_presets_typ [dict create \
-    vctrl_s 0.8704 vctrl_f 0.8956 ring_s 0.6894 ring_f 0.7125 supply_s 0.6873 supply_f 0.7103]
+# Replica at 240 MHz: controls, ring supplies and line rails averaged over
+# the last cycles of the replica's locked run in the tdc bench (schematic).
+# typ comes from the tdc bench before ring17 carried the word clock's
+# shifter copy, and loop_phase keeps it: a tdc run with the copy at 240 MHz
+# on 21 December read every value within 0.3 mV of it. slow and fast come
+# from tdc runs at 240 MHz on 21 December with the copy (signoff sim, one
+# corner), whose split and line-against-ring figures equal the datasheet's.
+set loop::replica_presets [dict create \
+    typ  [dict create vctrl_s 0.8704 vctrl_f 0.8956 ring_s 0.6894 ring_f 0.7125 supply_s 0.6873 supply_f 0.7103] \
+    slow [dict create vctrl_s 0.8938 vctrl_f 0.9258 ring_s 0.7420 ring_f 0.7712 supply_s 0.7405 supply_f 0.7696] \
+    fast [dict create vctrl_s 0.8033 vctrl_f 0.8247 ring_s 0.6289 ring_f 0.6491 supply_s 0.6270 supply_f 0.6468]]
+
+set loop::dco_presets_typ     [dict get $loop::dco_presets typ]
+set loop::replica_presets_typ [dict get $loop::replica_presets typ]
+
+# Both preset sets of a corner.
+proc loop::presets {corner} {
+    if {![dict exists $loop::dco_presets $corner] || ![dict exists $loop::replica_presets $corner]} {
+        error "no loop presets for the corner '$corner'"
+    }
+    return [dict create dco [dict get $loop::dco_presets $corner] \
+                        replica [dict get $loop::replica_presets $corner]]
+}
 
 # Fixed gear schedule of the lock pass: 8 updates at 3 kp with ki unchanged
 # (acquire register 8 + 128 x 2), then the tracking gear. From a start of 3.5
@@ -105,9 +128,11 @@ set loop::divider_preset_state {0 0 0}
 # node of each ring low, so no ring sits at its DC midpoint. The tank starts
 # from a 20 mV differential kick about its centre tap: an .ic on the tank
 # also sets the coil current, 0.15 A a half for a 0.4 V kick.
-proc loop::initial_state {replica dco vdd} {
+proc loop::initial_state {replica dco vdd {presets ""}} {
     set state [dict create]
-    set presets $loop::replica_presets_typ
+    if {$presets eq ""} {
+        set presets $loop::replica_presets_typ
+    }
     if {$replica} {
         dict set state xtop.xreplica.vctrl_s [dict get $presets vctrl_s]
         dict set state xtop.xreplica.vctrl_f [dict get $presets vctrl_f]

@@ -41,24 +41,49 @@ proc loop::ref_edge_time {settings n} {
     return [expr {[dict get $settings ref_delay_s] + $n * [dict get $settings period_s]}]
 }
 
+# A run that releases the logic's reset before edge 0 sets reset_s and
+# first_write_edge 2 in its settings.
+proc loop::reset_release_s {settings} {
+    if {[dict exists $settings reset_s]} {
+        return [dict get $settings reset_s]
+    }
+    return [expr {[loop::ref_edge_time $settings 0] + [dict get $settings period_s] / 2.0}]
+}
+
+proc loop::first_write_edge {settings} {
+    if {[dict exists $settings first_write_edge]} {
+        return [dict get $settings first_write_edge]
+    }
+    return $loop::edge_first_write
+}
+
 # Register writes in order: presets first, then the gains and the gear.
 # Every register is written, whatever its reset value, so the sequence of a
-# run does not depend on its gains.
+# run does not depend on its gains. A run with no acquire setting stays in
+# the tracking gear, the gear register's reset state, and saves a write.
+# A deck that writes a sequence of its own, such as the tank timing pass,
+# gives it as writes.
 proc loop::write_list {settings} {
-    return [list \
+    if {[dict exists $settings writes]} {
+        return [dict get $settings writes]
+    }
+    set writes [list \
         $loop::address_preset_coarse [dict get $settings preset_coarse] \
         $loop::address_preset_fine   [dict get $settings preset_fine] \
         $loop::address_kp            [dict get $settings kp] \
-        $loop::address_ki            [dict get $settings ki] \
-        $loop::address_acquire       [dict get $settings acquire]]
+        $loop::address_ki            [dict get $settings ki]]
+    if {[dict exists $settings acquire]} {
+        lappend writes $loop::address_acquire [dict get $settings acquire]
+    }
+    return $writes
 }
 
 proc loop::edge_codes_final {settings} {
-    return [expr {$loop::edge_first_write + 2}]
+    return [expr {[loop::first_write_edge $settings] + 2}]
 }
 
 proc loop::edge_first_word {settings} {
-    set last_write [expr {$loop::edge_first_write + [llength [loop::write_list $settings]] / 2 - 1}]
+    set last_write [expr {[loop::first_write_edge $settings] + [llength [loop::write_list $settings]] / 2 - 1}]
     return [expr {$last_write + $loop::hold_edges - 1}]
 }
 
@@ -85,13 +110,25 @@ proc loop::pwl_steps {name node vdd steps} {
 # Write port words, each set half a REF period before the edge that takes it.
 proc loop::config_writes {settings} {
     set half [expr {[dict get $settings period_s] / 2.0}]
-    set edge $loop::edge_first_write
+    set edge [loop::first_write_edge $settings]
     set words {}
     foreach {address data} [loop::write_list $settings] {
         lappend words [expr {[loop::ref_edge_time $settings $edge] - $half}] $address $data
         incr edge
     }
     lappend words [expr {[loop::ref_edge_time $settings $edge] - $half}] 0 0
+
+    # writes in tracking, one REF cycle each
+    if {[dict exists $settings tracking_writes]} {
+        foreach {write_edge address data} [dict get $settings tracking_writes] {
+            if {$write_edge <= $edge} {
+                error "a tracking write at edge $write_edge comes before the writes end at edge $edge"
+            }
+            lappend words [expr {[loop::ref_edge_time $settings $write_edge] - $half}] $address $data \
+                          [expr {[loop::ref_edge_time $settings [expr {$write_edge + 1}]] - $half}] 0 0
+            set edge [expr {$write_edge + 1}]
+        }
+    }
     return $words
 }
 
@@ -99,7 +136,7 @@ proc loop::config_writes {settings} {
 # rst_n, address 2 to 0, data 10 to 0. They are digital inputs of the logic,
 # so they add no analog breakpoints to the run.
 proc loop::logic_stimulus {settings} {
-    set release [expr {[loop::ref_edge_time $settings 0] + [dict get $settings period_s] / 2.0}]
+    set release [loop::reset_release_s $settings]
     set rows [list [list 0 0 0 0]]
     lappend rows [list $release 1 0 0]
     foreach {time address data} [loop::config_writes $settings] {

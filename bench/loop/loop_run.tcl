@@ -177,7 +177,11 @@ proc loop::aligned_settings {settings alignment khz_per_fine} {
                      * ([dict get $alignment t_div_s] - $t_fine_load)}]
 
     set step_s   [expr {$period_s / 323.0}]
-    set target_s [expr {$loop::start_lag_steps * $step_s}]
+    set lag_steps $loop::start_lag_steps
+    if {[dict exists $settings start_lag_steps]} {
+        set lag_steps [dict get $settings start_lag_steps]
+    }
+    set target_s [expr {$lag_steps * $step_s}]
     set dco_s    [expr {1.0 / $trimmed_hz}]
     set periods  [expr {int(ceil(($target_s - $lag_s) / $dco_s))}]
     set ref_shift_s [expr {$lag_s + $periods * $dco_s - $target_s}]
@@ -194,19 +198,30 @@ proc loop::aligned_settings {settings alignment khz_per_fine} {
 # Lock pass
 # -----------------------------------------------------------------------------
 
+# settings may hold lock_title and lock_control, the deck's title and the
+# commands that follow the samples.
 proc loop::lock_pass {dir settings} {
     set period [dict get $settings period_s]
     set words  [dict get $settings words_total]
     set first  [loop::edge_first_word $settings]
     set last   [expr {$first + $words - 1}]
 
+    set title "Imatra-Lock whole loop, phase step"
+    if {[dict exists $settings lock_title]} {
+        set title [dict get $settings lock_title]
+    }
+    set control ""
+    if {[dict exists $settings lock_control]} {
+        set control [dict get $settings lock_control]
+    }
+
     # Conversion of edge n is read at edge n + 1, which is rise n + 2.
-    dict set settings title        "Imatra-Lock whole loop, phase step"
+    dict set settings title        $title
     dict set settings first_rise   [expr {$first + 2}]
     dict set settings last_rise    [expr {$last + 2}]
     dict set settings tstop_s      [expr {[loop::ref_edge_time $settings [expr {$last + 1}]] + 0.3e-9}]
     dict set settings samples_path samples.txt
-    dict set settings control      ""
+    dict set settings control      $control
 
     file delete [file join $dir samples.txt]
     dict set settings stimulus_path lock_stimulus.txt
@@ -251,7 +266,8 @@ proc loop::write_records {dir samples acquire_words} {
 # -----------------------------------------------------------------------------
 
 # settings as for loop::deck_text, less the timing that this procedure sets,
-# plus alignment_includes, alignment_initial and words_total. Returns the
+# plus alignment_includes, alignment_initial and words_total, and optionally
+# start_lag_steps, window and the keys of loop::lock_pass. Returns the
 # figures with the alignment, run times and sample records.
 proc loop::lock_run {dir settings khz_per_fine} {
     dict set settings ref_delay_s $loop::first_ref_s
@@ -269,14 +285,22 @@ proc loop::lock_run {dir settings khz_per_fine} {
     set lock      [loop::lock_pass $dir $settings]
 
     set samples [dict get $lock samples]
-    loop::write_records $dir $samples [expr {2 * ([dict get $settings acquire] & 0xff)}]
+    set acquire_words 0
+    if {[dict exists $settings acquire]} {
+        set acquire_words [expr {2 * ([dict get $settings acquire] & 0x7f)}]
+    }
+    loop::write_records $dir $samples $acquire_words
+    set window 32
+    if {[dict exists $settings window]} {
+        set window [dict get $settings window]
+    }
     set words {}
     set bubbles 0
     foreach sample $samples {
         lappend words [dict get $sample word]
         incr bubbles [dict get $sample bubble]
     }
-    set figures [loop::figures $words]
+    set figures [loop::figures $words $window]
     dict set figures bubbles $bubbles
     return [dict create figures $figures alignment [dict merge $alignment $aligned] \
                         lock $lock settings $settings]

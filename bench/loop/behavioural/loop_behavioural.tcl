@@ -11,7 +11,8 @@ source [file join $root bench loop loop_blocks.tcl]
 
 # Blocks named after -real, as in "-real dco,divider", run as transistors and
 # the rest as the stand-ins here; -name is the folder under build/loop/behavioural.
-array set option {-real "" -name standins}
+# -run freq runs the frequency-step plan of loop_freq in place of the phase step.
+array set option {-real "" -name standins -run phase}
 array set option $argv
 set real [split $option(-real) ,]
 
@@ -100,7 +101,15 @@ set settings [dict create \
     words_total        [loop::words_total $loop::settling_words] \
     tmax_s             $loop::time_step_s]
 
-set result [loop::lock_run $dir $settings [dict get $presets khz_per_fine]]
+if {$option(-run) eq "freq"} {
+    set settings [loop::freq_settings $settings]
+    set result [loop::freq_run $dir $settings [dict get $presets khz_per_fine] \
+                    [dict get $loop::freq_plan step_word]]
+} elseif {$option(-run) eq "phase"} {
+    set result [loop::lock_run $dir $settings [dict get $presets khz_per_fine]]
+} else {
+    error "-run takes phase or freq, not $option(-run)"
+}
 dict for {name value} [dict get $result figures] {
     puts "$name = $value"
 }
@@ -112,3 +121,16 @@ puts "fine_trim = [dict get $alignment trim]"
 puts [format "align_wall_s = %.1f" [dict get $alignment wall_s]]
 puts [format "lock_wall_s = %.1f" [dict get $lock wall_s]]
 puts [format "lock_simulated_ns = %.1f" [expr {[dict get $lock simulated_s] * 1e9}]]
+
+# frequency-step figures and the model under the same schedule
+if {$option(-run) eq "freq"} {
+    set note "Development run with behavioural stand-ins for the blocks not named after -real ($option(-real))."
+    set step [dict get $result step]
+    puts [format "start_offset_ppm = %.0f" [dict get $result figures start_offset_ppm]]
+    puts [format "coarse_step_mhz = %.2f" [expr {[dict get $step coarse_hz] * 1e-6}]]
+    puts "coarse_step = [dict get $step sign]"
+    puts [format "kdco_khz = %.1f" [expr {[dict get $step kdco_hz] * 1e-3}]]
+    puts [format "tank_wall_s = %.1f" [dict get $result timing wall_s]]
+    loop::print_comparison $root $dir [loop::freq_model_inputs $result typ schematic $note] \
+        [dict get $result words]
+}

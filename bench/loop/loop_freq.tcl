@@ -1,0 +1,81 @@
+# =============================================================================
+# loop_freq.tcl      Whole transistor loop after a coarse frequency step
+# =============================================================================
+
+set root [pwd]
+source [file join $root bench loop loop_measure.tcl]
+source [file join $root bench loop loop_deck.tcl]
+source [file join $root bench loop loop_run.tcl]
+source [file join $root bench loop loop_blocks.tcl]
+
+proc fail {message} {
+    puts stderr "loop_freq: $message"
+    exit 1
+}
+
+# -----------------------------------------------------------------------------
+# Comparison on a finished run
+# -----------------------------------------------------------------------------
+
+# tclsh bench/loop/loop_freq.tcl --compare RUN OUT runs the model against
+# the words of RUN and writes its inputs and words to OUT.
+if {[lindex $argv 0] eq "--compare"} {
+    if {[llength $argv] != 3} {
+        fail "usage: loop_freq.tcl --compare RUN OUT"
+    }
+    lassign $argv - run out
+    if {![file exists [file join $run model_run.txt]]} {
+        fail "$run holds no model_run.txt, so it is not a frequency-step run"
+    }
+    set khz_per_fine [dict get $loop::dco_presets_typ khz_per_fine]
+    if {[catch {loop::compare_folder $root $run $out $khz_per_fine [expr {1.0 / 240e6}]} model]} {
+        fail $model
+    }
+    loop::print_model $model
+    exit 0
+}
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+set dir $env(SIGNOFF_DIR)
+if {[catch {loop::bench_setup $root} setup]} {
+    fail $setup
+}
+set settings [loop::freq_settings [dict get $setup settings]]
+set khz_per_fine [dict get $setup khz_per_fine]
+
+set start [clock milliseconds]
+if {[catch {loop::freq_run $dir $settings $khz_per_fine [dict get $loop::freq_plan step_word]} result]} {
+    fail $result
+}
+set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+set figures [dict get $result figures]
+foreach name {error_lsb peak_error_lsb start_error_lsb words settle_words bubbles} {
+    puts "$name = [dict get $figures $name]"
+}
+set step [dict get $result step]
+puts [format "start_offset_ppm = %.0f" [dict get $figures start_offset_ppm]]
+puts [format "coarse_step_mhz = %.2f" [expr {[dict get $step coarse_hz] * 1e-6}]]
+puts "coarse_step = [dict get $step sign]"
+puts "step_word = [dict get $step word]"
+puts [format "kdco_khz = %.1f" [expr {[dict get $step kdco_hz] * 1e-3}]]
+puts [format "tank_wall_s = %.0f" [dict get $result timing wall_s]]
+loop::print_run_figures $result $wall_s [dict get $setup devices]
+
+# -----------------------------------------------------------------------------
+# Model under the same start and schedule
+# -----------------------------------------------------------------------------
+
+set note [join [list \
+    "Frequency-step run. DCO timed at every point in the tank timing pass;" \
+    "TDC figures typed from the tdc bench's typical run at 240 MHz. Noise, pushing" \
+    "and supply terms are zero because the step run is noiseless; they are not measured."] " "]
+set inputs [loop::freq_model_inputs $result typ schematic $note]
+loop::print_comparison $root $dir $inputs [dict get $result words]

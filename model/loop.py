@@ -1,0 +1,169 @@
+# =============================================================================
+# loop.py      Cycle-by-cycle loop, one step a REF edge
+# =============================================================================
+
+import numpy as np
+
+from model import dco, pi_filter, tdc
+
+# Cycle k of a run is the REF edge of word k's conversion. The logic takes
+# word k at edge k + 2 (second rank on the TDC's word clock after edge k + 1,
+# then the REF-clocked pair register), so the update at edge k uses words
+# k - 3 and k - 2 and its code reaches the DCO a code delay after edge k.
+READ_EDGES = 2
+PAIR_EDGES = 3
+
+
+def update_edge(word):
+    """Edge of the update whose pair holds the word."""
+    return word + PAIR_EDGES if word % 2 == 0 else word + PAIR_EDGES - 1
+
+
+# -----------------------------------------------------------------------------
+# Gear policies
+# -----------------------------------------------------------------------------
+
+class AcquireSchedule:
+    """Fixed gear of the acquire word, counted in updates."""
+
+    def __init__(self, acquire):
+        pi_filter.acquire_fields(acquire)
+        self.acquire = acquire
+
+    def scales(self, update_index):
+        kp_scale, ki_scale = pi_filter.gear_scales(self.acquire, update_index)
+        return kp_scale, ki_scale, False
+
+    def observe(self, word):
+        pass
+
+
+class Tracking(AcquireSchedule):
+    def __init__(self):
+        super().__init__(0)
+
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
+        policy=None, quantised=True, integrator_fine=None, noise=None,
+        ref_modulation_s=None, coarse_steps=(), frequency_offset_hz=0.0):
+    """Runs the loop for `cycles` conversions from word 0.
+
+    start_lag_s is the lag at the TDC of word 0 with the codes preset.
+    integrator_fine starts the integrator at a fractional fine code (in lock).
+    noise holds per-conversion sequences in seconds: dco (edge time), tdc,
+    divider, ref_buffer, and replica (relative step error). coarse_steps
+    lists (word, delta): the coarse code moves by delta at the update that
+    takes that word, as a coarse write after the word's conversion does."""
+    policy = policy or Tracking()
+    fref = figures["fref_hz"]
+    period = 1.0 / fref
+    ratio = figures["ratio"]
+    delay = figures["code_delay_s"]
+    step = figures["step_s"]
+    zero = figures["zero_offset_s"]
+    divider_delay = figures["divider_delay_s"]
+
+    if quantised:
+        loop_filter = pi_filter.PiFilter(kp, ki, preset_fine, preset_coarse)
+        quantiser = tdc.Quantiser(figures["split_lsb"])
+        table = dco.tuning_table(figures)
+
+        def frequency(coarse, fine):
+            return table(coarse)[fine] + frequency_offset_hz
+
+        def to_word(position):
+            return quantiser.word(position)
+    else:
+        loop_filter = pi_filter.LinearFilter(kp, ki, preset_fine, preset_coarse)
+
+        def frequency(coarse, fine):
+            return dco.frequency_hz(figures, coarse, fine) + frequency_offset_hz
+
+        to_word = tdc.linear_word
+
+    if integrator_fine is not None:
+        if quantised:
+            loop_filter.integrator = int(round(integrator_fine * (1 << pi_filter.FRAC_BITS)))
+            loop_filter.fine = (loop_filter.integrator + pi_filter.ROUND_HALF) >> pi_filter.FRAC_BITS
+        else:
+            loop_filter.integrator = float(integrator_fine)
+            loop_filter.fine = float(integrator_fine)
+
+    def sequence(name):
+        if noise is None or name not in noise:
+            return [0.0] * cycles
+        values = noise[name]
+        if len(values) < cycles:
+            raise ValueError(f"noise sequence {name} holds {len(values)} of {cycles} values")
+        return [float(v) for v in values[:cycles]]
+
+    dco_noise = sequence("dco")
+    measurement_noise = [a + b - c for a, b, c in zip(sequence("tdc"), sequence("divider"),
+                                                          sequence("ref_buffer"))]
+    step_noise = sequence("replica")
+    reference = [0.0] * cycles if ref_modulation_s is None else [float(v) for v in ref_modulation_s[:cycles]]
+    if len(reference) < cycles:
+        raise ValueError("the REF modulation is shorter than the run")
+    pending_coarse = {update_edge(word): delta for word, delta in coarse_steps}
+
+    coarse = preset_coarse
+    fine = loop_filter.fine
+    f_before = frequency(coarse, fine)
+    # Cycles still to go to the DIV edge of word 0, from the start lag.
+    ahead = -(start_lag_s - divider_delay) * f_before
+
+    words = [0] * cycles
+    lags = [0.0] * cycles
+    edges = [0.0] * cycles
+    fines = [0] * cycles
+    coarses = [0] * cycles
+    f_after = [0.0] * cycles
+    update_index = 0
+
+    for k in range(cycles):
+        # codes applied at edge k
+        fines[k], coarses[k] = fine, coarse
+        if k >= PAIR_EDGES and (k - PAIR_EDGES) % 2 == 0:
+            kp_scale, ki_scale, freeze = policy.scales(update_index)
+            pair = words[k - PAIR_EDGES] + words[k - PAIR_EDGES + 1]
+            fine = loop_filter.update(pair, kp_scale, ki_scale, freeze)
+            update_index += 1
+        if k >= READ_EDGES:
+            policy.observe(words[k - READ_EDGES])
+        if k in pending_coarse:
+            coarse = min(max(coarse + pending_coarse[k], 0), 63)
+            loop_filter.coarse = coarse
+        f_new = frequency(coarse, fine)
+        f_after[k] = f_new
+
+        # DIV edge against the ideal REF edge
+        togo = -ahead
+        if togo >= 0.0 and togo > f_before * delay:
+            edge = delay + (togo - f_before * delay) / f_new
+        else:
+            edge = togo / f_before
+        edge += dco_noise[k]
+        edges[k] = edge
+
+        # conversion
+        lag = edge + divider_delay - reference[k] + measurement_noise[k]
+        lags[k] = lag
+        words[k] = to_word((lag - zero) / (step * (1.0 + step_noise[k])))
+
+        ahead += f_before * delay + f_new * (period - delay) - ratio
+        f_before = f_new
+
+    return {
+        "words": np.array(words),
+        "lag_s": np.array(lags),
+        "edge_s": np.array(edges),
+        "fine": np.array(fines),
+        "coarse": np.array(coarses),
+        "f_after_hz": np.array(f_after),
+        "period_s": period,
+        "code_delay_s": delay,
+    }

@@ -1,0 +1,217 @@
+# =============================================================================
+# loop_freq.test.tcl      Tests of the frequency-step figures and model inputs
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::test
+
+set root  [file normalize [file join [file dirname [info script]] .. ..]]
+set cases [file join $root tests cases]
+source [file join $root bench loop loop_measure.tcl]
+source [file join $root bench loop loop_deck.tcl]
+source [file join $root bench loop loop_run.tcl]
+source [file join $root bench loop loop_blocks.tcl]
+
+proc case_text {name} {
+    return [loop::read_file [file join $::cases $name]]
+}
+
+proc close_to {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+set tank [loop::read_tank_timings [file join $cases loop_freq_tank_good.txt] 24]
+
+# -----------------------------------------------------------------------------
+# Peak error
+# -----------------------------------------------------------------------------
+
+test peak-late {a -11 after a +7 sets the peak at 6 LSB} -body {
+    loop::peak_error_lsb {1 7 3 1 -11 -1 1}
+} -result 6.0
+
+test peak-early {the same words the other way round} -body {
+    loop::peak_error_lsb {1 -11 3 1 7 -1 1}
+} -result 6.0
+
+test peak-even {an even word is garbled} -body {
+    loop::peak_error_lsb {1 4 1}
+} -returnCodes error -match glob -result {'4' is not an odd TDC word*}
+
+test peak-empty {no words fail} -body {
+    loop::peak_error_lsb {}
+} -returnCodes error -match glob -result {no words*}
+
+# -----------------------------------------------------------------------------
+# Tank timings
+# -----------------------------------------------------------------------------
+
+test tank-good {five points, 24 periods each, back to Hz} -body {
+    set result {}
+    foreach point $tank {
+        lassign $point coarse fine hz
+        lappend result $coarse $fine [format %.4f [expr {$hz * 1e-9}]]
+    }
+    set result
+} -result {27 126 7.6800 27 62 7.6960 27 158 7.6700 26 158 7.6890 28 158 7.6520}
+
+test tank-periods {a count of 12 periods reads every tank at twice its frequency and fails} -body {
+    loop::read_tank_timings [file join $cases loop_freq_tank_good.txt] 12
+} -returnCodes error -match glob -result {*gives a period of*}
+
+test tank-repeat {a row that repeats crossings from a failed meas fails} -body {
+    loop::read_tank_timings [file join $cases loop_freq_tank_repeat.txt] 24
+} -returnCodes error -match glob -result {*repeats a crossing}
+
+test tank-short {a row with a missing crossing fails} -body {
+    loop::read_tank_timings [file join $cases loop_freq_tank_short.txt] 24
+} -returnCodes error -match glob -result {*does not hold 4 fields}
+
+test tank-missing {a missing file fails} -body {
+    loop::read_tank_timings [file join $cases loop_freq_tank_absent.txt] 24
+} -returnCodes error -match glob -result {couldn't open*}
+
+# -----------------------------------------------------------------------------
+# Fine gain, step sign and start offset
+# -----------------------------------------------------------------------------
+
+test gain-low {fine 71 lies between 62 and 126: 250 kHz a code} -body {
+    close_to [loop::fine_gain_hz $tank 27 71] 250e3 1e3
+} -result 1
+
+test gain-high {fine 140 lies between 126 and 158: 312.5 kHz a code} -body {
+    close_to [loop::fine_gain_hz $tank 27 140] 312.5e3 1e3
+} -result 1
+
+test gain-one-coarse {one fine code timed at a coarse code gives no gain} -body {
+    loop::fine_gain_hz $tank 26 158
+} -returnCodes error -match glob -result {fewer than two fine codes*}
+
+test gain-sign {a tank that speeds up with the fine code fails} -body {
+    loop::fine_gain_hz {{27 62 7.670e9} {27 126 7.680e9}} 27 71
+} -returnCodes error -match glob -result {*does not slow down*}
+
+test timing-codes {six code pairs, one code changed at a time, clipped at the bank's top} -body {
+    list [loop::timing_codes 27 126] [lindex [loop::timing_codes 27 200] 2]
+} -result {{{27 126} {27 62} {27 222} {27 158} {26 158} {28 158}} {27 255}}
+
+test sign-both {low fine codes step the coarse code down, high ones up} -body {
+    list [loop::coarse_step_sign 71] [loop::coarse_step_sign 127] \
+         [loop::coarse_step_sign 128] [loop::coarse_step_sign 200]
+} -result {-1 -1 1 1}
+
+test offset-down {coarse 26 at fine 158 is 19 MHz fast, +2474 ppm} -body {
+    format %.0f [loop::start_offset_ppm $tank 27 -1 158 7.68e9]
+} -result 2474
+
+test offset-up {coarse 28 at fine 158 is 18 MHz slow, -2344 ppm} -body {
+    format %.0f [loop::start_offset_ppm $tank 27 1 158 7.68e9]
+} -result -2344
+
+test offset-untimed {a coarse code that was not timed fails} -body {
+    loop::start_offset_ppm $tank 27 -1 126 7.68e9
+} -returnCodes error -match glob -result {no tank timing at coarse 26, fine 126}
+
+# -----------------------------------------------------------------------------
+# Model output
+# -----------------------------------------------------------------------------
+
+test model-good {40 words and two figures} -body {
+    set model [loop::read_model_step [case_text agree_model_step_good.txt] 40]
+    list [lrange [dict get $model words] 0 9] [lindex [dict get $model coarse] 4] \
+         [dict get $model figures settle_words]
+} -result {{1 1 1 1 -1 -3 -5 -7 -7 -9} 26 21}
+
+test model-count {a model that prints 40 words for a 50-word run fails} -body {
+    loop::read_model_step [case_text agree_model_step_good.txt] 50
+} -returnCodes error -match glob -result {the model printed 40 words, not 50}
+
+test model-short {a word line with a missing code fails} -body {
+    loop::read_model_step [case_text agree_model_step_short.txt] 40
+} -returnCodes error -match glob -result {*does not hold 5 fields}
+
+test model-gap {a missing word line fails} -body {
+    loop::read_model_step [case_text agree_model_step_gap.txt] 40
+} -returnCodes error -match glob -result {model word 15 comes where word 14 belongs}
+
+test model-even {an even model word fails} -body {
+    loop::read_model_step [case_text agree_model_step_even.txt] 40
+} -returnCodes error -match glob -result {model word 19 is -4*}
+
+test model-figure {a figure that is not a number fails} -body {
+    loop::read_model_step [case_text agree_model_step_figure.txt] 40
+} -returnCodes error -match glob -result {model figure peak_error_lsb is 'nan5'*}
+
+test model-nan {a figure of nan fails though Tcl reads it as a double} -body {
+    loop::read_model_step "word 0 1 126 27\nsettle_words = nan" 1
+} -returnCodes error -match glob -result {model figure settle_words is 'nan'*}
+
+# -----------------------------------------------------------------------------
+# Model inputs
+# -----------------------------------------------------------------------------
+
+set figures [dict merge $loop::tdc_figures_typ [dict create corner typ source schematic \
+    note {test "quoted"} fref_hz 240e6 f_hz $tank locked_coarse 27 locked_fine 71]]
+
+test json-parse {the figures parse as JSON with the timed points and the typed TDC step} -body {
+    set text [loop::model_figures_json $figures]
+    exec python3 -c {
+import json, sys
+tree = json.loads(sys.argv[1])
+print(len(tree["dco"]["f_hz"]), tree["dco"]["f_hz"][3][0], round(tree["tdc"]["step_s"] * 1e12, 2), tree["note"])
+} $text
+} -result {5 26 13.08 test "quoted"}
+
+test json-missing {figures without the locked fine code fail} -body {
+    loop::model_figures_json [dict remove $figures locked_fine]
+} -returnCodes error -match glob -result {model figures lack locked_fine}
+
+test json-garbled {a DCO point that is not a number fails} -body {
+    loop::model_figures_json [dict replace $figures f_hz {{27 126 x7.68e9}}]
+} -returnCodes error -match glob -result {*is not a finite number}
+
+test arguments-step {a frequency-step run passes its coarse step, a phase-step run does not} -body {
+    set run [dict create start_lag_steps 0.5 words 106 acquire 1957 kp 428 ki 498 \
+                 fine_preset 71 coarse_preset 27 coarse_step_word 1 coarse_step -1]
+    list [lrange [loop::model_step_arguments $run] end-3 end] \
+         [llength [loop::model_step_arguments [dict remove $run coarse_step_word coarse_step]]]
+} -result {{--coarse-step-word 1 --coarse-step -1} 14}
+
+# -----------------------------------------------------------------------------
+# Finished phase-step run
+# -----------------------------------------------------------------------------
+
+test stimulus-writes {the writes of a 12-bit run, acquire word in the present layout} -body {
+    loop::stimulus_writes [file join $cases agree_phase_run lock_stimulus.txt]
+} -result {4 27 3 71 1 428 2 498 5 264}
+
+test folder-start {the 3.5-step run's start lag recovered from its records} -body {
+    set inputs [loop::phase_folder_inputs [file join $cases agree_phase_run] 251.1 [expr {1.0 / 240e6}]]
+    list [dict get $inputs run] [lindex [dict get $inputs figures f_hz] 0 1]
+} -result {{start_lag_steps 3.50 words 50 acquire 264 kp 428 ki 498 fine_preset 71 coarse_preset 27} 126}
+
+test folder-trim-sign {a trim of the wrong sign leaves the start lag far from 3.5} -body {
+    set inputs [loop::phase_folder_inputs [file join $cases agree_phase_run] -251.1 [expr {1.0 / 240e6}]]
+    expr {abs([dict get $inputs run start_lag_steps] - 3.5) > 0.5}
+} -result 1
+
+test folder-words {the run's words in order} -body {
+    set words [loop::read_run_words [file join $cases agree_phase_run]]
+    list [llength $words] [lrange $words 8 16]
+} -result {50 {5 5 3 3 3 3 3 1 1}}
+
+test folder-missing {a folder without its alignment record fails} -body {
+    loop::phase_folder_inputs [file join $cases agree_absent_run] 251.1 [expr {1.0 / 240e6}]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test stimulus-garbled {a state that is neither 0s nor 1s fails} -body {
+    loop::stimulus_writes [file join $cases agree_garbled_run lock_stimulus.txt]
+} -returnCodes error -match glob -result {stimulus state '1x' is neither 0s nor 1s}
+
+test run-settings-missing {run settings without the coarse preset fail} -body {
+    loop::read_model_run [file join $cases agree_garbled_run]
+} -returnCodes error -match glob -result {model run settings lack coarse_preset}
+
+set failed $::tcltest::numTests(Failed)
+::tcltest::cleanupTests
+exit [expr {$failed > 0}]

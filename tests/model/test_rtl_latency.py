@@ -1,0 +1,66 @@
+# =============================================================================
+# test_rtl_latency.py      Model's pipeline against the logic in Icarus
+# =============================================================================
+
+import pathlib
+import subprocess
+import tempfile
+import unittest
+
+import support
+from model import step
+
+FIRST_CONVERSION = 10
+
+
+def logic_codes(words, coarse_edge=0, coarse_code=0):
+    """Fine and coarse code after each REF edge, from the logic in Icarus."""
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "words.hex").write_text("".join(f"{(1 << ((w + 15) // 2)) - 1:04x}\n" for w in words))
+        build = subprocess.run(
+            ["iverilog", "-g2012", "-o", str(folder / "tb.vvp"), "-s", "tb_model_latency"]
+            + sorted(str(path) for path in (support.ROOT / "rtl").glob("*.sv"))
+            + [str(pathlib.Path(__file__).with_name("tb_model_latency.sv"))],
+            capture_output=True, text=True)
+        if build.returncode != 0:
+            raise RuntimeError(build.stderr)
+        run = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), f"+words={folder / 'words.hex'}",
+                              f"+coarse_edge={coarse_edge}", f"+coarse_code={coarse_code}"],
+                             capture_output=True, text=True)
+        if run.returncode != 0:
+            raise RuntimeError(run.stderr)
+    codes = {}
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "edge":
+            codes[int(fields[1])] = (int(fields[3]), int(fields[5]))
+    return codes
+
+
+class Latency(unittest.TestCase):
+    def compare(self, result, codes):
+        for index in range(1, len(result["fine"])):
+            edge = FIRST_CONVERSION + index - 1
+            self.assertEqual(codes[edge], (result["fine"][index], result["coarse"][index]), f"word {index}")
+
+    def test_codes_follow_the_logic(self):
+        # The model's words of a 4.5-step start drive the logic open loop, one
+        # held thermometer a conversion; the logic's codes after each edge
+        # must be the model's codes at the next conversion.
+        result = step.step_response(support.typical(), 4.5, 50, 264, 428, 498, 126, 27)
+        self.compare(result, logic_codes([9] * FIRST_CONVERSION + result["words"] + [-1] * 4))
+
+    def test_coarse_write(self):
+        # The loop bench writes the coarse code on the edge after word K's
+        # conversion; the logic applies it at the next update.
+        for word in (15, 16):
+            result = step.step_response(support.typical(), 0.3, 50, 264, 428, 498, 126, 27,
+                                        coarse_step_word=word)
+            codes = logic_codes([-1] * FIRST_CONVERSION + result["words"] + [-1] * 4,
+                                FIRST_CONVERSION + word + 1, 28)
+            self.compare(result, codes)
+
+
+if __name__ == "__main__":
+    unittest.main()
