@@ -103,7 +103,83 @@ tdc_dnl             at most 0.5 LSB    3.84        n/a         n/a         pendi
 logic_reset         0 unknown          0           n/a         n/a         met
 lock_typical        at most 1 LSB      1.0         n/a         n/a         met
 lock_typical_start  at least 3 LSB     4.0         n/a         n/a         met
+agree_phase_step    at most 20 %       0.0         n/a         n/a         met
+lock_settle         at most 1 LSB      1.0         1.0         1.0         met
+lock_settle_start   at least 3 LSB     4.0         4.0         4.0         met
+lock_count          exactly 32         32          32          32          met
+lock_sign           +1                 +1          +1          +1          met
+bandwidth           1.5 to 2.5 MHz     11.47       10.32       8.76        pending
+phase_margin        at least 50 deg    50.3        53.6        47.2        pending
+jitter              at most 1.5 ps     n/a         0.547       n/a         met
+relock              at most 64 cycles  182         174         168         pending
+spur_ref            at most -40 dBc    -111.2      -114.3      -94.9       met
+spur_half_ref       at most -40 dBc    -111.6      -120.9      -135.4      met
 ==================  =================  ==========  ==========  ==========  =========
+
+The loop figures come from four benches. The whole transistor loop
+(loop_phase) runs at the typical corner only. At every corner the settling
+run (settle) holds the DCO and the dividers as a behavioural phase
+integrator, fitted in the same run to the transistor clock path of that
+corner, with the TDC, the replica, the bias and the logic as in the whole
+loop, and the ten-cycle run (lock10) holds every block as transistors,
+started in lock. The bandwidth, phase margin, jitter, relock and spur rows
+come from the phase-domain model (``model/``), run by the model bench on
+block figures that the same bench measures at the corner (schematic). The
+frequency-step rows (lock_typical_freq, lock_typical_freq_start and
+agree_freq_step) have no figure: their run needs about two hours and stays
+outside CI (section 6).
+
+In lock the mid-rise TDC reads only +1 and -1 and acts as a bang-bang
+detector, so the model's bandwidth, read from a REF modulation of 0.1 step
+with the quantisers and the device noise active, is 4 to 6 times the linear
+loop's 1.93 MHz, and the phase margin at the fast corner falls to 47 deg.
+The same loop with the quantisers removed gives 1.93 MHz and 68 deg at the
+typical corner. Relock from standby follows the planned wake sequence in the
+model, because the logic has no standby yet, and takes up to 182 cycles with
+a 1 MHz error at wake. These three rows stand in the pending list (notes on
+the model's bandwidth in lock, and the model's document).
+
+The model bench measures the blocks below at each corner and writes them in
+the model's input format. Phase noise is the sum of each source's own
+1/f^2 level at 1 MHz from the impulse sensitivity function (kicks of 5 fC in
+one transient) and ``.noise`` at bias points of the cycle. Jitter is the
+rms of the model's output phase from 10 kHz to 100 MHz in a seeded run with
+every noise source on and the quantisers in the loop.
+
+=========================  ==========  ==========  ==========
+Block figure (schematic)   typ         slow        fast
+=========================  ==========  ==========  ==========
+locked codes               27, 126     12, 110     46, 155
+Kdco                       251.1 kHz   277.3 kHz   221.9 kHz
+pushing, supply            58.1 MHz/V  35.2 MHz/V  32.1 MHz/V
+pushing, tail              14.8 MHz/mA 9.3 MHz/mA  12.9 MHz/mA
+L(1 MHz), all sources      -108.8 dBc  -108.8 dBc  -110.3 dBc
+TDC step                   13.08 ps    12.99 ps    13.11 ps
+TDC jitter                 752 fs      738 fs      758 fs
+divider jitter             293 fs      692 fs      157 fs
+REF buffer jitter          47 fs       95 fs       26 fs
+jitter (model)             0.567 ps    0.547 ps    0.501 ps
+=========================  ==========  ==========  ==========
+
+The settling run and the ten-cycle run give the figures below. The settling
+run aims DIV 5.5 steps late at its first word, because the fast line's rail
+still stands about 2.5 mV high there and the TDC reads about one step less
+(note on the settling run's first word). The ten-cycle run counts the tank
+periods between consecutive DIV rises in each of its ten cycles, and its
+sign is +1 when both the fine code and the tank period of the last cycle
+move against the DIV lag measured at the TDC's pins at its first word.
+
+=========================  ==========  ==========  ==========
+Figure                     typ         slow        fast
+=========================  ==========  ==========  ==========
+settle: first word         +7          +7          +7
+settle: settled at word    15          15          16
+settle: fitted Kdco        251.1 kHz   277.8 kHz   221.1 kHz
+settle: divider delay      684.9 ps    903.9 ps    526.6 ps
+lock10: counts             32 (x10)    32 (x10)    32 (x10)
+lock10: fine code          71 to 64    63 to 55    99 to 93
+lock10: DIV lag            38.4 ps     46.0 ps     31.5 ps
+=========================  ==========  ==========  ==========
 
 The DCO bench also prints the figures below, which the model and the loop
 take as inputs. Kdco is the fine gain about mid code at the coarse code
@@ -268,6 +344,23 @@ limit) and settled by word 15 as well. With the divider released 21 ns in,
 an earlier run read -15 first and settled only by word 33, with 4.0 LSB in
 its window.
 
+The model's step run under the same start, presets, gains and gear word is
+drawn beside the transistors' words. It starts at +9 and settles by word 12,
+and the agreement figure (the larger relative difference of the signed sum
+and of the sum of ``|w|`` over the words before the later settling word) is
+0.0 % in the sign-off run's loop_phase: both sums over the first 14 words
+come to 76 although the two sequences differ word by word.
+
+The settling runs at each corner are drawn below from the sign-off runs of
+the settle bench (``bench/loop/plot_lock.py``). Each starts at +7 and settles
+by word 15 or 16, with the coarse code unchanged.
+
+.. image:: plots/settle_typ.png
+
+.. image:: plots/settle_slow.png
+
+.. image:: plots/settle_fast.png
+
 7 Run cost
 ==========
 
@@ -295,9 +388,20 @@ tdc                664 to 803 s           one corner and REF in the sign-off run
 tdc_dnl            454 to 535 s           one mismatch sample in the sign-off run,
                                           TDC core alone on fixed rails
 logic              under 1 s              Icarus reset test
-loop_phase         3886 s                 alignment pass 306 s (44.7 ns), lock pass
-                                          3581 s (250.9 ns, 14.27 s per ns), in the
+loop_phase         2554 s                 alignment pass 180 s (44.7 ns), lock pass
+                                          2373 s (250.9 ns, 9.46 s per ns), in the
                                           sign-off run
+model              641 to 735 s           block measurements of one corner in the
+                                          sign-off run (the TDC part about 65 %),
+                                          then the model in 10 s
+settle             636 to 669 s           fit 115 to 131 s, lock pass 494 to 520 s
+                                          (250.8 ns, about 2 s per ns), in the
+                                          sign-off run
+lock10             806 to 907 s           alignment and 76 ns of lock pass at 8.8
+                                          to 9.9 s per ns, in the sign-off run
+loop_freq          about 2 h              not in the sign-off run: 110 words after
+                                          the coarse step, about 505 ns at 14 to
+                                          15 s per ns (make lock-freq)
 tuning             10 min                 16 points at the typical corner
 =================  =====================  ===========================================
 
@@ -310,11 +414,23 @@ it converts and both bracket every transition they need to 1 ps (notes on
 the tdc run time and the TDC DNL run time). The dco bench stays within its 6
 minutes, so the planted DCO fault keeps its target.
 
+The model and settle benches keep their budgets of 15 and 20 minutes in the
+sign-off run. The lock10 bench takes 13 to 15 minutes against its 12,
+because 34 of its 76 simulated ns come before the first word: the logic's
+reset synchroniser, four register writes and the four-edge hold before
+tracking. The frequency-step run of the whole transistor loop needs about
+two hours, because a one-code coarse step settles only by word 52 of the
+model's run in the strongest gear, and it stays outside CI (note on the
+frequency-step run's budget).
+
 The whole sign-off run of ``.ci/run`` on a clean clone with an empty HOME,
-on 21 December, took 94 minutes and ended SIGNOFF OPEN: the build and the
-project's own tests about 1 minute, the rows 5275 s and the planted fault
-347 s. signoff started the dco, divider, tdc and tdc_dnl runs first, so the
-loop run began about 23 minutes into the rows and was the last to end
-(3886 s). Another sign-off run shared the machine for its first 50 minutes.
-That misses the specification's 30-minute aim and stays inside CI's
-120-minute limit.
+on 21 December, took 68 minutes and ended SIGNOFF OPEN: the build and the
+project's own tests about 2 minutes, the rows 3827 s and the planted DCO
+fault 225 s. signoff started the dco, divider, tdc, tdc_dnl and model runs
+first, so the loop run began about 21 minutes into the rows and was the
+last to end (2554 s); the settle and lock10 runs ran beside it. The machine
+carried no other run, so the loop ran at 9.5 s per simulated ns against 14
+to 15 with other runs sharing; the run before it, with the same loop and
+another run on the machine for its first 50 minutes, took 94 minutes. That
+misses the specification's 30-minute aim and stays inside CI's 120-minute
+limit.
