@@ -29,7 +29,8 @@ Cause
 The amplitude detector trims the tail down until the swing is back at its
 0.25 V target, so the larger tap costs tail current and not swing, and the
 pair does not saturate at the trimmed code. The model's jitter at slow is
-set by the TDC quantisation in lock (0.48 ps with every noise source off),
+set by the TDC quantisation in lock (0.53 ps in the design and 0.48 ps in the
+patched copy with every noise source off),
 and the DCO's own noise changes it by hundredths of a picosecond.
 
 Fix
