@@ -235,16 +235,8 @@ proc loop::correction_sign {lag_s step_s fine_first fine_last period_first_s per
 # source the procedures above.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
 
-set root [pwd]
-source [file join $root bench loop loop_measure.tcl]
-source [file join $root bench loop loop_deck.tcl]
-source [file join $root bench loop loop_run.tcl]
-source [file join $root bench loop loop_blocks.tcl]
-
-proc fail {message} {
-    puts stderr "lock10: $message"
-    exit 1
-}
+set bench_name lock10
+source [file join [pwd] bench loop loop_bench.tcl]
 
 # -----------------------------------------------------------------------------
 # Corner and deck files
@@ -328,11 +320,8 @@ if {[catch {loop::lock_run $dir $settings [dict get $dco khz_per_fine]} result]}
 }
 set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
 
-set figures   [dict get $result figures]
-set alignment [dict get $result alignment]
-set lock      [dict get $result lock]
-set samples   [dict get $lock samples]
-set simulated_ns [expr {[dict get $lock simulated_s] * 1e9}]
+set figures [dict get $result figures]
+set samples [dict get $result lock samples]
 
 # -----------------------------------------------------------------------------
 # Counts and sign
@@ -409,19 +398,7 @@ puts [format "period_last_ps = %.5f" [expr {$period_last * 1e12}]]
 foreach name {vreg_s_first_mv vreg_f_first_mv vreg_s_last_mv vreg_f_last_mv} value $rails {
     puts [format "%s = %.2f" $name $value]
 }
-puts [format "wall_s = %.0f" $wall_s]
-puts [format "align_wall_s = %.0f" [dict get $alignment wall_s]]
-puts [format "lock_wall_s = %.0f" [dict get $lock wall_s]]
-puts [format "lock_simulated_ns = %.1f" $simulated_ns]
-puts [format "s_per_ns = %.2f" [expr {[dict get $lock wall_s] / $simulated_ns}]]
-puts [format "align_lag_ps = %.2f" [expr {[dict get $alignment lag_s] * 1e12}]]
-puts [format "dco_preset_ghz = %.5f" [expr {1e-9 / [dict get $alignment dco_period_s]}]]
-puts "fine_trim = [dict get $alignment trim]"
-puts "release_periods = [dict get $alignment release_periods]"
-puts [format "ref_shift_ps = %.2f" [expr {[dict get $alignment ref_shift_s] * 1e12}]]
-dict for {kind count_of_kind} $devices {
-    puts "devices_$kind = $count_of_kind"
-}
+loop::print_run_figures $result $wall_s $devices
 
 if {$sign_error ne ""} {
     fail "sign: $sign_error"

@@ -2,16 +2,8 @@
 # loop_freq.tcl      Whole transistor loop after a coarse frequency step
 # =============================================================================
 
-set root [pwd]
-source [file join $root bench loop loop_measure.tcl]
-source [file join $root bench loop loop_deck.tcl]
-source [file join $root bench loop loop_run.tcl]
-source [file join $root bench loop loop_blocks.tcl]
-
-proc fail {message} {
-    puts stderr "loop_freq: $message"
-    exit 1
-}
+set bench_name loop_freq
+source [file join [pwd] bench loop loop_bench.tcl]
 
 # -----------------------------------------------------------------------------
 # Comparison on a finished run
@@ -19,21 +11,7 @@ proc fail {message} {
 
 # tclsh bench/loop/loop_freq.tcl --compare RUN OUT runs the model against
 # the words of RUN and writes its inputs and words to OUT.
-if {[lindex $argv 0] eq "--compare"} {
-    if {[llength $argv] != 3} {
-        fail "usage: loop_freq.tcl --compare RUN OUT"
-    }
-    lassign $argv - run out
-    if {![file exists [file join $run model_run.txt]]} {
-        fail "$run holds no model_run.txt, so it is not a frequency-step run"
-    }
-    set khz_per_fine [dict get $loop::dco_presets_typ khz_per_fine]
-    if {[catch {loop::compare_folder $root $run $out $khz_per_fine [expr {1.0 / 240e6}]} model]} {
-        fail $model
-    }
-    loop::print_model $model
-    exit 0
-}
+loop::compare_on_request $argv model_run.txt "a frequency-step run"
 
 # -----------------------------------------------------------------------------
 # Run

@@ -2,18 +2,10 @@
 # settle.tcl      Settling run with a fitted behavioural DCO and divider
 # =============================================================================
 
-set root [pwd]
-source [file join $root bench loop loop_measure.tcl]
-source [file join $root bench loop loop_deck.tcl]
-source [file join $root bench loop loop_run.tcl]
-source [file join $root bench loop loop_blocks.tcl]
+set bench_name settle
+source [file join [pwd] bench loop loop_bench.tcl]
 source [file join $root bench loop settle settle_fit.tcl]
 source [file join $root bench loop settle settle_run.tcl]
-
-proc fail {message} {
-    puts stderr "settle: $message"
-    exit 1
-}
 
 # -----------------------------------------------------------------------------
 # Corner and deck files
