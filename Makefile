@@ -46,7 +46,7 @@ build/logic/imatra_logic.vvp: $(RTL)
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ -s imatra_logic $(RTL)
 
-LOGIC_BENCHES := tdc_decode pi_filter reset imatra_logic
+LOGIC_BENCHES := tdc_decode pi_filter lock_detect reset imatra_logic
 
 .PHONY: logic-test logic-reset
 

@@ -18,13 +18,19 @@ cycles through one PFD and charge pump. A locked ring of N cells has a cell
 delay of Tref/2N, so the step Tref/34 - Tref/38 = Tref/323 follows the
 reference across process, voltage and temperature. The logic decodes the
 TDC's thermometer into an odd mid-rise word, adds two words and updates a PI
-filter at REF/2 that drives the DCO's fine bank.
+filter at REF/2 that drives the DCO's fine bank. The filter has three gears.
+The acquisition gear multiplies kp and ki for a set number of updates after
+release, the tracking gear follows, and the lock gear takes over when the
+lock detector reports LOCK. In lock the TDC reads only +1 and -1 and acts as
+a bang-bang detector, so the lock gear runs at a quarter of kp and a
+sixteenth of ki and carries the fine code's fraction from update to update.
 
 Every figure in this datasheet is from a transistor-level schematic run in
 ngspice 45 on the kit's models, with the kit's junction areas and estimated
 wire loads (``cparasitic``), unless it says otherwise. Nothing is drawn or
-extracted yet, and no figure comes from the phase-domain model, which is not
-built yet.
+extracted yet. The bandwidth, phase margin, jitter, relock and spur figures
+come from the phase-domain model, run on block figures that the model bench
+measures on the schematic at the same corner.
 
 2 Blocks
 ========

@@ -281,8 +281,8 @@ stands in the pending list.
 =======================================
 
 The cases below were found while the plan's fixes were built. The first changes the plan's
-acquisition gear and the second the start of every run and the wake, so they are kept here with the
-others.
+acquisition gear, the second the start of every run and the wake, and the third and fourth add a
+lock gear to the filter, so they are kept here with the others.
 
 .. list-table::
    :header-rows: 1
@@ -314,3 +314,24 @@ others.
        must allow for it.
      - loop_phase (start_error_lsb, settle_words), the note on the line supplies at the start.
        Wake is not built yet (pending as case-line-supply-idle).
+   * - LS-3
+     - Every corner, model in lock with a REF modulation of 0.1 step and the quantisers and noise
+       active. The TDC reads only +1 and -1 and acts as a bang-bang detector whose gain is set by
+       the rms lag at its input, so the bandwidth is 11.5, 10.3 and 8.8 MHz at typ, slow and fast
+       and the margin at fast 47 deg. A lower gain with the fine code rounded is held by the dead
+       band at 0.8 to 2.5 MHz whatever the gain.
+     - high
+     - A lock gear entered on LOCK, with its own kp_lock and ki_lock (a quarter of kp and a
+       sixteenth of ki from the gain calibration) and the fine code's fraction carried from update
+       to update in a 15-bit residue.
+     - model bench (bandwidth, phase_margin, jitter at every corner), tb_pi_filter and the model's
+       known-answer cases, the note on the model's bandwidth in lock.
+   * - LS-4
+     - Every corner, model relock sweep with 1 MHz off at wake. The detector counted 64 words of
+       +-1 while the proportional path still held part of the error, all of one sign, and the lock
+       gear then took 674, 629 and 700 cycles to relock against 182, 174 and 168 without it.
+     - high
+     - LOCK needs the 64 unit words to sum to at most 16 in magnitude; otherwise the count starts
+       again.
+     - model bench (relock at every corner), tb_lock_detect and the model's detector tests, the
+       note on the lock gear and relock.

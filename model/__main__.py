@@ -25,6 +25,7 @@ def run(path, seed):
     started = time.time()
     block = figures.read_figures(path)
     kp, ki = figures.calibrated_gains(block["kdco_hz"])
+    lock_gains = figures.calibrated_lock_gains(block["kdco_hz"])
     print(f"# {path}: corner {block['corner']}, block figures from the {block['source']} netlists",
           file=sys.stderr)
 
@@ -32,15 +33,20 @@ def run(path, seed):
     emit("kdco_khz", block["kdco_hz"] / 1e3)
     emit("kp", kp)
     emit("ki", ki)
+    emit("kp_lock", lock_gains[0])
+    emit("ki_lock", lock_gains[1])
     emit("coarse_step_mhz", dco.coarse_step_hz(block) / 1e6)
     emit("locked_fine_code", dco.locked_fine(block))
     emit("tail_pushing_mhz_per_ma", block["tail_pushing_hz_per_a"] / 1e9)
 
-    # bandwidth and phase margin in lock
+    # bandwidth and phase margin in the lock gear
     stage = time.time()
-    quantised = bandwidth.loop_figures(block, kp, ki, bandwidth.AMPLITUDE_LSB, seed=seed)
-    large = bandwidth.loop_figures(block, kp, ki, 1.0, seed=seed)
-    linear = bandwidth.loop_figures(block, kp, ki, bandwidth.AMPLITUDE_LSB, quantised=False)
+    quantised = bandwidth.loop_figures(block, kp, ki, bandwidth.AMPLITUDE_LSB, seed=seed,
+                                       lock_gains=lock_gains)
+    large = bandwidth.loop_figures(block, kp, ki, 1.0, seed=seed, lock_gains=lock_gains)
+    linear = bandwidth.loop_figures(block, kp, ki, bandwidth.AMPLITUDE_LSB, quantised=False,
+                                    lock_gains=lock_gains)
+    tracking = bandwidth.loop_figures(block, kp, ki, bandwidth.AMPLITUDE_LSB, seed=seed)
     emit("modulation_lsb", bandwidth.AMPLITUDE_LSB)
     emit("bandwidth_mhz", quantised["bandwidth_hz"] / 1e6)
     emit("crossover_mhz", quantised["crossover_hz"] / 1e6)
@@ -51,11 +57,13 @@ def run(path, seed):
     emit("bandwidth_linear_mhz", linear["bandwidth_hz"] / 1e6)
     emit("crossover_linear_mhz", linear["crossover_hz"] / 1e6)
     emit("phase_margin_linear_deg", linear["phase_margin_deg"])
+    emit("bandwidth_tracking_mhz", tracking["bandwidth_hz"] / 1e6)
+    emit("phase_margin_tracking_deg", tracking["phase_margin_deg"])
     emit("bandwidth_wall_s", time.time() - stage, 3)
 
     # jitter by source
     stage = time.time()
-    results, every = jitter.jitter_by_source(block, kp, ki, seed)
+    results, every = jitter.jitter_by_source(block, kp, ki, seed, lock_gains=lock_gains)
     emit("jitter_ps", results["all"] * 1e12, 4)
     for name in noise.source_names(block):
         emit(f"jitter_{name}_ps", results[name] * 1e12, 4)
@@ -80,7 +88,8 @@ def run(path, seed):
     # relock from standby
     stage = time.time()
     for label, scale in (("", relock.WAKE_KP_SCALE), ("_kp4", 4)):
-        cases, unlocked = relock.relock_sweep(block, kp, ki, kp_scale=scale)
+        cases, unlocked = relock.relock_sweep(block, kp, ki, kp_scale=scale, kp_lock=lock_gains[0],
+                                              ki_lock=lock_gains[1])
         if unlocked:
             print(f"# relock{label}: {len(unlocked)} cases had not relocked after "
                   f"{relock.RUN_CYCLES} cycles, first {unlocked[0]}; the count is a lower bound",

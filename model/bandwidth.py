@@ -16,9 +16,11 @@ MEASURE_CYCLES = 1 << 14
 
 
 def sweep(figures, kp, ki, amplitude_lsb, quantised=True, seed=None,
-          frequencies_hz=SWEEP_HZ, measure_cycles=MEASURE_CYCLES):
+          frequencies_hz=SWEEP_HZ, measure_cycles=MEASURE_CYCLES, lock_gains=None):
     """Closed and open loop at each modulation tone, in lock. Each tone is
-    snapped to a whole number of periods over the measured cycles."""
+    snapped to a whole number of periods over the measured cycles. The loop
+    runs in the lock gear with lock_gains, (kp_lock, ki_lock), and otherwise
+    in the tracking gear."""
     rate = figures["fref_hz"]
     cycles = SETTLE_CYCLES + measure_cycles
     amplitude_s = amplitude_lsb * figures["step_s"]
@@ -34,8 +36,11 @@ def sweep(figures, kp, ki, amplitude_lsb, quantised=True, seed=None,
         reference = amplitude_s * np.sin(2.0 * np.pi * frequency / rate * index)
         run = loop.run(figures, cycles, kp, ki, round(integrator), figures["locked_coarse"],
                        figures["zero_offset_s"] + 0.5 * figures["step_s"],
-                       quantised=quantised, integrator_fine=integrator, noise=sequences,
-                       ref_modulation_s=reference)
+                       policy=loop.gear_policy(lock_gains), quantised=quantised,
+                       integrator_fine=integrator, noise=sequences, ref_modulation_s=reference,
+                       **loop.lock_arguments(lock_gains))
+        if lock_gains is not None:
+            loop.check_lock_gear(run)
         window = slice(SETTLE_CYCLES, cycles)
         edge = run["edge_s"][window]
         h, g = measure.transfers(reference[window], edge, edge - reference[window], frequency, rate)
@@ -45,8 +50,9 @@ def sweep(figures, kp, ki, amplitude_lsb, quantised=True, seed=None,
     return np.array(tones), np.array(closed), np.array(open_loop)
 
 
-def loop_figures(figures, kp, ki, amplitude_lsb, quantised=True, seed=None):
-    tones, closed, open_loop = sweep(figures, kp, ki, amplitude_lsb, quantised, seed)
+def loop_figures(figures, kp, ki, amplitude_lsb, quantised=True, seed=None, lock_gains=None):
+    tones, closed, open_loop = sweep(figures, kp, ki, amplitude_lsb, quantised, seed,
+                                     lock_gains=lock_gains)
     crossover_hz, margin_deg = measure.crossover(tones, open_loop)
     return {
         "bandwidth_hz": measure.minus_3db(tones, closed),

@@ -216,3 +216,16 @@ def calibrated_gains(kdco_hz_per_lsb):
         raise FiguresError(
             f"gains kp {kp}, ki {ki} do not fit 10 bits for {kdco_hz_per_lsb / 1e3:.1f} kHz a code")
     return kp, ki
+
+
+def calibrated_lock_gains(kdco_hz_per_lsb):
+    """kp_lock and ki_lock codes as the gain calibration sets them: a quarter
+    of kp and a sixteenth of ki, each rounded from the unrounded code."""
+    kp_codes = 420e3 / (2.0 * kdco_hz_per_lsb)
+    kp_lock = math.floor(kp_codes * 512 / 4.0 + 0.5)
+    ki_lock = math.floor(kp_codes / 16.0 / 55.0 * 32768 + 0.5)
+    if not (1 <= kp_lock <= 1023 and 1 <= ki_lock <= 1023):
+        raise FiguresError(
+            f"lock gains kp_lock {kp_lock}, ki_lock {ki_lock} do not fit 10 bits "
+            f"for {kdco_hz_per_lsb / 1e3:.1f} kHz a code")
+    return kp_lock, ki_lock

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model import dco, pi_filter, tdc
+from model import dco, lock_detect, pi_filter, tdc
 
 # Cycle k of a run is the REF edge of word k's conversion. The logic takes
 # word k at edge k + 2 (second rank on the TDC's word clock after edge k + 1,
@@ -23,10 +23,36 @@ def update_edge(word):
 # Gear policies
 # -----------------------------------------------------------------------------
 
-class AcquireSchedule:
-    """Fixed gear of the acquire word, counted in updates."""
+# The lock detector counts the word that the logic reads at edge k and
+# reports LOCK after that edge. The update at edge k has already taken its
+# gear by then, so the first update in the lock gear is the next one, at
+# edge k + 1 or k + 2, as the filter's lock input is the detector's register.
 
-    def __init__(self, acquire):
+class Tracking:
+    """Tracking gear, and the lock gear from the first update after LOCK.
+    With masked set the detector's mask is held, so the loop stays in the
+    tracking gear."""
+
+    def __init__(self, masked=False, locked=False):
+        self.detector = lock_detect.LockDetector(locked)
+        self.masked = masked
+
+    def scales(self, update_index):
+        return 1, 1, False
+
+    def lock_gear(self, update_index):
+        return self.detector.lock
+
+    def observe(self, word, fine=None):
+        self.detector.clock(word, fine, mask=self.masked)
+
+
+class AcquireSchedule(Tracking):
+    """Fixed gear of the acquire word, counted in updates, ahead of the lock
+    gear."""
+
+    def __init__(self, acquire, masked=False):
+        super().__init__(masked)
         pi_filter.acquire_fields(acquire)
         self.acquire = acquire
 
@@ -34,13 +60,38 @@ class AcquireSchedule:
         kp_scale, ki_scale = pi_filter.gear_scales(self.acquire, update_index)
         return kp_scale, ki_scale, False
 
-    def observe(self, word):
-        pass
+    def lock_gear(self, update_index):
+        return pi_filter.lock_gear(self.acquire, update_index, self.detector.lock)
 
 
-class Tracking(AcquireSchedule):
+class InLock(Tracking):
+    """A run that starts in lock: the lock gear from the first update, as the
+    logic holds it after LOCK until a loss of lock."""
+
     def __init__(self):
-        super().__init__(0)
+        super().__init__(locked=True)
+
+
+def gear_policy(lock_gains):
+    """A run that starts in lock: in the lock gear when lock_gains holds
+    (kp_lock, ki_lock), otherwise in the tracking gear with the detector
+    masked."""
+    return InLock() if lock_gains is not None else Tracking(masked=True)
+
+
+def lock_arguments(lock_gains):
+    if lock_gains is None:
+        return {}
+    kp_lock, ki_lock = lock_gains
+    return {"kp_lock": kp_lock, "ki_lock": ki_lock}
+
+
+def check_lock_gear(run):
+    """A figure of the lock gear needs every update of its run in that gear."""
+    outside = np.flatnonzero(~run["lock_gear"][PAIR_EDGES::2])
+    if outside.size:
+        raise ValueError(f"{outside.size} updates of a run in lock left the lock gear, "
+                         f"the first at REF edge {PAIR_EDGES + 2 * int(outside[0])}")
 
 
 # -----------------------------------------------------------------------------
@@ -49,7 +100,8 @@ class Tracking(AcquireSchedule):
 
 def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
         policy=None, quantised=True, integrator_fine=None, noise=None,
-        ref_modulation_s=None, coarse_steps=(), frequency_offset_hz=0.0):
+        ref_modulation_s=None, coarse_steps=(), frequency_offset_hz=0.0,
+        kp_lock=pi_filter.KP_LOCK_RESET, ki_lock=pi_filter.KI_LOCK_RESET):
     """Runs the loop for `cycles` conversions from word 0.
 
     start_lag_s is the lag at the TDC of word 0 with the codes preset.
@@ -57,7 +109,11 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
     noise holds per-conversion sequences in seconds: dco (edge time), tdc,
     divider, ref_buffer, and replica (relative step error). coarse_steps
     lists (word, delta): the coarse code moves by delta at the update that
-    takes that word, as a coarse write after the word's conversion does."""
+    takes that word, as a coarse write after the word's conversion does.
+    kp_lock and ki_lock are the lock gear's, the registers' reset values
+    unless given. The run returns, besides the sequences, at each edge
+    whether its update ran in the lock gear and the detector's lock after
+    it."""
     policy = policy or Tracking()
     fref = figures["fref_hz"]
     period = 1.0 / fref
@@ -68,7 +124,7 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
     divider_delay = figures["divider_delay_s"]
 
     if quantised:
-        loop_filter = pi_filter.PiFilter(kp, ki, preset_fine, preset_coarse)
+        loop_filter = pi_filter.PiFilter(kp, ki, preset_fine, preset_coarse, kp_lock, ki_lock)
         quantiser = tdc.Quantiser(figures["split_lsb"])
         table = dco.tuning_table(figures)
 
@@ -78,7 +134,7 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
         def to_word(position):
             return quantiser.word(position)
     else:
-        loop_filter = pi_filter.LinearFilter(kp, ki, preset_fine, preset_coarse)
+        loop_filter = pi_filter.LinearFilter(kp, ki, preset_fine, preset_coarse, kp_lock, ki_lock)
 
         def frequency(coarse, fine):
             return dco.frequency_hz(figures, coarse, fine) + frequency_offset_hz
@@ -101,7 +157,10 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
             raise ValueError(f"noise sequence {name} holds {len(values)} of {cycles} values")
         return [float(v) for v in values[:cycles]]
 
+    # The DCO's excess phase is counted from word 0, because a slow source
+    # can start a seeded run many steps from start_lag_s and out of lock.
     dco_noise = sequence("dco")
+    dco_noise = [value - dco_noise[0] for value in dco_noise]
     measurement_noise = [a + b - c for a, b, c in zip(sequence("tdc"), sequence("divider"),
                                                           sequence("ref_buffer"))]
     step_noise = sequence("replica")
@@ -122,18 +181,24 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
     fines = [0] * cycles
     coarses = [0] * cycles
     f_after = [0.0] * cycles
+    lock_updates = [False] * cycles
+    locked = [False] * cycles
     update_index = 0
 
     for k in range(cycles):
         # codes applied at edge k
         fines[k], coarses[k] = fine, coarse
+        updated = None
         if k >= PAIR_EDGES and (k - PAIR_EDGES) % 2 == 0:
             kp_scale, ki_scale, freeze = policy.scales(update_index)
+            lock_updates[k] = policy.lock_gear(update_index)
             pair = words[k - PAIR_EDGES] + words[k - PAIR_EDGES + 1]
-            fine = loop_filter.update(pair, kp_scale, ki_scale, freeze)
+            fine = loop_filter.update(pair, kp_scale, ki_scale, freeze, lock_updates[k])
+            updated = fine
             update_index += 1
         if k >= READ_EDGES:
-            policy.observe(words[k - READ_EDGES])
+            policy.observe(words[k - READ_EDGES], updated)
+        locked[k] = policy.detector.lock
         if k in pending_coarse:
             coarse = min(max(coarse + pending_coarse[k], 0), 63)
             loop_filter.coarse = coarse
@@ -164,6 +229,8 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
         "fine": np.array(fines),
         "coarse": np.array(coarses),
         "f_after_hz": np.array(f_after),
+        "lock_gear": np.array(lock_updates),
+        "lock": np.array(locked),
         "period_s": period,
         "code_delay_s": delay,
     }

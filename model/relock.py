@@ -2,7 +2,7 @@
 # relock.py      Wake from standby and the relock sweep
 # =============================================================================
 
-from model import dco, loop, measure
+from model import dco, loop, measure, pi_filter
 
 # Wake sequence in REF edges from the STANDBY release at edge 0. The logic
 # has no wake yet, so every register stage of the intended sequence is
@@ -23,11 +23,14 @@ START_PHASES_PS = tuple(range(-260, 261, 10))
 FREQUENCY_ERRORS_HZ = (-1e6, 0.0, 1e6)
 
 
-class WakeGear:
+class WakeGear(loop.Tracking):
     """Kp x3 (or x4) with the integrator frozen until |w| <= 3 for 4 words as
-    the logic reads them, then tracking."""
+    the logic reads them, then tracking, and the lock gear after LOCK. The
+    wake window holds the lock detector's mask, so its count starts with the
+    first word after the wake gear."""
 
     def __init__(self, kp_scale=WAKE_KP_SCALE):
+        super().__init__()
         self.kp_scale = kp_scale
         self.run_length = 0
         self.active = True
@@ -37,7 +40,11 @@ class WakeGear:
             return self.kp_scale, 1, True
         return 1, 1, False
 
-    def observe(self, word):
+    def lock_gear(self, update_index):
+        return self.detector.lock and not self.active
+
+    def observe(self, word, fine=None):
+        self.detector.clock(word, fine, mask=self.active)
         self.run_length = self.run_length + 1 if abs(word) <= WAKE_EXIT_LIMIT else 0
         if self.run_length >= WAKE_EXIT_WORDS:
             self.active = False
@@ -50,7 +57,7 @@ def first_conversion_edge():
 
 
 def wake(figures, kp, ki, start_phase_s, frequency_error_hz, cycles=RUN_CYCLES,
-         kp_scale=WAKE_KP_SCALE):
+         kp_scale=WAKE_KP_SCALE, kp_lock=pi_filter.KP_LOCK_RESET, ki_lock=pi_filter.KI_LOCK_RESET):
     """One wake. Returns the REF edge, counted from the STANDBY release, at
     which the logic takes the first of the words that stay in +-1 LSB (None
     when the run ends first), the words of the kept release, and whether the
@@ -77,7 +84,8 @@ def wake(figures, kp, ki, start_phase_s, frequency_error_hz, cycles=RUN_CYCLES,
         edge = retry_edge
 
     run = loop.run(figures, cycles, kp, ki, fine, coarse, lag, policy=WakeGear(kp_scale),
-                   integrator_fine=integrator, frequency_offset_hz=frequency_error_hz)
+                   integrator_fine=integrator, frequency_offset_hz=frequency_error_hz,
+                   kp_lock=kp_lock, ki_lock=ki_lock)
     words = [int(w) for w in run["words"]]
     settle = measure.settle_word(words)
     if settle > cycles - LOCK_WORDS:
@@ -86,12 +94,14 @@ def wake(figures, kp, ki, start_phase_s, frequency_error_hz, cycles=RUN_CYCLES,
 
 
 def relock_sweep(figures, kp, ki, phases_ps=START_PHASES_PS, errors_hz=FREQUENCY_ERRORS_HZ,
-                 kp_scale=WAKE_KP_SCALE):
+                 kp_scale=WAKE_KP_SCALE, kp_lock=pi_filter.KP_LOCK_RESET,
+                 ki_lock=pi_filter.KI_LOCK_RESET):
     """Relock count of every start case, and the cases that never relocked."""
     cases, unlocked = [], []
     for error in errors_hz:
         for phase in phases_ps:
-            count, _, _ = wake(figures, kp, ki, phase * 1e-12, error, kp_scale=kp_scale)
+            count, _, _ = wake(figures, kp, ki, phase * 1e-12, error, kp_scale=kp_scale,
+                               kp_lock=kp_lock, ki_lock=ki_lock)
             case = (phase, error)
             if count is None:
                 unlocked.append(case)

@@ -12,18 +12,23 @@ WINDOW_WORDS = 32
 
 
 def step_response(block, start_lag_steps, words, acquire, kp=None, ki=None, fine_preset=None,
-                  coarse_preset=None, coarse_step_word=None, coarse_step=1, seed=None):
+                  coarse_preset=None, coarse_step_word=None, coarse_step=1, seed=None,
+                  kp_lock=None, ki_lock=None):
     """Words and codes of the loop from a preset start, as the transistor run.
 
     DIV lags REF by start_lag_steps TDC steps at word 0 with the codes preset,
     the acquire word sets the gear of the first updates, and with
     coarse_step_word the coarse code moves by coarse_step a code delay after
-    the edge at which the logic takes that word. Noise only with a seed."""
+    the edge at which the logic takes that word. The lock gear follows the
+    schedule once the lock detector reports LOCK. Noise only with a seed."""
     if isinstance(words, bool) or not isinstance(words, int) or words < 1:
         raise ValueError(f"word count {words!r} is not a positive integer")
     calibrated = figures.calibrated_gains(block["kdco_hz"])
     kp = calibrated[0] if kp is None else kp
     ki = calibrated[1] if ki is None else ki
+    calibrated_lock = figures.calibrated_lock_gains(block["kdco_hz"])
+    kp_lock = calibrated_lock[0] if kp_lock is None else kp_lock
+    ki_lock = calibrated_lock[1] if ki_lock is None else ki_lock
     fine_preset = block["locked_fine"] if fine_preset is None else fine_preset
     coarse_preset = block["locked_coarse"] if coarse_preset is None else coarse_preset
     steps = ()
@@ -37,7 +42,7 @@ def step_response(block, start_lag_steps, words, acquire, kp=None, ki=None, fine
 
     run = loop.run(block, words, kp, ki, fine_preset, coarse_preset,
                    start_lag_steps * block["step_s"], policy=loop.AcquireSchedule(acquire),
-                   noise=sequences, coarse_steps=steps)
+                   noise=sequences, coarse_steps=steps, kp_lock=kp_lock, ki_lock=ki_lock)
     word_list = [int(w) for w in run["words"]]
     window = word_list[-WINDOW_WORDS:]
     summary = {
@@ -52,6 +57,8 @@ def step_response(block, start_lag_steps, words, acquire, kp=None, ki=None, fine
         "fine_max": int(run["fine"].max()),
         "kp": kp,
         "ki": ki,
+        "kp_lock": kp_lock,
+        "ki_lock": ki_lock,
     }
     return {
         "words": word_list,
@@ -70,6 +77,8 @@ def main(argv=None):
     parser.add_argument("--acquire", type=int, required=True)
     parser.add_argument("--kp", type=int)
     parser.add_argument("--ki", type=int)
+    parser.add_argument("--kp-lock", type=int)
+    parser.add_argument("--ki-lock", type=int)
     parser.add_argument("--fine-preset", type=int)
     parser.add_argument("--coarse-preset", type=int)
     parser.add_argument("--coarse-step-word", type=int)
@@ -82,7 +91,8 @@ def main(argv=None):
         block = figures.read_figures(arguments.figures)
         result = step_response(block, arguments.start_lag_steps, arguments.words, arguments.acquire,
                                arguments.kp, arguments.ki, arguments.fine_preset, arguments.coarse_preset,
-                               arguments.coarse_step_word, arguments.coarse_step, arguments.seed)
+                               arguments.coarse_step_word, arguments.coarse_step, arguments.seed,
+                               arguments.kp_lock, arguments.ki_lock)
     except (figures.FiguresError, measure.MeasureError, ValueError) as error:
         print(f"model.step: {error}", file=sys.stderr)
         return 1

@@ -68,6 +68,8 @@ module imatra_logic (
   logic [7:0] acquire_updates;
   logic [1:0] kp_gear;
   logic [1:0] ki_gear;
+  logic [9:0] kp_lock;
+  logic [9:0] ki_lock;
 
   config_regs u_config_regs (
     .clk_i             (ref_clk),
@@ -82,7 +84,9 @@ module imatra_logic (
     .preset_coarse_o   (preset_coarse),
     .acquire_updates_o (acquire_updates),
     .kp_gear_o         (kp_gear),
-    .ki_gear_o         (ki_gear)
+    .ki_gear_o         (ki_gear),
+    .kp_lock_o         (kp_lock),
+    .ki_lock_o         (ki_lock)
   );
 
   // ---------------------------------------------------------------------------
@@ -107,10 +111,12 @@ module imatra_logic (
   assign word_valid = update;
 
   // ---------------------------------------------------------------------------
-  // TDC word and PI filter
+  // TDC word, lock detector and PI filter
   // ---------------------------------------------------------------------------
 
   logic signed [5:0] pair_sum;
+  logic              lock;
+  logic              lol;
 
   tdc_decode u_tdc_decode (
     .clk_i            (ref_clk),
@@ -124,6 +130,20 @@ module imatra_logic (
     .pair_sum_o       (pair_sum)
   );
 
+  // The mask stays low until calibration and the wake window exist.
+  lock_detect u_lock_detect (
+    .clk_i    (ref_clk),
+    .rst_ni   (rst_sync_q),
+    .load_i   (load),
+    .mask_i   (1'b0),
+    .enable_i (capture_first | update),
+    .word_i   (word),
+    .update_i (update),
+    .fine_i   (fine),
+    .lock_o   (lock),
+    .lol_o    (lol)
+  );
+
   pi_filter u_pi_filter (
     .clk_i           (ref_clk),
     .rst_ni          (rst_sync_q),
@@ -131,11 +151,14 @@ module imatra_logic (
     .update_i        (update),
     .coarse_write_i  (coarse_write),
     .acquire_i       (acquire),
+    .lock_i          (lock),
     .kp_gear_i       (kp_gear),
     .ki_gear_i       (ki_gear),
     .pair_sum_i      (pair_sum),
     .kp_i            (kp),
     .ki_i            (ki),
+    .kp_lock_i       (kp_lock),
+    .ki_lock_i       (ki_lock),
     .preset_fine_i   (preset_fine),
     .preset_coarse_i (preset_coarse),
     .fine_o          (fine),

@@ -14,11 +14,14 @@ module pi_filter #(
   input  logic              update_i,
   input  logic              coarse_write_i,
   input  logic              acquire_i,
+  input  logic              lock_i,
   input  logic        [1:0] kp_gear_i,
   input  logic        [1:0] ki_gear_i,
   input  logic signed [5:0] pair_sum_i,
   input  logic        [9:0] kp_i,
   input  logic        [9:0] ki_i,
+  input  logic        [9:0] kp_lock_i,
+  input  logic        [9:0] ki_lock_i,
   input  logic        [7:0] preset_fine_i,
   input  logic        [5:0] preset_coarse_i,
   output logic        [7:0] fine_o,
@@ -38,10 +41,14 @@ module pi_filter #(
   localparam logic signed [25:0] RoundHalf     = 26'sd1 <<< (FracBits - 1);
 
   logic        [22:0] integrator_d, integrator_q;
+  logic        [14:0] residue_d, residue_q;
   logic         [7:0] fine_d, fine_q;
   logic         [5:0] coarse_d, coarse_q;
   logic               coarse_pending_d, coarse_pending_q;
 
+  logic               lock_gear;
+  logic         [9:0] kp_base;
+  logic         [9:0] ki_base;
   logic         [2:0] kp_scale;
   logic         [4:0] ki_scale;
   logic        [11:0] kp_geared;
@@ -50,13 +57,19 @@ module pi_filter #(
   logic signed [19:0] integral_step;
   logic signed [25:0] integrator_sum;
   logic signed [25:0] integrator_clamped;
+  logic signed [25:0] fine_offset;
   logic signed [25:0] fine_sum;
   logic        [22:0] integrator_next;
-  logic         [7:0] fine_rounded;
+  logic         [7:0] fine_integer;
+  logic        [14:0] fine_fraction;
 
   // ---------------------------------------------------------------------------
-  // Gear
+  // Gears
   // ---------------------------------------------------------------------------
+
+  assign lock_gear = lock_i && !acquire_i;
+  assign kp_base   = lock_gear ? kp_lock_i : kp_i;
+  assign ki_base   = lock_gear ? ki_lock_i : ki_i;
 
   // The acquisition gear scales kp by kp_gear + 1 and ki by the square of
   // ki_gear + 1, which keeps the damping when both selects are equal. The
@@ -75,8 +88,8 @@ module pi_filter #(
     end
   end
 
-  assign kp_geared = 12'(kp_i) * 12'(kp_scale);
-  assign ki_geared = 14'(ki_i) * 14'(ki_scale);
+  assign kp_geared = 12'(kp_base) * 12'(kp_scale);
+  assign ki_geared = 14'(ki_base) * 14'(ki_scale);
 
   // ---------------------------------------------------------------------------
   // Proportional and integral paths
@@ -99,12 +112,18 @@ module pi_filter #(
     end
   end
 
+  // The lock gear carries the fraction of the fine code from update to
+  // update in place of the rounding half. Its proportional step is mostly
+  // below one code and would otherwise be rounded away.
+  assign fine_offset = lock_gear ? $signed({11'd0, residue_q}) : RoundHalf;
+
   assign fine_sum = integrator_clamped
                   - (26'(proportional) <<< (FracBits - KpFracBits))
-                  + RoundHalf;
+                  + fine_offset;
 
   assign integrator_next = integrator_clamped[22:0];
-  assign fine_rounded    = fine_sum[22:15];
+  assign fine_integer    = fine_sum[22:15];
+  assign fine_fraction   = fine_sum[14:0];
 
   // ---------------------------------------------------------------------------
   // Next state
@@ -115,24 +134,30 @@ module pi_filter #(
   // the write's edge, so a write on an update edge waits for the next one.
   always_comb begin
     integrator_d     = integrator_q;
+    residue_d        = residue_q;
     fine_d           = fine_q;
     coarse_d         = coarse_q;
     coarse_pending_d = coarse_pending_q;
 
     if (load_i) begin
       integrator_d     = {preset_fine_i, 15'd0};
+      residue_d        = '0;
       fine_d           = preset_fine_i;
       coarse_d         = preset_coarse_i;
       coarse_pending_d = 1'b0;
     end else begin
       if (update_i) begin
         integrator_d = integrator_next;
+        residue_d    = '0;
         if (fine_sum < 0) begin
           fine_d = 8'd0;
         end else if (fine_sum > IntegratorMax) begin
           fine_d = 8'd255;
         end else begin
-          fine_d = fine_rounded;
+          fine_d = fine_integer;
+          if (lock_gear) begin
+            residue_d = fine_fraction;
+          end
         end
         if (coarse_pending_q) begin
           coarse_d         = preset_coarse_i;
@@ -148,11 +173,13 @@ module pi_filter #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       integrator_q     <= {FineReset, 15'd0};
+      residue_q        <= '0;
       fine_q           <= FineReset;
       coarse_q         <= CoarseReset;
       coarse_pending_q <= 1'b0;
     end else begin
       integrator_q     <= integrator_d;
+      residue_q        <= residue_d;
       fine_q           <= fine_d;
       coarse_q         <= coarse_d;
       coarse_pending_q <= coarse_pending_d;

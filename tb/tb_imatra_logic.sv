@@ -11,6 +11,8 @@ module tb_imatra_logic;
   localparam int          ResetCount    = 0;
   localparam int          ResetKpGear   = 2;
   localparam int          ResetKiGear   = 2;
+  localparam int          ResetKpLock   = 107;
+  localparam int          ResetKiLock   = 31;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -40,6 +42,13 @@ module tb_imatra_logic;
   always #RefHalfPeriod ref_clk = !ref_clk;
   assign #1300 word_clk = ref_clk;
 
+  // words of +1 and -1 in turn
+  logic alternate = 1'b0;
+
+  always @(posedge word_clk) begin
+    if (alternate) therm <= therm == 15'h00ff ? 15'h007f : 15'h00ff;
+  end
+
   // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
@@ -48,6 +57,19 @@ module tb_imatra_logic;
     @(negedge ref_clk);
     config_address = address;
     config_data    = 11'(data);
+  endtask
+
+  task automatic restart();
+    @(negedge ref_clk);
+    rst_n          = 1'b0;
+    config_address = '0;
+    config_data    = '0;
+    repeat (3) @(posedge ref_clk);
+    clear_monitor();
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    @(posedge ref_clk);
+    @(posedge ref_clk);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -114,23 +136,15 @@ module tb_imatra_logic;
                        input int expected_first_edge);
     int gear_length;
 
-    @(negedge ref_clk);
-    rst_n          = 1'b0;
-    config_address = '0;
-    config_data    = '0;
-    repeat (3) @(posedge ref_clk);
-    clear_monitor();
-    @(negedge ref_clk);
-    rst_n = 1'b1;
-
     // two synchroniser edges, then writes that each restart the hold
-    @(posedge ref_clk);
-    @(posedge ref_clk);
+    restart();
     #1;
     check({name, ": acquire_updates at reset"}, dut.u_config_regs.acquire_updates_o,
           ResetCount);
     check({name, ": kp gear select at reset"}, dut.u_config_regs.kp_gear_o, ResetKpGear);
     check({name, ": ki gear select at reset"}, dut.u_config_regs.ki_gear_o, ResetKiGear);
+    check({name, ": kp_lock at reset"}, dut.u_config_regs.kp_lock_o, ResetKpLock);
+    check({name, ": ki_lock at reset"}, dut.u_config_regs.ki_lock_o, ResetKiLock);
     write(3'd1, 256);
     write(3'd2, 512);
     write(3'd3, 128);
@@ -252,6 +266,61 @@ module tb_imatra_logic;
             expected_fine[0][k + (k >= 3 ? 1 : 0)]);
       check($sformatf("coarse write: coarse after update %0d", k + 1), coarse, k < 3 ? 20 : 19);
     end
+
+    // Lock gear after 64 words of +1 and -1 in turn, then words of +1. The
+    // tracking gear holds code 128 on pair sums of 0 at kp 0.5 and ki 0, and
+    // the lock gear carries a quarter code from kp_lock 64 on pairs of +1.
+    begin
+      static int lock_fine [8] = '{127, 128, 128, 128, 127, 128, 128, 128};
+
+      restart();
+      therm     = 15'h00ff;
+      alternate = 1'b1;
+      write(3'd1, 256);
+      write(3'd2, 0);
+      write(3'd3, 128);
+      write(3'd4, 20);
+      write(3'd6, 64);
+      write(3'd7, 0);
+      write(3'd0, 0);
+      @(posedge ref_clk);
+      #1;
+      check("kp_lock written", dut.u_config_regs.kp_lock_o, 64);
+      check("ki_lock written", dut.u_config_regs.ki_lock_o, 0);
+      for (int k = 1; k <= 40; k++) begin
+        @(posedge word_valid);
+        @(posedge ref_clk);
+        #1;
+        if (k >= 31 && k <= 32) begin
+          check($sformatf("lock after update %0d", k), dut.lock, k == 32);
+        end
+        if (k == 32) begin
+          alternate = 1'b0;
+          therm     = 15'h00ff;
+        end
+        check($sformatf("lock gear: fine after update %0d", k), fine,
+              k <= 32 ? 128 : lock_fine[k - 33]);
+      end
+      check("no lol in the lock gear", dut.lol, 0);
+      therm = 15'h03ff;
+    end
+
+    // loss of lock on the fine code at its rail
+    restart();
+    therm = 15'h00ff;
+    write(3'd1, 256);
+    write(3'd2, 0);
+    write(3'd3, 1);
+    write(3'd0, 0);
+    @(posedge word_valid);
+    @(posedge ref_clk);
+    #1;
+    check("fine at the rail after the first update", fine, 0);
+    check("no lol on the update edge", dut.lol, 0);
+    @(posedge ref_clk);
+    #1;
+    check("lol one cycle after the update", dut.lol, 1);
+    therm = 15'h03ff;
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

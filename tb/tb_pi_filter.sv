@@ -18,12 +18,16 @@ module tb_pi_filter;
   logic              coarse_write = 1'b0;
   logic              acquire = 1'b1;
   logic              gear = 1'b0;
+  logic              lock = 1'b1;
+  logic              lock_setting = 1'b0;
   logic        [1:0] kp_gear = 2'd3;
   logic        [1:0] ki_gear = 2'd3;
   logic              direct = 1'b0;
   logic signed [5:0] direct_sum = '0;
   logic        [9:0] kp = '0;
   logic        [9:0] ki = '0;
+  logic        [9:0] kp_lock = 10'd1023;
+  logic        [9:0] ki_lock = 10'd1023;
   logic        [7:0] preset_fine = '0;
   logic        [5:0] preset_coarse = '0;
   logic signed [4:0] word;
@@ -53,11 +57,14 @@ module tb_pi_filter;
     .update_i        (update),
     .coarse_write_i  (coarse_write),
     .acquire_i       (acquire),
+    .lock_i          (lock),
     .kp_gear_i       (kp_gear),
     .ki_gear_i       (ki_gear),
     .pair_sum_i      (filter_sum),
     .kp_i            (kp),
     .ki_i            (ki),
+    .kp_lock_i       (kp_lock),
+    .ki_lock_i       (ki_lock),
     .preset_fine_i   (preset_fine),
     .preset_coarse_i (preset_coarse),
     .fine_o          (fine),
@@ -79,21 +86,23 @@ module tb_pi_filter;
     return 15'((32'd1 << ((word_value + 15) / 2)) - 1);
   endfunction
 
-  // The gear input holds its setting only while the update is enabled and
-  // the opposite value otherwise, so a filter that took it at any other edge
-  // fails.
+  // The gear and lock inputs hold their settings only while the update is
+  // enabled and the opposite values otherwise, so a filter that took them at
+  // any other edge fails.
   task automatic cycle(input logic [14:0] pattern, input logic capture, input logic enable);
     @(negedge clk);
     therm         = pattern;
     capture_first = capture;
     update        = 1'b0;
     acquire       = !gear;
+    lock          = !lock_setting;
     load          = 1'b0;
     @(posedge clk);
     #1;
     capture_first = 1'b0;
     update        = enable;
     acquire       = enable ? gear : !gear;
+    lock          = enable ? lock_setting : !lock_setting;
   endtask
 
   // The two words enter as the decoder sees them, one REF cycle apart, and
@@ -105,6 +114,7 @@ module tb_pi_filter;
     #1;
     update  = 1'b0;
     acquire = !gear;
+    lock    = !lock_setting;
   endtask
 
   task automatic run_sum(input int value);
@@ -113,15 +123,18 @@ module tb_pi_filter;
     direct_sum = 6'(value);
     update     = 1'b0;
     acquire    = !gear;
+    lock       = !lock_setting;
     load       = 1'b0;
     @(posedge clk);
     #1;
     update  = 1'b1;
     acquire = gear;
+    lock    = lock_setting;
     @(posedge clk);
     #1;
     update  = 1'b0;
     acquire = !gear;
+    lock    = !lock_setting;
     direct  = 1'b0;
   endtask
 
@@ -138,6 +151,7 @@ module tb_pi_filter;
     if (on_update) begin
       update  = 1'b0;
       acquire = !gear;
+      lock    = !lock_setting;
     end
   endtask
 
@@ -169,6 +183,7 @@ module tb_pi_filter;
     int    first, second, expected;
     int    fine_code, coarse_code, kp_value, ki_value;
     int    gear_value, kp_gear_value, ki_gear_value;
+    int    lock_value, kp_lock_value, ki_lock_value;
     int    sum_value;
     string line;
     string kind;
@@ -203,20 +218,28 @@ module tb_pi_filter;
           gear    = gear_value[0];
           kp_gear = kp_gear_value[1:0];
           ki_gear = ki_gear_value[1:0];
+        end else if (kind == "lock" &&
+                     $sscanf(line, "%s %d %d %d", kind, lock_value, kp_lock_value,
+                             ki_lock_value) == 4 &&
+                     lock_value >= 0 && lock_value <= 1 && kp_lock_value >= 0 &&
+                     kp_lock_value <= 1023 && ki_lock_value >= 0 && ki_lock_value <= 1023) begin
+          lock_setting = lock_value[0];
+          kp_lock      = 10'(kp_lock_value);
+          ki_lock      = 10'(ki_lock_value);
         end else if (kind == "pair" &&
                      $sscanf(line, "%s %d %d %d", kind, first, second, expected) == 4) begin
           run_pair(first, second);
           check($sformatf("line %0d pair sum %0d%+0d", count, first, second), pair_sum,
                 first + second);
-          check($sformatf("line %0d fine after %0d%+0d in gear %0d %0d %0d", count, first,
-                          second, gear, kp_gear, ki_gear), fine, expected);
+          check($sformatf("line %0d fine after %0d%+0d in gear %0d %0d %0d, lock %0d", count,
+                          first, second, gear, kp_gear, ki_gear, lock_setting), fine, expected);
           check($sformatf("line %0d coarse held", count), coarse, coarse_code);
         end else if (kind == "sum" &&
                      $sscanf(line, "%s %d %d", kind, sum_value, expected) == 3 &&
                      sum_value >= -32 && sum_value <= 31) begin
           run_sum(sum_value);
-          check($sformatf("line %0d fine after sum %0d in gear %0d %0d %0d", count, sum_value,
-                          gear, kp_gear, ki_gear), fine, expected);
+          check($sformatf("line %0d fine after sum %0d in gear %0d %0d %0d, lock %0d", count,
+                          sum_value, gear, kp_gear, ki_gear, lock_setting), fine, expected);
           check($sformatf("line %0d coarse held", count), coarse, coarse_code);
         end else begin
           failed++;
@@ -294,13 +317,15 @@ module tb_pi_filter;
       gear = 1'b0;
     end
 
-    // no update without the enable, in either gear
-    for (int setting = 0; setting < 2; setting++) begin
-      gear = setting[0];
+    // no update without the enable, in every gear
+    for (int setting = 0; setting < 3; setting++) begin
+      gear         = (setting == 1);
+      lock_setting = (setting == 2);
       load_preset(128, 32, 1023, 1023);
       cycle(thermometer_of(15), 1'b1, 1'b0);
       cycle(thermometer_of(15), 1'b0, 1'b0);
-      check($sformatf("fine held between updates, gear input %0d", !gear), fine, 128);
+      check($sformatf("fine held between updates, gear input %0d, lock input %0d", !gear,
+                      !lock_setting), fine, 128);
     end
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -32,17 +32,27 @@ module tb_reset;
   always #RefHalfPeriod ref_clk = !ref_clk;
   assign #1300 word_clk = ref_clk;
 
+  // words of +1 and -1 in turn
+  logic alternate = 1'b0;
+
+  always @(posedge word_clk) begin
+    if (alternate) therm <= therm == 15'h00ff ? 15'h007f : 15'h00ff;
+  end
+
   // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
 
+  // The lock detector's flags are not on dout yet, so they are read inside
+  // the top.
   task automatic check_known(input string what);
-    if (!$isunknown(dout)) begin
+    if (!$isunknown({dout, dut.lock, dut.lol})) begin
       passed++;
     end else begin
       failed++;
       unknown++;
-      $display("FAIL %s: dout = %b at %0t ps", what, dout, $time);
+      $display("FAIL %s: dout = %b, lock = %b, lol = %b at %0t ps", what, dout, dut.lock,
+               dut.lol, $time);
     end
   endtask
 
@@ -75,6 +85,8 @@ module tb_reset;
     check("coarse in reset", dout[5:0], 32);
     check("strobe in reset", dout[19], 0);
     check("gear in reset", dout[20], 0);
+    check("lock in reset", dut.lock, 0);
+    check("lol in reset", dut.lol, 0);
 
     // release, hold and tracking with random inputs
     @(negedge ref_clk);
@@ -90,6 +102,8 @@ module tb_reset;
     check("fine after asynchronous reset", dout[13:6], 128);
     check("coarse after asynchronous reset", dout[5:0], 32);
     check("gear after asynchronous reset", dout[20], 0);
+    check("lock after asynchronous reset", dut.lock, 0);
+    check("lol after asynchronous reset", dut.lol, 0);
     run_checked(3, "in second reset", 1'b1);
 
     @(negedge ref_clk);
@@ -121,6 +135,22 @@ module tb_reset;
     check("gear after assertion in the gear", dout[20], 0);
     check("fine after assertion in the gear", dout[13:6], 128);
     run_checked(3, "in third reset", 1'b0);
+
+    // asynchronous assertion in the lock gear, words of +1 and -1
+    @(negedge ref_clk);
+    rst_n     = 1'b1;
+    therm     = 15'h00ff;
+    alternate = 1'b1;
+    run_checked(90, "tracking into the lock gear", 1'b0);
+    check("lock before the fourth assertion", dut.lock, 1);
+    #700;
+    rst_n = 1'b0;
+    #10;
+    alternate = 1'b0;
+    check_known("just after assertion in the lock gear");
+    check("lock after assertion in the lock gear", dut.lock, 0);
+    check("fine after assertion in the lock gear", dout[13:6], 128);
+    run_checked(3, "in fourth reset", 1'b0);
 
     $display("reset_unknown = %0d", unknown);
     $display("%0d passed, %0d failed", passed, failed);

@@ -25,8 +25,31 @@ returning to +-3.
 Fix
 ---
 
-None yet; the row stays pending (attempt 1). The wake gear must hand its
-settled proportional correction to the integrator before tracking, as the
-plan's review asks (SR-1). One form of that hand-over was tried in the model
-and relocked later, so it was taken out. The hand-over is sized in the model
-together with the sequencer's wake, which the logic does not have yet.
+Attempt 2 let the integrator run in the wake gear, with the model's lock
+gear and balanced lock detector in place, to see whether the 1 MHz can be
+taken up while the phase error comes in. Each variant ran the whole sweep of
+start phases and frequency errors on the model bench's block figures of each
+corner (schematic, seed 1), with a scratch copy of the wake gear. The worst
+relock counts are listed below.
+
+========================================  =======  =======  =======
+Wake gear                                 typ      slow     fast
+========================================  =======  =======  =======
+3 kp, integrator frozen (the plan's)      182      174      168
+3 kp and 9 ki, ends at |w| <= 3           254      411      266
+4 kp and 16 ki, ends at |w| <= 3          271      416      286
+2 kp and 4 ki, ends at |w| <= 3           412      408      405
+3 kp and 9 ki for 40 words                236      252      240
+4 kp and 16 ki for 40 words               212      246      248
+4 kp and 16 ki for 24 words               244      298      273
+========================================  =======  =======  =======
+
+Every variant with the integrator running relocks later than the frozen one.
+Four or five cases at 2 kp, and up to three at 3 and 4 kp ending at
+|w| <= 3, did not relock within the 400-cycle run, and the counts above are
+of the cases that did. A start up to 260 ps off, about 20 steps, saturates
+the TDC for the first words, and an integrator that runs then takes up codes
+for the phase error that the tracking gear must pay back. The row stays
+missed (attempt 2). The hand-over of the settled proportional correction to
+the integrator at the end of a frozen wake gear (SR-1) remains the fix to
+size, together with the sequencer's wake, which the logic does not have yet.

@@ -6,13 +6,14 @@
 
 module tb_model_latency;
 
-  localparam int unsigned Period     = 4167;
-  localparam int unsigned Conversions = 64;
+  localparam int unsigned Period         = 4167;
+  localparam int unsigned MaxConversions = 256;
 
   logic [31:0] din = '0;
   logic [20:0] dout;
-  logic [14:0] therm_words [Conversions];
+  logic [14:0] therm_words [MaxConversions];
   string       words_path;
+  int          conversions = 64;
   int          edge_count = 0;
 
   imatra_logic u_logic (
@@ -42,7 +43,7 @@ module tb_model_latency;
   int conversion = 0;
 
   always @(posedge din[0]) begin
-    conversion = edge_count < Conversions ? edge_count : Conversions - 1;
+    conversion = edge_count < conversions ? edge_count : conversions - 1;
     #3000 din[17:3] = therm_words[conversion];
   end
 
@@ -56,8 +57,14 @@ module tb_model_latency;
     if (!$value$plusargs("words=%s", words_path)) begin
       $fatal(1, "no +words= file");
     end
-    $readmemh(words_path, therm_words);
+    void'($value$plusargs("conversions=%d", conversions));
+    if (conversions < 1 || conversions > MaxConversions) begin
+      $fatal(1, "conversions %0d outside 1 to %0d", conversions, MaxConversions);
+    end
+    $readmemh(words_path, therm_words, 0, conversions - 1);
     #(Period / 2) din[1] = 1'b1;
+    #((conversions + 2) * Period - Period / 2);
+    $finish;
   end
 
   // A coarse write in tracking, taken at edge coarse_edge, steps the code.
@@ -81,11 +88,6 @@ module tb_model_latency;
 
   always @(posedge din[0]) begin
     #300 $display("edge %0d fine %0d coarse %0d acquire %0d", edge_count - 1, dout[13:6], dout[5:0], dout[20]);
-  end
-
-  initial begin
-    #((Conversions + 2) * Period);
-    $finish;
   end
 
 endmodule

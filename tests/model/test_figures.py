@@ -112,6 +112,19 @@ class Calibration(unittest.TestCase):
         with self.assertRaises(figures.FiguresError):
             figures.calibrated_gains(100e3)
 
+    def test_lock_gains(self):
+        # 420 kHz / (2 x 251.1 kHz) = 0.83632 codes: x 512 / 4 = 107.05 and
+        # / 16 / 55 x 32768 = 31.14, so 107 and 31, the registers' reset values
+        self.assertEqual(figures.calibrated_lock_gains(251.1e3), (107, 31))
+        # 1.67264 codes: 214.1 and 62.28; 0.525 codes: 67.2 and 19.55
+        self.assertEqual(figures.calibrated_lock_gains(125.55e3), (214, 62))
+        self.assertEqual(figures.calibrated_lock_gains(400e3), (67, 20))
+        # 20 MHz a code leaves ki_lock at 0.39, rounded to 0; 10 kHz needs
+        # kp_lock 2688
+        for kdco in (20e6, 10e3):
+            with self.assertRaises(figures.FiguresError):
+                figures.calibrated_lock_gains(kdco)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -7,7 +7,7 @@ import unittest
 import numpy as np
 
 import support
-from model import loop, noise
+from model import loop, noise, relock
 
 STEP = 13.0e-12
 FREF = 240e6
@@ -70,6 +70,74 @@ class Repeatability(unittest.TestCase):
             noise.loop_noise(block, 1, 100, ["dco_tail"])
 
 
+class LockGearPolicies(unittest.TestCase):
+    # From 0.3 step late every word of the ideal loop is +-1. Word 63 is
+    # read at edge 65, where LOCK is set after that edge's update, so the
+    # first update in the lock gear is at edge 67.
+    def start(self, cycles, policy=None, reference=None):
+        return loop.run(support.ideal(), cycles, 428, 498, 128, 27, 0.3 * STEP, policy=policy,
+                        ref_modulation_s=reference)
+
+    def first_lock_update(self, run):
+        return int(np.flatnonzero(run["lock_gear"])[0])
+
+    def test_tracking(self):
+        run = self.start(120)
+        self.assertTrue(np.all(np.abs(run["words"][:64]) == 1))
+        self.assertFalse(run["lock"][64])
+        self.assertTrue(run["lock"][65])
+        self.assertEqual(self.first_lock_update(run), 67)
+        self.assertTrue(np.all(run["lock_gear"][67::2]))
+
+    def test_count_restarts(self):
+        # REF 2.2 steps early at word 20 gives w = +5, so the count starts
+        # again at word 21 and word 84, read at edge 86, sets LOCK
+        reference = np.zeros(140)
+        reference[20] = -2.2 * STEP
+        run = self.start(140, reference=reference)
+        self.assertEqual(run["words"][20], 5)
+        self.assertEqual(self.first_lock_update(run), 87)
+
+    def test_acquisition_first(self):
+        # acquire 100: 100 updates in the acquisition gear at kp and ki, so
+        # update 100 at edge 203 is the first in the lock gear
+        run = self.start(220, policy=loop.AcquireSchedule(100))
+        self.assertTrue(run["lock"][65])
+        self.assertEqual(self.first_lock_update(run), 203)
+
+    def test_wake_window_masks(self):
+        # the wake gear ends after word 3, so the count starts at word 4 and
+        # word 67, read at edge 69, sets LOCK
+        run = self.start(120, policy=relock.WakeGear())
+        self.assertEqual(self.first_lock_update(run), 71)
+
+    def test_in_lock_and_masked(self):
+        # The first pair of +2 moves the code by 214 / 512 in the lock gear,
+        # to 127 without the rounding half, and by 1.67 in tracking, to 126.
+        run = self.start(20, policy=loop.InLock())
+        self.assertTrue(run["lock_gear"][3::2].all() and run["lock"].all())
+        self.assertEqual(list(run["fine"][3:6]), [128, 127, 127])
+        loop.check_lock_gear(run)
+        run = self.start(200, policy=loop.Tracking(masked=True))
+        self.assertFalse(run["lock_gear"].any() or run["lock"].any())
+        self.assertEqual(list(run["fine"][3:6]), [128, 126, 126])
+        with self.assertRaises(ValueError):
+            loop.check_lock_gear(run)
+
+    def test_loss_of_lock_in_lock_run(self):
+        # REF 20 steps early from word 10 saturates every word, so the
+        # eighth, read at edge 19, ends the lock gear from the update at 21
+        reference = np.zeros(40)
+        reference[10:] = -20 * STEP
+        run = self.start(40, policy=loop.InLock(), reference=reference)
+        self.assertTrue(run["lock"][18])
+        self.assertFalse(run["lock"][19])
+        self.assertTrue(run["lock_gear"][19])
+        self.assertFalse(run["lock_gear"][21])
+        with self.assertRaisesRegex(ValueError, "REF edge 21"):
+            loop.check_lock_gear(run)
+
+
 class LimitCycle(unittest.TestCase):
     def test_noise_free_limit_cycle(self):
         # Hand result: kp 512 and ki 0 make the fine code 128 minus the pair
@@ -79,10 +147,11 @@ class LimitCycle(unittest.TestCase):
         # 6 < H < 8: H = 7, a period of 14 words, three pairs of each sign and
         # one mixed pair each half. The lag then spans 6 cycles at 2g each
         # way, 12 g peak to peak, its centre within 2 g of the threshold.
+        # The detector's mask holds the loop in the tracking gear.
         g = 0.1
         block = support.ideal(kdco_hz=kdco_for(g), step_s=STEP)
         for start in (0.05, 0.37, -0.6, 3.3):
-            run = loop.run(block, 700, 512, 0, 128, 27, start * STEP)
+            run = loop.run(block, 700, 512, 0, 128, 27, start * STEP, policy=loop.Tracking(masked=True))
             words = list(run["words"][-140:])
             self.assertEqual(set(words), {-1, 1})
             self.assertEqual(words[14:], words[:-14], start)

@@ -68,6 +68,30 @@ class Transfers(unittest.TestCase):
                                delta=0.5)
 
 
+    def test_linear_lock_gear(self):
+        # kp_lock 107 is a quarter of 428: fc = 1.333 MHz / 4 = 0.3327 MHz and
+        # a margin of 90 - 360 fc tau = 88.2 deg. ki_lock 31 puts the zero at
+        # 31 / 107 / 64 x 120 MHz / 2 pi = 0.0865 MHz, so |G| = 1 at
+        # f^2 = (fc^2 + sqrt(fc^4 + 4 fc^2 fz^2)) / 2, f = 0.3431 MHz, and the
+        # margin is 90 - atan(fz / f) - 360 f tau = 74.0 deg.
+        block = support.ideal(kdco_hz=251.1e3, step_s=13.08e-12, code_delay_s=0.25e-9)
+        fc = 107 / 428 * 420e3 / (math.pi * 13.08e-12 * F0)
+        tau = 3.5 / FREF + 0.25e-9
+        targets = np.geomspace(0.2e6, 0.6e6, 6)
+        tones, _, open_loop = bandwidth.sweep(block, 428, 498, 0.1, quantised=False,
+                                              frequencies_hz=targets, lock_gains=(107, 0))
+        crossing, margin = measure.crossover(tones, open_loop)
+        self.assertAlmostEqual(crossing / fc, 1.0, delta=0.01)
+        self.assertAlmostEqual(margin, 90 - 360 * fc * tau, delta=0.5)
+        fz = 31 / 107 / 64 * 120e6 / (2 * math.pi)
+        hand = math.sqrt((fc ** 2 + math.sqrt(fc ** 4 + 4 * fc ** 2 * fz ** 2)) / 2)
+        tones, _, open_loop = bandwidth.sweep(block, 428, 498, 0.1, quantised=False,
+                                              frequencies_hz=targets, lock_gains=(107, 31))
+        crossing, margin = measure.crossover(tones, open_loop)
+        self.assertAlmostEqual(crossing / hand, 1.0, delta=0.01)
+        self.assertAlmostEqual(margin, 90 - math.degrees(math.atan(fz / hand)) - 360 * hand * tau, delta=0.5)
+
+
 class Jitter(unittest.TestCase):
     def test_white_time_error(self):
         # white, 1 ps rms at 240 MHz: 2 sigma^2 / fs flat, so 10 kHz to 100 MHz

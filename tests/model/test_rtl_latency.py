@@ -8,7 +8,7 @@ import tempfile
 import unittest
 
 import support
-from model import step
+from model import lock_detect, loop, step
 
 FIRST_CONVERSION = 10
 
@@ -26,7 +26,8 @@ def logic_codes(words, coarse_edge=0, coarse_code=0):
         if build.returncode != 0:
             raise RuntimeError(build.stderr)
         run = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), f"+words={folder / 'words.hex'}",
-                              f"+coarse_edge={coarse_edge}", f"+coarse_code={coarse_code}"],
+                              f"+conversions={len(words)}", f"+coarse_edge={coarse_edge}",
+                              f"+coarse_code={coarse_code}"],
                              capture_output=True, text=True)
         if run.returncode != 0:
             raise RuntimeError(run.stderr)
@@ -60,6 +61,24 @@ class Latency(unittest.TestCase):
             codes = logic_codes([-1] * FIRST_CONVERSION + result["words"] + [-1] * 4,
                                 FIRST_CONVERSION + word + 1, 28)
             self.compare(result, codes)
+
+    def test_lock_gear(self):
+        # From 0.3 step late every word is +-1 and the first 64 sum to +2, so
+        # the 64th sets LOCK and the lock gear, at the logic's reset gains 107
+        # and 31, takes over from the next update. The codes must follow the
+        # logic on both sides.
+        result = step.step_response(support.typical(), 0.3, 120, 264, 428, 498, 126, 27)
+        self.assertEqual((result["summary"]["kp_lock"], result["summary"]["ki_lock"]), (107, 31))
+        self.assertTrue(all(abs(word) == 1 for word in result["words"][:64]))
+        self.assertLessEqual(abs(sum(result["words"][:64])), lock_detect.LOCK_SUM_MAX)
+        codes = logic_codes([-1] * FIRST_CONVERSION + result["words"] + [-1] * 4)
+        self.compare(result, codes)
+        # held in tracking, the model's codes part from these after LOCK
+        block = support.typical()
+        tracking = loop.run(block, 120, 428, 498, 126, 27, 0.3 * block["step_s"],
+                            policy=loop.AcquireSchedule(264, masked=True))
+        self.assertEqual(result["fine"][:68], list(tracking["fine"][:68]))
+        self.assertNotEqual(result["fine"][68:], list(tracking["fine"][68:]))
 
 
 if __name__ == "__main__":
