@@ -281,8 +281,9 @@ stands in the pending list.
 =======================================
 
 The cases below were found while the plan's fixes were built. The first changes the plan's
-acquisition gear, the second the start of every run and the wake, and the third and fourth add a
-lock gear to the filter, so they are kept here with the others.
+acquisition gear, the second the start of every run and the wake, the third and fourth add a lock
+gear to the filter, and the fifth adds a settling gear to the wake, so they are kept here with the
+others.
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +336,14 @@ lock gear to the filter, so they are kept here with the others.
        again.
      - model bench (relock at every corner), tb_lock_detect and the model's detector tests, the
        note on the lock gear and relock.
+   * - LS-5
+     - Every corner, model relock sweep, start up to 260 ps off with 1 MHz. The planned wake gear
+       freezes the integrator, so the tracking integrator takes up the 4 codes of 1 MHz at 0.03 to
+       0.06 codes an update and relock takes 168 to 182 cycles against 64. An integrator that runs
+       in the wake gear from the start takes up codes for the start phase and relocks later still.
+     - high
+     - After the frozen wake gear a settling gear of 2 kp and 4 ki for exactly 32 updates, which
+       starts with the phase inside the TDC's range; the lock gear can follow only after it.
+     - model bench (relock at every corner: 41 and 42 cycles on the model bench's block figures),
+       the model's gear tests, the note on relock with a frequency error. The sequencer does not
+       build the wake yet (pending as case-wake-drift).

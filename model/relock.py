@@ -16,6 +16,9 @@ RETRY_EDGES = 1             # divider held one cycle before the second release
 WAKE_KP_SCALE = 3
 WAKE_EXIT_WORDS = 4
 WAKE_EXIT_LIMIT = 3
+SETTLE_KP_SCALE = 2
+SETTLE_KI_SCALE = 4
+SETTLE_UPDATES = 32
 LOCK_WORDS = 4
 RUN_CYCLES = 400
 
@@ -25,23 +28,35 @@ FREQUENCY_ERRORS_HZ = (-1e6, 0.0, 1e6)
 
 class WakeGear(loop.Tracking):
     """Kp x3 (or x4) with the integrator frozen until |w| <= 3 for 4 words as
-    the logic reads them, then tracking, and the lock gear after LOCK. The
-    wake window holds the lock detector's mask, so its count starts with the
-    first word after the wake gear."""
+    the logic reads them, then the settling gear (2 kp, 4 ki) for 32 updates,
+    then tracking, and the lock gear after LOCK. The wake window holds the
+    lock detector's mask, so its count starts with the first word of the
+    settling gear, and the settling gear takes precedence over the lock gear
+    as the acquisition gear does in the logic."""
 
     def __init__(self, kp_scale=WAKE_KP_SCALE):
         super().__init__()
         self.kp_scale = kp_scale
         self.run_length = 0
         self.active = True
+        self.settle_start = None
+
+    def settling(self, update_index):
+        if self.active:
+            return False
+        if self.settle_start is None:
+            self.settle_start = update_index
+        return update_index - self.settle_start < SETTLE_UPDATES
 
     def scales(self, update_index):
         if self.active:
             return self.kp_scale, 1, True
+        if self.settling(update_index):
+            return SETTLE_KP_SCALE, SETTLE_KI_SCALE, False
         return 1, 1, False
 
     def lock_gear(self, update_index):
-        return self.detector.lock and not self.active
+        return self.detector.lock and not self.active and not self.settling(update_index)
 
     def observe(self, word, fine=None):
         self.detector.clock(word, fine, mask=self.active)

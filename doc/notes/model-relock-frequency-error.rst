@@ -1,6 +1,6 @@
-==============================================
-Model: relock misses 64 cycles with 1 MHz off
-==============================================
+==================================================
+Model: relock with 1 MHz off needs a settling gear
+==================================================
 
 Observation
 -----------
@@ -50,6 +50,33 @@ Four or five cases at 2 kp, and up to three at 3 and 4 kp ending at
 of the cases that did. A start up to 260 ps off, about 20 steps, saturates
 the TDC for the first words, and an integrator that runs then takes up codes
 for the phase error that the tracking gear must pay back. The row stays
-missed (attempt 2). The hand-over of the settled proportional correction to
-the integrator at the end of a frozen wake gear (SR-1) remains the fix to
-size, together with the sequencer's wake, which the logic does not have yet.
+missed (attempt 2).
+
+Attempt 3 keeps the frozen wake gear for the phase and adds a settling gear
+after it. Once the words have stayed within +-3 for four words, the filter
+runs at 2 kp and 4 ki for exactly 32 updates and then tracks, and the lock
+gear can follow only after the settling gear, as the acquisition gear takes
+precedence in the logic. The settling gear starts with the phase error
+already inside the TDC's range, so its integrator takes up the frequency
+error and not the start phase. The sweep on the same block figures gave the
+worst relock counts below, of the cases that relocked within the run.
+
+=======================================  =======  =======  =======
+Settling gear after the frozen wake      typ      slow     fast
+=======================================  =======  =======  =======
+2 kp and 4 ki for 20 updates             396 (1)  113      108
+2 kp and 4 ki for 24 to 48 updates       41       42       42
+3 kp and 9 ki for 24 updates             41 (1)   416      399
+4 kp and 16 ki for 24 updates            41       42       42
+=======================================  =======  =======  =======
+
+A count in parentheses is the number of cases that had not relocked after
+400 cycles. A gear shorter than 24 updates ends before the integrator has
+taken up the 1 MHz, and the lock gear then holds the rest with words of +1
+or -1 of one sign until a word of 3 comes late in the run. The model's wake
+takes 2 kp and 4 ki for 32 updates, in the middle of the plateau. The model
+on the same block figures then reads 41, 42 and 42 cycles at typ, slow and
+fast (worst case 260 ps off with 1 MHz), 38 or 39 cycles without a frequency
+error, and 34 or 35 cycles with a wake gear of 4 kp. The figure is the
+model's, with the wake sequence that the sequencer must build; the logic has
+no standby or wake yet.

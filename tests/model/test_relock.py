@@ -44,5 +44,41 @@ class Wake(unittest.TestCase):
         self.assertEqual(unlocked, [])
 
 
+class Gears(unittest.TestCase):
+    def test_wake_then_settling_then_tracking(self):
+        # frozen 3 kp until four words within +-3, then 2 kp and 4 ki for
+        # exactly 32 updates, then tracking
+        gear = relock.WakeGear()
+        self.assertEqual(gear.scales(0), (3, 1, True))
+        for word in (15, 5, 3, -3, 1):
+            gear.observe(word)
+        self.assertEqual(gear.scales(1), (3, 1, True))
+        gear.observe(-1)
+        for update in range(2, 34):
+            self.assertEqual(gear.scales(update), (2, 4, False), update)
+        self.assertEqual(gear.scales(34), (1, 1, False))
+        self.assertEqual(gear.scales(35), (1, 1, False))
+
+    def test_settling_gear_before_lock_gear(self):
+        # a detector that reports LOCK leaves the settling gear in place
+        gear = relock.WakeGear()
+        for word in (1, -1, 1, -1):
+            gear.observe(word)
+        gear.scales(0)
+        gear.detector.lock = True
+        self.assertFalse(gear.lock_gear(0))
+        self.assertFalse(gear.lock_gear(31))
+        self.assertTrue(gear.lock_gear(32))
+
+    def test_sweep_within_the_row(self):
+        # with 1 MHz off and a start 260 ps late, about 20 steps, the
+        # settling gear takes up the error well inside 64 cycles
+        block = support.typical()
+        count, words, _ = relock.wake(block, 428, 498, 260e-12, -1e6)
+        self.assertIsNotNone(count)
+        self.assertLessEqual(count, 64)
+        self.assertGreaterEqual(count, 20)
+
+
 if __name__ == "__main__":
     unittest.main()
