@@ -94,7 +94,8 @@ LOCK_FREQ_RUN := build/loop/behavioural/freq_transistors
 lock-freq: all
 	tclsh bench/loop/behavioural/loop_behavioural.tcl -real bias,replica,tdc,dco,divider,cml_buf \
 	  -run freq -name freq_transistors
-	python3 bench/loop/plot_lock.py $(LOCK_FREQ_RUN) --out doc/plots/lock_freq_typical.png
+	python3 bench/loop/plot_lock.py $(LOCK_FREQ_RUN) --out doc/plots/lock_freq_typical.png \
+	  --title "Whole transistor loop, typical corner, coarse frequency step"
 
 # DCO tuning sweep at the typical corner, with its plot (about 15 minutes)
 tuning: netlist

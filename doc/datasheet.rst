@@ -86,11 +86,13 @@ with its cause and fix.
 =========
 
 The figures below come from the sign-off benches in the whole sign-off run
-of ``.ci/run`` of 21 December on a clean clone (schematic, kit models of the
-corner: typ is tt, 1.20 V, 27 C; slow is ss, 1.14 V, 120 C; fast is ff,
-1.26 V, -20 C). TDC figures are the worst of 236, 240 and 244 MHz at the
-corner, and the DNL is the worst of ten mismatch samples at typical. A row that is not met
-stands in ``signoff/pending`` with its reason.
+of ``.ci/run`` of 22 December (commit c50b6cc) on a clean clone (schematic,
+kit models of the corner: typ is tt, 1.20 V, 27 C; slow is ss, 1.14 V, 120
+C; fast is ff, 1.26 V, -20 C). TDC figures are the worst of 236, 240 and 244
+MHz at the corner, and the DNL is the worst of ten mismatch samples at
+typical. A row that is not met stands in ``signoff/pending`` with its
+reason. That run ended SIGNOFF FAIL on its planted model fault, which was
+then taken out of the configuration (section 7).
 
 ==================  =================  ==========  ==========  ==========  =========
 Row                 Limit              typ         slow        fast        State
@@ -114,10 +116,10 @@ lock_settle         at most 1 LSB      1.0         1.0         1.0         met
 lock_settle_start   at least 3 LSB     4.0         4.0         4.0         met
 lock_count          exactly 32         32          32          32          met
 lock_sign           +1                 +1          +1          +1          met
-bandwidth           1.5 to 2.5 MHz     11.47       10.32       8.76        pending
-phase_margin        at least 50 deg    50.3        53.6        47.2        pending
-jitter              at most 1.5 ps     n/a         0.547       n/a         met
-relock              at most 64 cycles  182         174         168         pending
+bandwidth           1.5 to 2.5 MHz     2.110       1.802       2.147       met
+phase_margin        at least 50 deg    76.3        77.4        76.7        met
+jitter              at most 1.5 ps     n/a         0.254       n/a         met
+relock              at most 64 cycles  41          42          42          met
 spur_ref            at most -40 dBc    -111.2      -114.3      -94.9       met
 spur_half_ref       at most -40 dBc    -111.6      -120.9      -135.4      met
 ==================  =================  ==========  ==========  ==========  =========
@@ -132,25 +134,28 @@ started in lock. The bandwidth, phase margin, jitter, relock and spur rows
 come from the phase-domain model (``model/``), run by the model bench on
 block figures that the same bench measures at the corner (schematic). The
 frequency-step rows (lock_typical_freq, lock_typical_freq_start and
-agree_freq_step) have no figure: their run needs about two hours and stays
-outside CI (section 6).
+agree_freq_step) have no figure in CI. Their run took 135 minutes and stays
+outside it, and it meets all three (section 6).
 
 In lock the mid-rise TDC reads only +1 and -1 and acts as a bang-bang
-detector, so the model's bandwidth, read from a REF modulation of 0.1 step
-with the quantisers and the device noise active, is 4 to 6 times the linear
-loop's 1.93 MHz, and the phase margin at the fast corner falls to 47 deg.
-The same loop with the quantisers removed gives 1.93 MHz and 68 deg at the
-typical corner. Relock from standby follows the planned wake sequence in the
-model, because the logic has no standby yet, and takes up to 182 cycles with
-a 1 MHz error at wake. These three rows stand in the pending list (notes on
-the model's bandwidth in lock, and the model's document).
+detector whose gain is set by the rms lag at its input. The bandwidth rows
+are therefore read in the filter's lock gear, which the logic enters on
+LOCK, from a REF modulation of 0.1 step with the quantisers and the device
+noise active. The tracking gear in lock reads 11.5, 10.3 and 8.8 MHz with
+47.5 deg of margin at fast, and the lock gear at a quarter of kp and a
+sixteenth of ki, with the fine code's fraction carried from update to
+update, brings the bandwidth to about 2 MHz at every corner (note on the
+model's bandwidth in lock). Relock from standby follows the planned wake
+sequence in the model, because the logic has no standby yet: a frozen wake
+gear at 3 kp until the phase is inside the TDC's range, then a settling gear
+of 2 kp and 4 ki for 32 updates (note on relock with a frequency error).
 
 The model bench measures the blocks below at each corner and writes them in
 the model's input format. Phase noise is the sum of each source's own
 1/f^2 level at 1 MHz from the impulse sensitivity function (kicks of 5 fC in
 one transient) and ``.noise`` at bias points of the cycle. Jitter is the
-rms of the model's output phase from 10 kHz to 100 MHz in a seeded run with
-every noise source on and the quantisers in the loop.
+rms of the model's output phase from 10 kHz to 100 MHz in a seeded run in
+the lock gear with every noise source on and the quantisers in the loop.
 
 =========================  ==========  ==========  ==========
 Block figure (schematic)   typ         slow        fast
@@ -164,7 +169,7 @@ TDC step                   13.08 ps    12.99 ps    13.11 ps
 TDC jitter                 752 fs      738 fs      758 fs
 divider jitter             293 fs      692 fs      157 fs
 REF buffer jitter          47 fs       95 fs       26 fs
-jitter (model)             0.567 ps    0.547 ps    0.501 ps
+jitter (model)             0.225 ps    0.254 ps    0.216 ps
 =========================  ==========  ==========  ==========
 
 The settling run and the ten-cycle run give the figures below. The settling
@@ -357,6 +362,30 @@ and of the sum of ``|w|`` over the words before the later settling word) is
 0.0 % in the sign-off run's loop_phase: both sums over the first 14 words
 come to 76 although the two sequences differ word by word.
 
+The frequency-step run of the whole transistor loop ran once outside CI
+(``make lock-freq``, typical corner, schematic), because it needs 110 words
+and took 135 minutes. It starts in lock 0.5 step late and steps the coarse
+code by -1 at the update that takes word 1, -21.81 MHz or 2840 ppm in its
+tank timing pass. The acquisition gear of 4 kp and 16 ki holds for 39
+updates, and the last 32 words are judged in the tracking gear. The words
+peaked at -13 (7.0 LSB), settled to +-1 by word 51 and stayed there, and
+the model under the same schedule peaked at -13 and settled by word 52.
+The three frequency-step rows are met by this run but have no figure in CI,
+so they stay in the pending list (note on the frequency-step run's budget).
+
+.. image:: plots/lock_freq_typical.png
+
+==========================  ==========  ====================================
+Figure (make lock-freq)     Value       Row
+==========================  ==========  ====================================
+error_lsb                   1.0         lock_typical_freq, at most 1 LSB
+start_offset_ppm            2840        lock_typical_freq_start, at least 300
+agree_pct                   3.75        agree_freq_step, at most 20 %
+peak_error_lsb              7.0
+settle_words                51          model 52
+bubbles                     0
+==========================  ==========  ====================================
+
 The settling runs at each corner are drawn below from the sign-off runs of
 the settle bench (``bench/loop/plot_lock.py``). Each starts at +7 and settles
 by word 15 or 16, with the coarse code unchanged.
@@ -405,9 +434,10 @@ settle             636 to 669 s           fit 115 to 131 s, lock pass 494 to 520
                                           sign-off run
 lock10             806 to 907 s           alignment and 76 ns of lock pass at 8.8
                                           to 9.9 s per ns, in the sign-off run
-loop_freq          about 2 h              not in the sign-off run: 110 words after
-                                          the coarse step, about 505 ns at 14 to
-                                          15 s per ns (make lock-freq)
+loop_freq          8116 s                 not in the sign-off run: tank timing
+                                          438 s, alignment 276 s, lock pass 7402 s
+                                          (500.9 ns, 14.8 s per ns, shared
+                                          machine), make lock-freq
 tuning             10 min                 16 points at the typical corner
 =================  =====================  ===========================================
 
@@ -424,8 +454,8 @@ The model and settle benches keep their budgets of 15 and 20 minutes in the
 sign-off run. The lock10 bench takes 13 to 15 minutes against its 12,
 because 34 of its 76 simulated ns come before the first word: the logic's
 reset synchroniser, four register writes and the four-edge hold before
-tracking. The frequency-step run of the whole transistor loop needs about
-two hours, because a one-code coarse step settles only by word 52 of the
+tracking. The frequency-step run of the whole transistor loop took 135
+minutes, because a one-code coarse step settles only by word 52 of the
 model's run in the strongest gear, and it stays outside CI (note on the
 frequency-step run's budget).
 
@@ -437,6 +467,35 @@ first, so the loop run began about 21 minutes into the rows and was the
 last to end (2554 s); the settle and lock10 runs ran beside it. The machine
 carried no other run, so the loop ran at 9.5 s per simulated ns against 14
 to 15 with other runs sharing; the run before it, with the same loop and
-another run on the machine for its first 50 minutes, took 94 minutes. That
-misses the specification's 30-minute aim and stays inside CI's 120-minute
-limit.
+another run on the machine for its first 50 minutes, took 94 minutes.
+
+The whole sign-off run of commit c50b6cc on 22 December, with the lock gear
+and a second planted fault, ran on a machine that was about 1.4 times
+slower a run, with the frequency-step run beside it for its first 39
+minutes. Its rows took 6220 s and ended OPEN with the figures of section 3,
+and its two faults took 1265 s after them, 126 minutes in all. The planted
+DCO fault was caught (dco_overlap at slow). The model fault was not counted
+as caught, because its rerun at fast stopped with "timestep too small", and
+the run ended SIGNOFF FAIL. That fault was taken out of the configuration
+afterwards (note on the planted model fault), and no whole run has been made
+since. The bench wall times of that run are listed below.
+
+=================  =====================  ===========================================
+Bench              Wall time of one run   Conditions (run of commit c50b6cc)
+=================  =====================  ===========================================
+dco                375 to 613 s           one corner, up to eight runs sharing
+tdc                884 to 985 s           one corner and REF
+tdc_dnl            633 to 751 s           one mismatch sample
+model              1377 to 1533 s         block measurements of one corner, then
+                                          the model in 28 to 35 s
+settle             1253 to 1349 s         fit 242 to 260 s, lock pass 960 to 1036 s
+lock10             1411 to 1600 s         lock pass 1112 to 1277 s
+loop_phase         4123 s                 alignment pass 399 s, lock pass 3724 s
+                                          (250.9 ns, 14.85 s per ns); started
+                                          36 minutes into the rows
+=================  =====================  ===========================================
+
+On that machine the loop bench came within 6 minutes of its 75-minute limit,
+and the model, settle and lock10 benches missed the plan's 15, 20 and 12
+minutes. Both whole runs miss the specification's 30-minute aim, and the
+second also missed CI's 120-minute limit with the model fault in it.

@@ -1,6 +1,6 @@
-=====================================================
-Planted model fault: the bandwidth row, not the jitter
-=====================================================
+==================================================
+Planted model fault: no slip is caught cleanly yet
+==================================================
 
 Observation
 -----------
@@ -121,8 +121,8 @@ turn the tail pushing into phase noise either. A slip in the REF entry
 changes only the load of the REF buffer's last stage, and the bench divides
 each buffer stage's input noise by the slew at that stage's input.
 
-Fix
----
+In the lock gear
+----------------
 
 The filter's lock gear (note on the model's bandwidth in lock) took the
 loop's bandwidth in lock at slow from 10.32 to 1.80 MHz and the jitter from
@@ -143,8 +143,22 @@ No slip found lifts the jitter above 1.5 ps, while the converter tail takes
 the bandwidth in lock below the specification's 1.5 MHz. In the lock gear
 the TDC acts as a bang-bang detector whose gain falls as the rms lag at its
 input rises, and the converter's slow edges raise the divider's edge jitter
-at the TDC about 3.6 times. That slip is planted as the model fault
-(``tests/faults/cml2cmos_tail_one_unit.patch``) and listed against the
-bandwidth row, which the model bench prints at every corner, so the fault
-reruns that bench at typ, slow and fast. The jitter row stays met with no
-fault aimed at it.
+at the TDC about 3.6 times.
+
+The converter tail slip (M1 of ``cml2cmos`` drawn with m=1 in place of m=5)
+was then planted against the bandwidth row, which the model bench prints at
+every corner, and ran in the whole sign-off run of ``.ci/run`` on a clean
+clone of commit c50b6cc. Its model bench reruns read 1.762 MHz at typ and
+0.755 MHz at slow, but at fast the bench's DCO deck, which carries the
+divider as its load, stopped with "timestep too small". signoff counts a
+row with a run that gave no value as an error, not as a catch, so the fault
+failed the sign-off. Its three reruns also took 1265 s after the rows, and
+the whole run 126 minutes against CI's 120.
+
+Fix
+---
+
+None yet. The fault was taken out of the configuration and stays in the
+pending list. A slip for this row must leave every corner's deck running,
+and the model bench's TDC part (about 65 % of its time) must be shortened
+before a model fault can be added within CI's limit.

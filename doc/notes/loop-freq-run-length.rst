@@ -56,3 +56,12 @@ limit of 120 minutes cannot hold. No fix within the plan was found: the gear
 selects are at their largest, and the step size, the loop gain and the
 window are the plan's. The choice between a longer budget, a smaller step
 and a row judged on a shorter run is left open.
+
+The plan was then run once outside CI as ``make lock-freq`` (typical corner,
+schematic, every block as transistors). The coarse step was -21.81 MHz,
+2840 ppm, the words peaked at -13 (7.0 LSB) and settled to +-1 by word 51,
+against word 52 in the model under the same schedule, and the last 32 words
+stayed within +-1 (1.0 LSB). The model and the run agree within 3.75 %. The
+lock pass took 7402 s for 500.9 ns with other runs on the machine, and the
+whole target 135 minutes. The three frequency-step rows are met by that run
+and have no figure in CI, so they stay in the pending list with it.
