@@ -149,6 +149,9 @@ model's bandwidth in lock). Relock from standby follows the planned wake
 sequence in the model, because the logic has no standby yet: a frozen wake
 gear at 3 kp until the phase is inside the TDC's range, then a settling gear
 of 2 kp and 4 ki for 32 updates (note on relock with a frequency error).
+The sweep takes the plan's frequency errors of up to 1 MHz. A wake after a
+26 K step in standby, about 10 MHz off, still relocks late or not at all in
+the model, and stays pending as case-wake-drift.
 
 The model bench measures the blocks below at each corner and writes them in
 the model's input format. Phase noise is the sum of each source's own

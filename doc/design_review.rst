@@ -54,7 +54,8 @@ that covers it is not built yet, the column says so and the item stands in the p
      - Mid-rise word (zero error on arbiter 7's threshold, w = 2 ones - 15), latency within one
        update, jitter computed cycle by cycle in the model.
      - tdc_decode unit bench; loop_phase (in lock only w = +-1 occurs); the model's jitter row at
-       slow (0.547 ps, met), with the quantisers in the loop and a noise-free limit-cycle test.
+       slow (0.254 ps in the lock gear, met), with the quantisers in the loop and a noise-free
+       limit-cycle test.
    * - DR-5
      - 244 MHz, divider leading. Fourteen arbiters on taps 1 to 14 reach only -82.5 ps, and offset
        chains driven by 1.2 V edges move the window to about -67 ps.
@@ -69,16 +70,16 @@ that covers it is not built yet, the column says so and the item stands in the p
      - Crossover 1.35 MHz, zero 0.34 MHz. Calibration legs about the locked phase, ended at
        |w| = 11, fitted on unsaturated words. LOL masked during calibration.
      - pi_filter gains follow the new crossover; the model's linear loop gives 1.93 MHz and 68 deg
-       at typical. gain_cal and its logic bench cases are not built yet (pending), and the model's
-       bandwidth row in lock is pending (SR-2).
+       at typical. gain_cal and its logic bench cases are not built yet (pending). The model's
+       bandwidth row in lock is met in the lock gear (SR-2, LS-3).
    * - DR-7
      - Wake with +130 ps and +1 MHz. The TDC saturates, LOL trips and the integrator winds up, so
        the words leave +-1 only at cycle 117 to 167.
      - high
      - Wake gear (Kp x3 to x4, integrator frozen), LOL masked in the wake window, second release
        with the next preset if the first word saturates.
-     - The model's relock row, on the planned sequence: 168 to 182 cycles with a 1 MHz error, pending.
-       Standby and wake are not in the logic yet.
+     - The model's relock row, on the planned sequence with the settling gear of LS-5: 41 and 42
+       cycles with a 1 MHz error, met. Standby and wake are not in the logic yet.
    * - DR-8
      - Typical, standby. Ring nodes and 100 or more clocked flops draw about 1.7 mW.
      - high
@@ -132,8 +133,9 @@ yet the case stands in the pending list under its own key.
      - high
      - Bandwidth and phase margin are measured in the model with a small modulation in lock, with the
        quantisers and the device noise active, not from the linear formula alone.
-     - The model's bandwidth and phase-margin rows: 8.8 to 11.5 MHz and 47 to 54 deg in lock, pending
-       (attempt 1, note on the model's bandwidth in lock).
+     - The model's bandwidth and phase-margin rows: 8.8 to 11.5 MHz and 47 to 54 deg in the tracking
+       gear, and 1.80 to 2.15 MHz and 76 to 77 deg in the lock gear of LS-3, met (note on the
+       model's bandwidth in lock).
    * - SR-3
      - Wake enables the TDC. A single follower per rail that feeds 17 ring cells in standby feeds
        17 + 24 cells at wake, so its rail drops by about 30 mV, the cells slow by about 13 % and both

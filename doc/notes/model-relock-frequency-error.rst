@@ -80,3 +80,12 @@ fast (worst case 260 ps off with 1 MHz), 38 or 39 cycles without a frequency
 error, and 34 or 35 cycles with a wake gear of 4 kp. The figure is the
 model's, with the wake sequence that the sequencer must build; the logic has
 no standby or wake yet.
+
+The sweep keeps the plan's frequency errors of -1, 0 and +1 MHz. The DCO's
+drift over a 26 K step in standby is about 10 MHz (SR-1), and the same wake
+on the slow corner's block figures relocks in 217 and 236 cycles with -5
+and +5 MHz, and leaves 30 and 28 of the 53 start phases open after 400
+cycles with -10 and +10 MHz, because the frozen wake gear's exit test of
+four words within +-3 is then met late or never. That case stays pending
+(case-wake-drift) until the sequencer's wake hands the proportional
+correction to the integrator and times out.
