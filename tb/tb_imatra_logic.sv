@@ -235,16 +235,7 @@ module tb_imatra_logic;
 
     // A coarse write in tracking reaches the bank at the next update and
     // leaves the fine codes of the reset-count start unchanged.
-    @(negedge ref_clk);
-    rst_n          = 1'b0;
-    config_address = '0;
-    config_data    = '0;
-    repeat (3) @(posedge ref_clk);
-    clear_monitor();
-    @(negedge ref_clk);
-    rst_n = 1'b1;
-    @(posedge ref_clk);
-    @(posedge ref_clk);
+    restart();
     write(3'd1, 256);
     write(3'd2, 512);
     write(3'd3, 128);
