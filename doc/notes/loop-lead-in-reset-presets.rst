@@ -27,13 +27,13 @@ settle          221.7 ns, 736 s      first word +3, error 2 LSB  lock_settle and
 The first word read +3 for a programmed lag of 4.5 steps. It came about 9 ns
 after the divider's release, and settle printed the fast line's rail 8.6 mV
 and the slow line's 1.9 mV above the replica's preset levels at that word.
-At about 5 ps a mV of difference this accounts for the low word. Because the fast line fires
-only on DIV, its rail is still recovering from the idle time before the
-release (note on the line supply at the start). The start row then read 1 LSB
+At about 5 ps a mV, their difference of 6.7 mV moves the TDC's zero by about
+2.6 steps, close to the 3 steps that the first word missed. The fast line
+fires only on DIV, so its rail is still recovering from the idle time before
+the release (note on the line supply at the start). The start row then read 1 LSB
 and the loop's settling was not the model's (peak word 3 against 9), so the
 agreement figure rose to 37 %.
 
 The trial was not committed. The shorter lead-in needs the line rails settled
 before the first word. A replica and line pass of its own, whose node voltages
-seed the lock deck, would do that. Moving the release earlier than the reset
-would not help, because the divider must start from the tank's swing.
+seed the lock deck, is the next trial.
