@@ -500,6 +500,5 @@ loop_phase         4123 s                 alignment pass 399 s, lock pass 3724 s
 
 On that machine the loop bench came within 6 minutes of its 75-minute limit,
 and the model, settle and lock10 benches missed the plan's 15, 20 and 12
-(since revised to 12, 18 and 12)
-minutes. Both whole runs miss the specification's 30-minute aim, and the
+minutes (since revised to 12, 18 and 12). Both whole runs miss the specification's 30-minute aim, and the
 second also missed CI's 120-minute limit with the model fault in it.
