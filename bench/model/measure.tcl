@@ -4,7 +4,7 @@
 
 namespace eval measure {
     namespace export read_columns crossings rising_crossings latest_before isf periodic_value source_noise \
-        fourier_amplitude edge_jitter fine_code nearest_coarse write_json
+        fourier_amplitude line_step edge_jitter fine_code nearest_coarse write_json
 }
 
 proc measure::number {value what} {
@@ -294,6 +294,34 @@ proc measure::fourier_amplitude {times values freq from to} {
         set previous [list $t $v]
     }
     return [expr {2.0 / ($to - $from) * hypot($real, $imaginary)}]
+}
+
+# -----------------------------------------------------------------------------
+# TDC step from the lines
+# -----------------------------------------------------------------------------
+
+# Vernier step as the slow line's stage delay less the fast line's. The
+# rising crossings of the first and last taps of both lines in one
+# conversion come as a dict of s_t0, s_t14, f_t0 and f_t14 in seconds.
+proc measure::line_step {crossings {stages 14}} {
+    foreach line {s f} {
+        foreach tap [list 0 $stages] {
+            set key ${line}_t$tap
+            if {![dict exists $crossings $key]} {
+                error "tap crossing $key was not measured"
+            }
+            number [dict get $crossings $key] "tap crossing $key"
+        }
+        set span_$line [expr {[dict get $crossings ${line}_t$stages] - [dict get $crossings ${line}_t0]}]
+        if {[set span_$line] <= 0} {
+            error "line $line: tap $stages does not cross after tap 0"
+        }
+    }
+    set step [expr {($span_s - $span_f) / double($stages)}]
+    if {$step <= 0} {
+        error "the slow line is not slower than the fast one ([format %.3f [expr {$step * 1e12}]] ps a stage)"
+    }
+    return $step
 }
 
 # -----------------------------------------------------------------------------

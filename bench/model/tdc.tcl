@@ -4,9 +4,19 @@
 
 namespace eval tdc {}
 
-set tdc::script [file join $root bench tdc tdc.tcl]
-set tdc::preset_script [file join $root bench tdc replica_preset.tcl]
-set tdc::supply_cycles 8
+set tdc::script         [file join $root bench tdc tdc.tcl]
+set tdc::preset_script  [file join $root bench tdc replica_preset.tcl]
+set tdc::supply_cycles  8
+
+# Transitions searched
+set tdc::middle_bits    {6 7 8 9}
+set tdc::zero_bit       7
+
+# The rings lock between 0.24 and 0.46 V below the supply at typ, slow and
+# fast, so the coarse preset search leaves out the point 0.05 V below it.
+# That ring is the slowest to simulate, and without it the search ran 36 s
+# in place of 62 s at fast.
+set tdc::coarse_offsets {0.62 0.50 0.40 0.30 0.175}
 
 # -----------------------------------------------------------------------------
 # The tdc bench's own procedures
@@ -39,11 +49,13 @@ proc tdc::load {} {
     if {[file exists $tdc::preset_script]} {
         uplevel #0 [list source $tdc::preset_script]
     }
+    set ::coarse_offsets $tdc::coarse_offsets
     foreach name {preset convert characterise} {
         if {[info procs ::$name] eq ""} {
             fail "the tdc bench has no procedure $name"
         }
     }
+    set ::fine_bits $tdc::middle_bits
 }
 
 # The conversion run also saves the supply current and the middle taps, and
@@ -91,11 +103,16 @@ proc tdc::edges {session} {
 # Figures
 # -----------------------------------------------------------------------------
 
-# Step, split and zero from the settled conversions; the supply current's
-# components at REF and REF/2 over whole REF periods ending at the last REF
+# The search brackets the middle transitions alone. Their four-point fit
+# gives the split, q7 gives the zero, and the step comes from the line taps
+# of the last conversion. In one run, the step from the taps sat 0.7 % below
+# the one from the q0 and q14 transitions at every corner. The shorter search
+# reads the taps 6 to 12 cycles earlier, while the line rails still settle,
+# and that takes another 0.5 to 0.9 % off. The supply current's components
+# at REF and REF/2 are taken over whole REF periods ending at the last REF
 # edge before the run stopped.
 proc tdc::figures {} {
-    global run_dir tref_ps fine_bits start_ps
+    global run_dir tref_ps start_ps
     lassign [convert convert [preset]] conversions values
 
     set text ""
@@ -109,11 +126,14 @@ proc tdc::figures {} {
     close $handle
     if {[catch {
         set record [transitions::parse_record $text]
-        set window [transitions::figures $record $tref_ps]
-        set split [transitions::even_odd_split [transitions::thresholds $record $fine_bits]]
-        set zero [transitions::locate $record 7]
+        set thresholds [transitions::thresholds $record $tdc::middle_bits]
+        set split [transitions::even_odd_split $thresholds]
+        set zero [dict get $thresholds $tdc::zero_bit]
     } message]} {
         fail "transitions: $message (record in [file join $run_dir conversions.txt])"
+    }
+    if {[catch {measure::line_step $values} step]} {
+        fail "line step: $step (see [file join $run_dir convert.log])"
     }
 
     set tref [expr {$tref_ps * 1e-12}]
@@ -125,7 +145,7 @@ proc tdc::figures {} {
     set half_current [measure::fourier_amplitude $times $current [expr {0.5 / $tref}] $first_edge $last_edge]
 
     return [dict create \
-        step_s      [expr {[dict get $window step_ps] * 1e-12}] \
+        step_s      $step \
         split_lsb   [dict get $split split_lsb] \
         zero_s      [expr {$zero * 1e-12}] \
         ref_a       $ref_current \

@@ -4,6 +4,7 @@
 
 set here [file normalize [file join [file dirname [info script]] ..]]
 source [file join $here .. bench model measure.tcl]
+source [file join $here .. bench tdc session.tcl]
 source [file join $here checks.tcl]
 
 set pi [expr {acos(-1)}]
@@ -166,6 +167,21 @@ expect_near "REF component" [measure::fourier_amplitude $times $values $f $from 
 expect_near "REF/2 component" [measure::fourier_amplitude $times $values [expr {$f / 2}] $from $to] 0.05e-3 1e-7
 expect_error "part of a period" {measure::fourier_amplitude $times $values $f $from [expr {$to + 1e-9}]} "*not a whole number*"
 expect_error "outside the wave" {measure::fourier_amplitude $times $values $f 0 [expr {500 / $f}]} "*outside*"
+
+# -----------------------------------------------------------------------------
+# TDC step from the line taps
+# -----------------------------------------------------------------------------
+
+# Slow line 1721.0 ps over 14 stages, fast line 1539.4 ps
+set taps [parse_values [read_case model_tdc_taps_good.txt]]
+expect_near "step from the taps" [measure::line_step $taps] [expr {181.6e-12 / 14}] 1e-16
+expect_near "step over 7 stages" [measure::line_step {s_t0 0 s_t7 70e-12 f_t0 0 f_t7 56e-12} 7] 2e-12 1e-18
+expect_error "lines swapped" {measure::line_step [parse_values [read_case model_tdc_taps_swapped.txt]]} \
+    "the slow line is not slower*"
+expect_error "failed crossing" {measure::line_step [parse_values [read_case model_tdc_taps_failed.txt]]} \
+    "tap crossing s_t14 was not measured"
+expect_error "garbled crossing" {measure::line_step [dict replace $taps f_t0 abc]} "*not a finite number"
+expect_error "taps out of order" {measure::line_step [dict replace $taps s_t0 2e-7]} "line s: tap 14 does not cross*"
 
 # -----------------------------------------------------------------------------
 # Edge jitter, codes, waveform files
