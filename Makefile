@@ -114,6 +114,7 @@ tuning: netlist
 test: logic-test
 	tclsh tests/loop/loop_measure.test.tcl
 	tclsh tests/loop/loop_freq.test.tcl
+	tclsh tests/loop/loop_preset.test.tcl
 	tclsh tests/loop/settle_fit.test.tcl
 	tclsh tests/loop/lock10_measure.test.tcl
 	tclsh tests/model_bench/measure.test.tcl

@@ -4,7 +4,19 @@
 
 `timescale 1ps/1ps
 
-module imatra_logic (
+// The parameters are the registers' reset values and the sequencer's hold.
+// The product takes the defaults; a bench that starts the loop from its
+// presets sets them in its own wrapper.
+module imatra_logic #(
+  parameter logic [9:0] KpReset             = 10'd430,
+  parameter logic [9:0] KiReset             = 10'd500,
+  parameter logic [7:0] PresetFineReset     = 8'd128,
+  parameter logic [5:0] PresetCoarseReset   = 6'd32,
+  parameter logic [6:0] AcquireUpdatesReset = 7'd0,
+  parameter logic [1:0] KpGearReset         = 2'd2,
+  parameter logic [1:0] KiGearReset         = 2'd2,
+  parameter int unsigned HoldCycles         = 4
+) (
   input  logic [31:0] din,
   output logic [20:0] dout
 );
@@ -71,7 +83,15 @@ module imatra_logic (
   logic [9:0] kp_lock;
   logic [9:0] ki_lock;
 
-  config_regs u_config_regs (
+  config_regs #(
+    .KpReset             (KpReset),
+    .KiReset             (KiReset),
+    .PresetFineReset     (PresetFineReset),
+    .PresetCoarseReset   (PresetCoarseReset),
+    .AcquireUpdatesReset (AcquireUpdatesReset),
+    .KpGearReset         (KpGearReset),
+    .KiGearReset         (KiGearReset)
+  ) u_config_regs (
     .clk_i             (ref_clk),
     .rst_ni            (rst_sync_q),
     .address_i         (config_address),
@@ -97,7 +117,9 @@ module imatra_logic (
   logic capture_first;
   logic update;
 
-  sequencer u_sequencer (
+  sequencer #(
+    .HoldCycles (HoldCycles)
+  ) u_sequencer (
     .clk_i             (ref_clk),
     .rst_ni            (rst_sync_q),
     .config_write_i    (config_write),
@@ -144,7 +166,10 @@ module imatra_logic (
     .lol_o    (lol)
   );
 
-  pi_filter u_pi_filter (
+  pi_filter #(
+    .FineReset   (PresetFineReset),
+    .CoarseReset (PresetCoarseReset)
+  ) u_pi_filter (
     .clk_i           (ref_clk),
     .rst_ni          (rst_sync_q),
     .load_i          (load),

@@ -37,6 +37,17 @@ set loop::address_acquire       5
 set loop::edge_first_write  3
 set loop::hold_edges        4
 
+# A run started from its presets (settings key hold_cycles) compiles the
+# wrapper bench/loop/loop_logic.sv with the presets, gains and gear as reset
+# values and writes nothing. Its reset is released before edge 0, the
+# synchroniser lets the sequencer count from edge 2, and the first word is
+# the conversion of edge hold_cycles. Its codes are final from the start.
+set loop::preset_reset_s    0.25e-9
+
+proc loop::preset_start {settings} {
+    return [dict exists $settings hold_cycles]
+}
+
 proc loop::ref_edge_time {settings n} {
     return [expr {[dict get $settings ref_delay_s] + $n * [dict get $settings period_s]}]
 }
@@ -44,6 +55,9 @@ proc loop::ref_edge_time {settings n} {
 # A run that releases the logic's reset before edge 0 sets reset_s and
 # first_write_edge 2 in its settings.
 proc loop::reset_release_s {settings} {
+    if {[loop::preset_start $settings]} {
+        return $loop::preset_reset_s
+    }
     if {[dict exists $settings reset_s]} {
         return [dict get $settings reset_s]
     }
@@ -64,6 +78,9 @@ proc loop::first_write_edge {settings} {
 # A deck that writes a sequence of its own, such as the tank timing pass,
 # gives it as writes.
 proc loop::write_list {settings} {
+    if {[loop::preset_start $settings]} {
+        return {}
+    }
     if {[dict exists $settings writes]} {
         return [dict get $settings writes]
     }
@@ -79,10 +96,16 @@ proc loop::write_list {settings} {
 }
 
 proc loop::edge_codes_final {settings} {
+    if {[loop::preset_start $settings]} {
+        return 0
+    }
     return [expr {[loop::first_write_edge $settings] + 2}]
 }
 
 proc loop::edge_first_word {settings} {
+    if {[loop::preset_start $settings]} {
+        return [dict get $settings hold_cycles]
+    }
     set last_write [expr {[loop::first_write_edge $settings] + [llength [loop::write_list $settings]] / 2 - 1}]
     return [expr {$last_write + $loop::hold_edges - 1}]
 }
@@ -116,7 +139,9 @@ proc loop::config_writes {settings} {
         lappend words [expr {[loop::ref_edge_time $settings $edge] - $half}] $address $data
         incr edge
     }
-    lappend words [expr {[loop::ref_edge_time $settings $edge] - $half}] 0 0
+    if {[llength $words] > 0} {
+        lappend words [expr {[loop::ref_edge_time $settings $edge] - $half}] 0 0
+    }
 
     # writes in tracking, one REF cycle each
     if {[dict exists $settings tracking_writes]} {
@@ -155,6 +180,53 @@ proc loop::logic_stimulus {settings} {
         append text [format "%.6e %s\n" $time $states]
     }
     return $text
+}
+
+# -----------------------------------------------------------------------------
+# Logic started from its presets
+# -----------------------------------------------------------------------------
+
+# Compiles the wrapper in dir with the run's presets, gains and gear as the
+# registers' reset values, and returns settings with logic_vvp set to it.
+# The acquire word holds the update count in bits 6 to 0 and the two gear
+# selects above it, as the port's gear register takes it. The values are
+# also written to PASS_logic.txt, one name and value a line.
+proc loop::compile_preset_logic {root dir settings pass} {
+    # without an acquire setting the gear register keeps the product's reset
+    set acquire [expr {(2 << 9) | (2 << 7)}]
+    if {[dict exists $settings acquire]} {
+        set acquire [dict get $settings acquire]
+    }
+    set parameters [list \
+        KpReset             [dict get $settings kp] \
+        KiReset             [dict get $settings ki] \
+        PresetFineReset     [dict get $settings preset_fine] \
+        PresetCoarseReset   [dict get $settings preset_coarse] \
+        AcquireUpdatesReset [expr {$acquire & 0x7f}] \
+        KpGearReset         [expr {($acquire >> 7) & 3}] \
+        KiGearReset         [expr {($acquire >> 9) & 3}] \
+        HoldCycles          [dict get $settings hold_cycles]]
+    set vvp [file join $dir ${pass}_logic.vvp]
+    set command [list iverilog -g2012 -o $vvp -s loop_logic]
+    foreach {name value} $parameters {
+        lappend command -P loop_logic.$name=$value
+    }
+    lappend command [file join $root bench loop loop_logic.sv]
+    foreach source [lsort [glob -directory [file join $root rtl] *.sv]] {
+        lappend command $source
+    }
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "iverilog on the loop wrapper: $message"
+    }
+    set text ""
+    foreach {name value} $parameters {
+        append text "$name $value\n"
+    }
+    loop::write_file [file join $dir ${pass}_logic.txt] $text
+    # ngspice lowers the case of the path in sim_args, and it runs in dir
+    dict set settings logic_vvp [file tail $vvp]
+    dict set settings logic_parameters $parameters
+    return $settings
 }
 
 # -----------------------------------------------------------------------------
@@ -358,7 +430,8 @@ proc loop::run_ngspice {dir deck {tstop_s 0} {progress_s 60}} {
     if {$status} {
         error "ngspice failed on $deck: $message"
     }
-    foreach pattern {{simulation(s) aborted} {Timestep too small} {doAnalyses: } {fatal}} {
+    foreach pattern {{simulation(s) aborted} {Timestep too small} {doAnalyses: } {fatal}
+                     {Unable to open input file} {mismatched XSPICE/co-simulator}} {
         if {[string first $pattern $text] >= 0} {
             error "ngspice reports '$pattern' in $log"
         }

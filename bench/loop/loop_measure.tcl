@@ -656,9 +656,12 @@ proc loop::logged_figures {path} {
 # fine code, corrected for the trim, plus the whole DCO periods of the
 # release, less the REF shift.
 proc loop::phase_folder_inputs {dir khz_per_fine period_s} {
+    set logged [loop::logged_figures [file join $dir command.log]]
+    if {[file exists [file join $dir lock_logic.txt]]} {
+        return [loop::preset_folder_inputs $dir $khz_per_fine $period_s $logged]
+    }
     set lock_writes  [loop::stimulus_writes [file join $dir lock_stimulus.txt]]
     set align_writes [loop::stimulus_writes [file join $dir align_stimulus.txt]]
-    set logged [loop::logged_figures [file join $dir command.log]]
     foreach name {release_periods ref_shift_ps fine_trim words} {
         if {![dict exists $logged $name]} {
             error "[file join $dir command.log] holds no $name"
@@ -702,6 +705,120 @@ proc loop::phase_folder_inputs {dir khz_per_fine period_s} {
         period_s      $period_s]
     return [loop::phase_model_inputs $settings $dco_hz $trim $khz_per_fine $start_lag_steps \
                 [dict get $logged words] schematic]
+}
+
+# The logic wrapper's values of one pass of a run started from its presets.
+proc loop::read_logic_parameters {path} {
+    set values [dict create]
+    foreach line [split [loop::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 1]]} {
+            error "$path: line '$line' is not a name and a whole number"
+        }
+        dict set values {*}$line
+    }
+    foreach name {KpReset KiReset PresetFineReset PresetCoarseReset AcquireUpdatesReset \
+                  KpGearReset KiGearReset HoldCycles} {
+        if {![dict exists $values $name]} {
+            error "$path holds no $name"
+        }
+    }
+    return $values
+}
+
+# As loop::phase_folder_inputs, for a run whose logic started from its
+# presets: the codes are in the bank from the start, so the trim acts on DIV
+# from the alignment pass's divider release on, and the model starts from the
+# lag less the zero's offset that the rails set at the first word.
+proc loop::preset_folder_inputs {dir khz_per_fine period_s logged} {
+    foreach name {release_periods ref_shift_ps fine_trim words} {
+        if {![dict exists $logged $name]} {
+            error "[file join $dir command.log] holds no $name"
+        }
+    }
+    set lock  [loop::read_logic_parameters [file join $dir lock_logic.txt]]
+    set align [loop::read_logic_parameters [file join $dir align_logic.txt]]
+    set trim [expr {[dict get $lock PresetFineReset] - [dict get $align PresetFineReset]}]
+    if {$trim != [dict get $logged fine_trim]} {
+        error "the wrappers trim the fine preset by $trim, the log by [dict get $logged fine_trim]"
+    }
+
+    set values [string trim [loop::read_file [file join $dir align.txt]]]
+    if {[llength $values] != 4} {
+        error "align.txt holds '$values'"
+    }
+    lassign $values t_ref t_div t_first t_last
+    set dco_hz     [expr {$loop::tank_periods / ($t_last - $t_first)}]
+    set trimmed_hz [expr {$dco_hz - $trim * $khz_per_fine * 1e3}]
+    set t_release  [expr {$loop::first_ref_s + $loop::release_edge * $period_s}]
+    set lag_s [expr {$t_div - $t_ref + ($dco_hz / $trimmed_hz - 1.0) * ($t_div - $t_release)}]
+    set target_s [expr {$lag_s + [dict get $logged release_periods] / $trimmed_hz \
+                        - [dict get $logged ref_shift_ps] * 1e-12}]
+    set rails [loop::read_start_rails [file join $dir start_rails.txt] $loop::replica_presets_typ]
+    set start_lag_steps [format %.2f [expr {$target_s / ($period_s / 323.0) \
+                                           - [loop::rail_zero_offset_steps $rails $period_s]}]]
+
+    set acquire [expr {[dict get $lock AcquireUpdatesReset] | ([dict get $lock KpGearReset] << 7) \
+                       | ([dict get $lock KiGearReset] << 9)}]
+    set settings [dict create \
+        preset_coarse [dict get $lock PresetCoarseReset] \
+        preset_fine   [dict get $lock PresetFineReset] \
+        kp            [dict get $lock KpReset] \
+        ki            [dict get $lock KiReset] \
+        acquire       $acquire \
+        period_s      $period_s]
+    return [loop::phase_model_inputs $settings $dco_hz $trim $khz_per_fine $start_lag_steps \
+                [dict get $logged words] schematic]
+}
+
+# -----------------------------------------------------------------------------
+# TDC zero at the first word
+# -----------------------------------------------------------------------------
+
+# Delay of the offset chains per mV of their rails at typ, from three runs of
+# the whole deck (note on the line supplies at the start). A rail above its
+# preset speeds its chain, so a high VREG_F makes DIV read early and a high
+# VREG_S makes REF read early.
+set loop::fast_chain_s_per_v 5.4e-9
+set loop::slow_chain_s_per_v 2.6e-9
+
+# Lines of the lock pass's control that record both rails at the first
+# word's REF edge in start_rails.txt.
+proc loop::start_rails_control {settings} {
+    set half [expr {[dict get $settings vdd] / 2.0}]
+    set edge [loop::edge_first_word $settings]
+    return [join [list \
+        "meas tran rails_ref when v(xtop.ref_core)=$half rise=[expr {$edge + 1}]" \
+        "meas tran rails_vreg_s find v(xtop.vreg_s) at=\$&rails_ref" \
+        "meas tran rails_vreg_f find v(xtop.vreg_f) at=\$&rails_ref" \
+        "echo \"\$&rails_vreg_s \$&rails_vreg_f\" > start_rails.txt"] \n]
+}
+
+# Both rails less their presets, in V, from start_rails.txt.
+proc loop::read_start_rails {path presets} {
+    set values [string trim [loop::read_file $path]]
+    if {[llength $values] != 2} {
+        error "$path holds '$values', not two rail levels"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value < 0.3 || $value > 1.2} {
+            error "$path holds '$values', not two rail levels"
+        }
+    }
+    lassign $values vreg_s vreg_f
+    return [list [expr {$vreg_s - [dict get $presets supply_s]}] \
+                 [expr {$vreg_f - [dict get $presets supply_f]}]]
+}
+
+# Steps by which the rails' excess at the first word moves the TDC's zero
+# towards DIV, so that the TDC reads the lag that much short.
+proc loop::rail_zero_offset_steps {rails period_s} {
+    lassign $rails excess_s excess_f
+    set offset_s [expr {$loop::fast_chain_s_per_v * $excess_f - $loop::slow_chain_s_per_v * $excess_s}]
+    return [expr {$offset_s / ($period_s / 323.0)}]
 }
 
 # -----------------------------------------------------------------------------

@@ -8,7 +8,14 @@ namespace eval loop {}
 # Run plan
 # -----------------------------------------------------------------------------
 
-set loop::start_lag_steps  4.5
+set loop::start_lag_steps  6.5
+
+# loop_phase starts its logic from the presets and takes its first word at
+# REF edge 6, 25.6 ns in. The fast line's rail then still stands about 5 mV
+# high from the idle before DIV starts, and the TDC reads the lag about two
+# steps short, so DIV is aimed 6.5 steps late for a first word of +5 or more
+# (note on the lead-in with presets from reset).
+set loop::preset_hold_cycles 6
 
 # The rings start from one low node each, and ring17's level shifter first
 # rises 0.35 ns in. REF starts 0.2 ns later, so the rings run 0.2 to 0.35 ns
@@ -31,8 +38,12 @@ set loop::release_edge      0.85
 set loop::release_crossings 48
 
 # The tank is timed over 64 periods from 0.5 ns after the codes are final.
-set loop::tank_periods     64
-set loop::tank_settle_s    0.5e-9
+# A run started from its presets has its codes from the start, but the bank's
+# switch nodes and the divider's release still move the tank for a few ns,
+# so it is timed from 4 ns after the release.
+set loop::tank_periods         64
+set loop::tank_settle_s        0.5e-9
+set loop::tank_settle_preset_s 4.0e-9
 
 # Words of the lock pass: the acquisition gear, the settling that the loop
 # needs after it with 50 % margin, and the 32-word window.
@@ -53,6 +64,9 @@ proc loop::align_pass {dir settings} {
     set edge    [loop::edge_first_word $settings]
     set t_edge  [loop::ref_edge_time $settings $edge]
     set t_tank  [expr {[loop::ref_edge_time $settings [loop::edge_codes_final $settings]] + $loop::tank_settle_s}]
+    if {[loop::preset_start $settings]} {
+        set t_tank [expr {[dict get $settings release_s] + $loop::tank_settle_preset_s}]
+    }
     set t_stop  [expr {max($t_edge + 0.6 * $period, $t_tank + $loop::tank_periods * 140e-12)}]
 
     # tank crossings about the release, one a line
@@ -172,6 +186,11 @@ proc loop::aligned_settings {settings alignment khz_per_fine} {
     }
     set t_fine_load [expr {[loop::ref_edge_time $settings [loop::edge_codes_final $settings]] \
                            + $loop::clock_to_q_s}]
+    if {[loop::preset_start $settings]} {
+        # the trimmed code is in the bank from the start, so DIV carries it
+        # from the divider's release on
+        set t_fine_load [dict get $settings release_s]
+    }
     set trimmed_hz [expr {$dco_hz - $trim * $hz_per_fine}]
     set lag_s [expr {[dict get $alignment lag_s] + ($dco_hz / $trimmed_hz - 1.0) \
                      * ([dict get $alignment t_div_s] - $t_fine_load)}]
@@ -276,12 +295,18 @@ proc loop::lock_run {dir settings khz_per_fine} {
     dict set settings last_rise   -1
 
     loop::write_spiceinit $dir
+    if {[loop::preset_start $settings]} {
+        set settings [loop::compile_preset_logic $::root $dir $settings align]
+    }
     set alignment [loop::align_pass $dir $settings]
     puts stderr [format "alignment pass: %.0f s, DCO %.5f GHz at the presets, DIV lag %.1f ps" \
         [dict get $alignment wall_s] [expr {1e-9 / [dict get $alignment dco_period_s]}] \
         [expr {[dict get $alignment lag_s] * 1e12}]]
     set aligned   [loop::aligned_settings $settings $alignment $khz_per_fine]
     set settings  [dict get $aligned settings]
+    if {[loop::preset_start $settings]} {
+        set settings [loop::compile_preset_logic $::root $dir $settings lock]
+    }
     set lock      [loop::lock_pass $dir $settings]
 
     set samples [dict get $lock samples]

@@ -196,6 +196,10 @@ set settings [dict create \
     first_rise         0 \
     last_rise          -1]
 dict set settings release_s [loop::ref_edge_time $settings $loop::release_edge]
+dict set settings hold_cycles $settle::logic_hold_cycles
+if {[catch {loop::compile_preset_logic $root $dir $settings settle} settings]} {
+    fail $settings
+}
 
 # alignment pass
 if {[catch {settle::align_pass $dir $settings} alignment]} {

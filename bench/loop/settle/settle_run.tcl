@@ -12,10 +12,14 @@ set settle::time_step_s 10e-12
 # where DIV is low, so its first rise comes a quarter cycle after release.
 set settle::hold_cycles 0.75
 
-# DIV is aimed 5.5 TDC steps behind REF at the first word, a step later than
-# the whole loop. From 4.5 steps the first word read +5, one step short of
-# the whole loop's +7, because the fast line's rail stood about 2.5 mV high.
-set settle::start_lag_steps 5.5
+# The logic starts from its presets and takes its first word at REF edge 8,
+# 33.9 ns in. DIV is aimed 5.5 TDC steps behind REF at that word. The fast
+# line's rail then still stands about 3.5 mV high, so the first word reads
+# +7 at every corner. From edge 4 the zero drifted by 2.5 steps after the
+# first word and the loop settled a word too late for the window (note on
+# the lead-in with presets from reset).
+set settle::start_lag_steps   5.5
+set settle::logic_hold_cycles 8
 
 # -----------------------------------------------------------------------------
 # Alignment pass
@@ -58,8 +62,13 @@ proc settle::align_pass {dir settings} {
     loop::write_file [file join $dir align.cir] $text
     set wall_s [loop::run_ngspice $dir align.cir $t_stop]
 
-    set alignment [settle::read_alignment [file join $dir align.txt] $period \
-        [expr {[loop::ref_edge_time $settings [loop::first_write_edge $settings]] + $loop::clock_to_q_s}]]
+    # codes written through the port change after the first write; a run
+    # started from its presets holds them throughout
+    set first_write_s [expr {[loop::ref_edge_time $settings [loop::first_write_edge $settings]] + $loop::clock_to_q_s}]
+    if {[loop::preset_start $settings]} {
+        set first_write_s [expr {$t_stop + $period}]
+    }
+    set alignment [settle::read_alignment [file join $dir align.txt] $period $first_write_s]
     dict set alignment wall_s $wall_s
     dict set alignment simulated_s $t_stop
     return $alignment
