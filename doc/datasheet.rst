@@ -86,13 +86,12 @@ with its cause and fix.
 =========
 
 The figures below come from the sign-off benches in the whole sign-off run
-of ``.ci/run`` of 22 December (commit c50b6cc) on a clean clone (schematic,
+of ``.ci/run`` of 22 December (commit c749478) on a clean clone (schematic,
 kit models of the corner: typ is tt, 1.20 V, 27 C; slow is ss, 1.14 V, 120
 C; fast is ff, 1.26 V, -20 C). TDC figures are the worst of 236, 240 and 244
 MHz at the corner, and the DNL is the worst of ten mismatch samples at
 typical. A row that is not met stands in ``signoff/pending`` with its
-reason. That run ended SIGNOFF FAIL on its planted model fault, which was
-then taken out of the configuration (section 7).
+reason. That run ended SIGNOFF OPEN after 45 minutes (section 7).
 
 ==================  =================  ==========  ==========  ==========  =========
 Row                 Limit              typ         slow        fast        State
@@ -110,18 +109,18 @@ tdc_reg_margin      at least 50 mV     149.8       58.18       281.3       met
 tdc_dnl             at most 0.5 LSB    3.84        n/a         n/a         pending
 logic_reset         0 unknown          0           n/a         n/a         met
 lock_typical        at most 1 LSB      1.0         n/a         n/a         met
-lock_typical_start  at least 3 LSB     4.0         n/a         n/a         met
-agree_phase_step    at most 20 %       0.0         n/a         n/a         met
+lock_typical_start  at least 3 LSB     3.0         n/a         n/a         met
+agree_phase_step    at most 20 %       10.75       n/a         n/a         met
 lock_settle         at most 1 LSB      1.0         1.0         1.0         met
 lock_settle_start   at least 3 LSB     4.0         4.0         4.0         met
 lock_count          exactly 32         32          32          32          met
 lock_sign           +1                 +1          +1          +1          met
-bandwidth           1.5 to 2.5 MHz     2.110       1.802       2.147       met
-phase_margin        at least 50 deg    76.3        77.4        76.7        met
-jitter              at most 1.5 ps     n/a         0.254       n/a         met
-relock              at most 64 cycles  41          42          42          met
-spur_ref            at most -40 dBc    -111.2      -114.3      -94.9       met
-spur_half_ref       at most -40 dBc    -111.6      -120.9      -135.4      met
+bandwidth           1.5 to 2.5 MHz     2.131       1.810       2.168       met
+phase_margin        at least 50 deg    76.6        77.2        77.0        met
+jitter              at most 1.5 ps     n/a         0.255       n/a         met
+relock              at most 64 cycles  40          41          42          met
+spur_ref            at most -40 dBc    -104.6      -109.9      -96.6       met
+spur_half_ref       at most -40 dBc    -117.6      -121.9      -128.6      met
 ==================  =================  ==========  ==========  ==========  =========
 
 The loop figures come from four benches. The whole transistor loop
@@ -160,25 +159,30 @@ one transient) and ``.noise`` at bias points of the cycle. Jitter is the
 rms of the model's output phase from 10 kHz to 100 MHz in a seeded run in
 the lock gear with every noise source on and the quantisers in the loop.
 
-=========================  ==========  ==========  ==========
-Block figure (schematic)   typ         slow        fast
-=========================  ==========  ==========  ==========
-locked codes               27, 126     12, 110     46, 155
-Kdco                       251.1 kHz   277.3 kHz   221.9 kHz
-pushing, supply            58.1 MHz/V  35.2 MHz/V  32.1 MHz/V
-pushing, tail              14.8 MHz/mA 9.3 MHz/mA  12.9 MHz/mA
-L(1 MHz), all sources      -108.8 dBc  -108.8 dBc  -110.3 dBc
-TDC step                   13.08 ps    12.99 ps    13.11 ps
-TDC jitter                 752 fs      738 fs      758 fs
-divider jitter             293 fs      692 fs      157 fs
-REF buffer jitter          47 fs       95 fs       26 fs
-jitter (model)             0.225 ps    0.254 ps    0.216 ps
-=========================  ==========  ==========  ==========
+=========================  ===========  ===========  ===========
+Block figure (schematic)   typ          slow         fast
+=========================  ===========  ===========  ===========
+locked codes               27, 126      12, 110      46, 155
+Kdco                       251.1 kHz    277.3 kHz    221.9 kHz
+pushing, supply            58.1 MHz/V   35.2 MHz/V   32.1 MHz/V
+pushing, tail              14.8 MHz/mA  9.3 MHz/mA   12.9 MHz/mA
+L(1 MHz), all sources      -108.8 dBc   -108.8 dBc   -110.3 dBc
+TDC step                   12.88 ps     12.84 ps     12.89 ps
+TDC jitter                 751 fs       739 fs       759 fs
+divider jitter             293 fs       692 fs       157 fs
+REF buffer jitter          47 fs        95 fs        26 fs
+jitter (model)             0.224 ps     0.255 ps     0.215 ps
+=========================  ===========  ===========  ===========
+
+The model bench takes the TDC step from the line taps of its last
+conversion and brackets only q6 to q9, so its step sits 1.2 to 1.7 % below
+the tdc bench's step from the outer transitions (``bench/model/README.rst``).
 
 The settling run and the ten-cycle run give the figures below. The settling
-run aims DIV 5.5 steps late at its first word, because the fast line's rail
-still stands about 2.5 mV high there and the TDC reads about one step less
-(note on the settling run's first word). The ten-cycle run counts the tank
+run starts its logic from the presets and aims DIV 5.5 steps late at its
+first word, the conversion of REF edge 8, because the fast line's rail still
+stands about 3.5 mV high there and the TDC reads about one and a half steps
+less (note on the lead-in with presets from reset). The ten-cycle run counts the tank
 periods between consecutive DIV rises in each of its ten cycles, and its
 sign is +1 when both the fine code and the tank period of the last cycle
 move against the DIV lag measured at the TDC's pins at its first word.
@@ -187,7 +191,7 @@ move against the DIV lag measured at the TDC's pins at its first word.
 Figure                     typ         slow        fast
 =========================  ==========  ==========  ==========
 settle: first word         +7          +7          +7
-settle: settled at word    15          15          16
+settle: settled at word    16          15          17
 settle: fitted Kdco        251.1 kHz   277.8 kHz   221.1 kHz
 settle: divider delay      684.9 ps    903.9 ps    526.6 ps
 lock10: counts             32 (x10)    32 (x10)    32 (x10)
@@ -325,45 +329,53 @@ code overlaps its neighbour by more than half of its fine range.
 The whole transistor loop (1235 MOS, 2 HBT, 84 resistors, 241 capacitors
 and 4 isolation diodes: every analog block as transistors, the logic in
 ``d_cosim``) starts from the preset codes and replica voltages with DIV
-lagging REF by 4.5 TDC steps. The figure shows the loop_phase run of the
-sign-off run of 21 December at the typical corner, drawn from its run folder
-by ``bench/loop/plot_lock.py``.
+lagging REF by 6.5 TDC steps at the TDC's pins. The logic is started from
+its presets by the bench's own wrapper, and its first word is the conversion
+of REF edge 6, 25.6 ns in. The figure shows the loop_phase run of the
+sign-off run of commit c749478 at the typical corner, drawn from its run
+folder by ``bench/loop/plot_lock.py``.
 
 .. image:: plots/lock_typical.png
 
-The alignment pass trimmed the fine preset by -55 codes (the clock path ran
-at 7.6662 GHz at the DCO bench's preset) and moved the divider release by
--4 DCO periods. The first word read +7, which is 3 to 4 LSB, about 1 LSB below
-the lag that the alignment pass set. The fast line's rail, still 1.7 mV
-high at that word, accounts for about 0.7 LSB of it (see the note on the
-line supplies at the start). In the acquisition gear, 8 updates at three
-times kp, the fine code stepped from 71 to 35 and back up, and the word came
-down to +1 by word 14, eleven words after the first update. It then held +1,
-with one word of -1 at word 48, the fine code at 68 and the coarse code at 27
-throughout. No word had a bubble.
+The alignment pass trimmed the fine preset by -57 codes (the clock path ran
+at 7.6656 GHz at the DCO bench's preset) and moved the divider release by
+-2 DCO periods. At the first word VREG_F stood 4.92 mV and VREG_S 0.99 mV
+above their presets, which moves the TDC's zero by about 1.9 steps, so the
+first word read +5, which is 2 to 3 LSB, and meets the start row with no
+margin (note on the lead-in with presets from reset). The word rose to +9
+at word 3 while the rail came back, and in the acquisition gear, 8 updates
+at three times kp, the fine code stepped from 69 to 28 and back up. The word
+came down to +1 by word 17 and then held +-1, the fine code ending at 69 and
+the coarse code at 27 throughout. No word had a bubble.
 
 ==========================  ==========  ====================================
 Figure                      Value       Note
 ==========================  ==========  ====================================
-start_error_lsb             4.0         first word +7; the row asks 3 LSB
+start_error_lsb             3.0         first word +5; the row asks 3 LSB
 error_lsb                   1.0         last 32 words in +-1
-settle_words                14          first word of the closing run in +-1
+settle_words                17          first word of the closing run in +-1
 bubbles                     0
-fine_trim                   -55         codes added to the preset of 126
-release_periods             -4          DCO periods
+fine_trim                   -57         codes added to the preset of 126
+release_periods             -2          DCO periods
+start_vreg_f_mv             4.92        VREG_F above its preset at word 0
+start_vreg_s_mv             0.99        VREG_S above its preset at word 0
 ==========================  ==========  ====================================
 
-A run started at 3.5 steps read +5 first (3.0 LSB, on the start row's
-limit) and settled by word 15 as well. With the divider released 21 ns in,
-an earlier run read -15 first and settled only by word 33, with 4.0 LSB in
-its window.
+The written start, with the first word at edge 10 and 4.5 steps at the
+pins, read +7 first and settled by word 14 (run of 21 December). Its lead-in
+cost 16.7 ns more in the lock pass and 17 ns more in the alignment pass.
 
-The model's step run under the same start, presets, gains and gear word is
-drawn beside the transistors' words. It starts at +9 and settles by word 12,
-and the agreement figure (the larger relative difference of the signed sum
-and of the sum of ``|w|`` over the words before the later settling word) is
-0.0 % in the sign-off run's loop_phase: both sums over the first 14 words
-come to 76 although the two sequences differ word by word.
+The model's step run under the same presets, gains and gear word is drawn
+beside the transistors' words. It starts from the lag that the TDC reads at
+the first word, 4.64 steps: the 6.5 steps at the pins less the zero's
+offset that the two rails' excess sets at 5.4 and 2.6 ps a mV. It starts at
++9 and settles by word 12. The agreement figure (the larger relative
+difference of the signed sum and of the sum of ``|w|`` over the words before
+the later settling word) is 10.75 %: over the first 17 words the
+transistors' words sum to 93 and the model's to 83. The zero's drift after
+the first word, while the fast rail recovers, is not in the model, and the
+transistors' words reach +5, +3 and +1 two to five words after the model's. Started at the 6.5 steps at the pins, the model agreed only
+within 20.5 % in a trial run of the same start.
 
 The frequency-step run of the whole transistor loop ran once outside CI
 (``make lock-freq``, typical corner, schematic), because it needs 110 words
@@ -390,8 +402,10 @@ bubbles                     0
 ==========================  ==========  ====================================
 
 The settling runs at each corner are drawn below from the sign-off runs of
-the settle bench (``bench/loop/plot_lock.py``). Each starts at +7 and settles
-by word 15 or 16, with the coarse code unchanged.
+the settle bench (``bench/loop/plot_lock.py``). Each starts its logic from
+the presets with its first word at REF edge 8 and DIV 5.5 steps late, reads
++7 first and settles by word 16, 15 and 17 at typ, slow and fast, with the
+coarse code unchanged.
 
 .. image:: plots/settle_typ.png
 
@@ -408,97 +422,59 @@ the machine, with 3 Newton iterations a step, that is 7 us per device and
 iteration. With seven other ngspice runs sharing the machine the same
 quantity rose to 12 us per device and iteration (loop probe, 15 ns).
 
-The wall time of one run of each bench is listed below, from the runs that
-gave the figures above.
-
-=================  =====================  ===========================================
-Bench              Wall time of one run   Conditions
-=================  =====================  ===========================================
-dco                310 s                  typical corner, KLU, four to seven other
-                                          runs sharing (349 s with the default
-                                          solver, same figures)
-divider            50 s                   typical corner, both frequencies, KLU
-                                          (68 s with the default solver, same
-                                          figures)
-tdc                664 to 803 s           one corner and REF in the sign-off run,
-                                          seven other runs sharing; 315 to 449 s
-                                          with one other run
-tdc_dnl            454 to 535 s           one mismatch sample in the sign-off run,
-                                          TDC core alone on fixed rails
-logic              under 1 s              Icarus reset test
-loop_phase         2554 s                 alignment pass 180 s (44.7 ns), lock pass
-                                          2373 s (250.9 ns, 9.46 s per ns), in the
-                                          sign-off run
-model              641 to 735 s           block measurements of one corner in the
-                                          sign-off run (the TDC part about 65 %),
-                                          then the model in 10 s
-settle             636 to 669 s           fit 115 to 131 s, lock pass 494 to 520 s
-                                          (250.8 ns, about 2 s per ns), in the
-                                          sign-off run
-lock10             806 to 907 s           alignment and 76 ns of lock pass at 8.8
-                                          to 9.9 s per ns, in the sign-off run
-loop_freq          8116 s                 not in the sign-off run: tank timing
-                                          438 s, alignment 276 s, lock pass 7402 s
-                                          (500.9 ns, 14.8 s per ns, shared
-                                          machine), make lock-freq
-tuning             10 min                 16 points at the typical corner
-=================  =====================  ===========================================
-
-The whole transistor loop ran at 13.9 to 14.8 s per simulated ns in the
-six whole runs made so far (3756 to 4096 s with the alignment pass), so the
-loop bench keeps its 75-minute limit with 7 to 12 minutes to spare, 3 to 8
-minutes over the plan's 60-minute budget. The tdc and tdc_dnl benches miss
-the plan's 6 minutes a run, because the tdc bench locks the replica before
-it converts and both bracket every transition they need to 1 ps (notes on
-the tdc run time and the TDC DNL run time). The dco bench stays within its 6
-minutes, so the planted DCO fault keeps its target.
-
-The model and settle benches keep their budgets of 15 and 20 minutes in the
-sign-off run. The lock10 bench takes 13 to 15 minutes against its 12,
-because 34 of its 76 simulated ns come before the first word: the logic's
-reset synchroniser, four register writes and the four-edge hold before
-tracking. The frequency-step run of the whole transistor loop took 135
-minutes, because a one-code coarse step settles only by word 52 of the
-model's run in the strongest gear, and it stays outside CI (note on the
-frequency-step run's budget).
-
 The whole sign-off run of ``.ci/run`` on a clean clone with an empty HOME,
-on 21 December, took 68 minutes and ended SIGNOFF OPEN: the build and the
-project's own tests about 2 minutes, the rows 3827 s and the planted DCO
-fault 225 s. signoff started the dco, divider, tdc, tdc_dnl and model runs
-first, so the loop run began about 21 minutes into the rows and was the
-last to end (2554 s); the settle and lock10 runs ran beside it. The machine
-carried no other run, so the loop ran at 9.5 s per simulated ns against 14
-to 15 with other runs sharing; the run before it, with the same loop and
-another run on the machine for its first 50 minutes, took 94 minutes.
+for commit c749478 on 22 December, took 2714 s (45 minutes) and ended
+SIGNOFF OPEN with the figures of section 3. The build and the project's own
+tests took 0.7 minutes, the rows 2404 s and the planted DCO fault 268 s
+after them. signoff ran eight runs at a time on the machine's eight cores,
+and nothing else ran beside them. The loop_phase, lock10, model and first
+settle runs started 0.7 minutes in, and eight runs shared the machine until
+35 minutes in, after which loop_phase ran alone for its last 6 minutes. The
+lock comparison reported not applicable, because the clone had no shared
+lock folder beside it; ``signoff lock`` in the project passed. The wall time
+of each run against the budget of the plan's CPU time table is listed
+below.
 
-The whole sign-off run of commit c50b6cc on 22 December, with the lock gear
-and a second planted fault, ran on a machine that was about 1.4 times
-slower a run, with the frequency-step run beside it for its first 39
-minutes. Its rows took 6220 s and ended OPEN with the figures of section 3,
-and its two faults took 1265 s after them, 126 minutes in all. The planted
-DCO fault was caught (dco_overlap at slow). The model fault was not counted
-as caught, because its rerun at fast stopped with "timestep too small", and
-the run ended SIGNOFF FAIL. That fault was taken out of the configuration
-afterwards (note on the planted model fault), and no whole run has been made
-since. The bench wall times of that run are listed below.
+=================  ==========  =====================  ===========================================
+Bench              Budget      Wall time of one run   Conditions
+=================  ==========  =====================  ===========================================
+loop_phase         60 min      2404 s (40 min)        started at 0.7 min; alignment pass 129 s
+                                                      (28.2 ns), lock pass 2272 s (234.2 ns,
+                                                      9.70 s per ns)
+lock10             12 min      953 to 1063 s          started at 0.7 min, three corners; written
+                               (16 to 18 min)         start, 34 of its 76 ns before the first
+                                                      word, over budget
+model              12 min      621 to 679 s           started at 0.7 min, three corners; TDC part
+                               (10 to 11 min)         323 s at typ
+settle             18 min      695 to 749 s           fit 132 to 139 s, lock pass 531 to 595 s
+                               (12 min)               (242.5 ns)
+tdc                10 min      383 to 470 s           nine corner and REF runs from 12 to 23
+                               (6 to 8 min)           minutes in
+tdc_dnl            7 min       260 to 314 s           ten samples from 24 to 30 minutes in
+                               (4 to 5 min)
+dco                8 min       157 to 240 s           three corners
+divider            1 min       34 to 37 s             three corners
+logic              3 min       under 1 s              Icarus reset test
+faults             24 min      268 s                  planted DCO fault, three corners
+=================  ==========  =====================  ===========================================
 
-=================  =====================  ===========================================
-Bench              Wall time of one run   Conditions (run of commit c50b6cc)
-=================  =====================  ===========================================
-dco                375 to 613 s           one corner, up to eight runs sharing
-tdc                884 to 985 s           one corner and REF
-tdc_dnl            633 to 751 s           one mismatch sample
-model              1377 to 1533 s         block measurements of one corner, then
-                                          the model in 28 to 35 s
-settle             1253 to 1349 s         fit 242 to 260 s, lock pass 960 to 1036 s
-lock10             1411 to 1600 s         lock pass 1112 to 1277 s
-loop_phase         4123 s                 alignment pass 399 s, lock pass 3724 s
-                                          (250.9 ns, 14.85 s per ns); started
-                                          36 minutes into the rows
-=================  =====================  ===========================================
+Every bench but lock10 kept its budget on this machine. lock10 keeps the
+written start of its logic, four register writes from REF edge 2, because
+its sign check takes the error's sign from the DIV lag at the TDC's pins and
+a preset start with the zero further off at an earlier first word has not
+been run. The tdc and tdc_dnl benches still bracket every transition by
+bisection from a wide window (notes on the tdc run time and the TDC DNL run
+time). They kept their budgets in this run, but the plan's cut by
+bracketing from the nominal step is not made, and it stands in
+``signoff/pending``. The whole run misses the specification's 30-minute aim.
 
-On that machine the loop bench came within 6 minutes of its 75-minute limit,
-and the model, settle and lock10 benches missed the plan's 15, 20 and 12
-minutes (since revised to 12, 18 and 12). Both whole runs miss the specification's 30-minute aim, and the
-second also missed CI's 120-minute limit with the model fault in it.
+Earlier whole runs ran on a machine that was about 1.5 to 1.7 times slower
+a run. The run of commit c50b6cc took 126 minutes with its rows started
+shortest first and a second planted fault, and the run of the next landing
+attempt, with the rows started longest first and the written lead-in,
+stopped loop_phase at its 75-minute limit and ended SIGNOFF FAIL after
+4928 s. On that machine the loop ran at 13.9 to 14.9 s per simulated ns
+against 9.7 here. The frequency-step run of the whole transistor loop took
+135 minutes (tank timing 438 s, alignment 276 s, lock pass 7402 s for
+500.9 ns) and stays outside CI (note on the frequency-step run's budget),
+and the DCO tuning sweep (``make tuning``) takes about 10 minutes.
