@@ -683,18 +683,9 @@ proc loop::phase_folder_inputs {dir khz_per_fine period_s} {
         error "the stimuli trim the fine preset by $trim, the log by [dict get $logged fine_trim]"
     }
 
-    set values [string trim [loop::read_file [file join $dir align.txt]]]
-    if {[llength $values] != 4} {
-        error "align.txt holds '$values'"
-    }
-    lassign $values t_ref t_div t_first t_last
-    set dco_hz     [expr {$loop::tank_periods / ($t_last - $t_first)}]
-    set trimmed_hz [expr {$dco_hz - $trim * $khz_per_fine * 1e3}]
     set t_fine_load [expr {$loop::first_ref_s + 5 * $period_s + $loop::clock_to_q_s}]
-    set lag_s [expr {$t_div - $t_ref + ($dco_hz / $trimmed_hz - 1.0) * ($t_div - $t_fine_load)}]
-    set target_s [expr {$lag_s + [dict get $logged release_periods] / $trimmed_hz \
-                        - [dict get $logged ref_shift_ps] * 1e-12}]
-    set start_lag_steps [format %.2f [expr {$target_s / ($period_s / 323.0)}]]
+    lassign [loop::folder_lag $dir $logged $trim $khz_per_fine $t_fine_load $period_s] dco_hz lag_steps
+    set start_lag_steps [format %.2f $lag_steps]
 
     set settings [dict create \
         preset_coarse [dict get $registers $loop::address_preset_coarse] \
@@ -705,6 +696,24 @@ proc loop::phase_folder_inputs {dir khz_per_fine period_s} {
         period_s      $period_s]
     return [loop::phase_model_inputs $settings $dco_hz $trim $khz_per_fine $start_lag_steps \
                 [dict get $logged words] schematic]
+}
+
+# The tank frequency of a finished run's alignment pass and the lag in steps
+# that the run aimed at: the lag at the preset fine code, corrected for the
+# trim from t_fine_load on, plus the whole DCO periods of the release, less
+# the REF shift.
+proc loop::folder_lag {dir logged trim khz_per_fine t_fine_load period_s} {
+    set values [string trim [loop::read_file [file join $dir align.txt]]]
+    if {[llength $values] != 4} {
+        error "align.txt holds '$values'"
+    }
+    lassign $values t_ref t_div t_first t_last
+    set dco_hz     [expr {$loop::tank_periods / ($t_last - $t_first)}]
+    set trimmed_hz [expr {$dco_hz - $trim * $khz_per_fine * 1e3}]
+    set lag_s [expr {$t_div - $t_ref + ($dco_hz / $trimmed_hz - 1.0) * ($t_div - $t_fine_load)}]
+    set target_s [expr {$lag_s + [dict get $logged release_periods] / $trimmed_hz \
+                        - [dict get $logged ref_shift_ps] * 1e-12}]
+    return [list $dco_hz [expr {$target_s / ($period_s / 323.0)}]]
 }
 
 # The logic wrapper's values of one pass of a run started from its presets.
@@ -746,20 +755,10 @@ proc loop::preset_folder_inputs {dir khz_per_fine period_s logged} {
         error "the wrappers trim the fine preset by $trim, the log by [dict get $logged fine_trim]"
     }
 
-    set values [string trim [loop::read_file [file join $dir align.txt]]]
-    if {[llength $values] != 4} {
-        error "align.txt holds '$values'"
-    }
-    lassign $values t_ref t_div t_first t_last
-    set dco_hz     [expr {$loop::tank_periods / ($t_last - $t_first)}]
-    set trimmed_hz [expr {$dco_hz - $trim * $khz_per_fine * 1e3}]
-    set t_release  [expr {$loop::first_ref_s + $loop::release_edge * $period_s}]
-    set lag_s [expr {$t_div - $t_ref + ($dco_hz / $trimmed_hz - 1.0) * ($t_div - $t_release)}]
-    set target_s [expr {$lag_s + [dict get $logged release_periods] / $trimmed_hz \
-                        - [dict get $logged ref_shift_ps] * 1e-12}]
+    set t_release [expr {$loop::first_ref_s + $loop::release_edge * $period_s}]
+    lassign [loop::folder_lag $dir $logged $trim $khz_per_fine $t_release $period_s] dco_hz lag_steps
     set rails [loop::read_start_rails [file join $dir start_rails.txt] $loop::replica_presets_typ]
-    set start_lag_steps [format %.2f [expr {$target_s / ($period_s / 323.0) \
-                                           - [loop::rail_zero_offset_steps $rails $period_s]}]]
+    set start_lag_steps [format %.2f [expr {$lag_steps - [loop::rail_zero_offset_steps $rails $period_s]}]]
 
     set acquire [expr {[dict get $lock AcquireUpdatesReset] | ([dict get $lock KpGearReset] << 7) \
                        | ([dict get $lock KiGearReset] << 9)}]
