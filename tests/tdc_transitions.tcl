@@ -149,7 +149,9 @@ proc model_word {thresholds delay} {
 # is read two cycles after the delay is chosen, and a cycle with nothing to
 # choose converts without being read. Returns the record and the number of
 # cycles.
-proc model_search {thresholds bits low high {spacing {}} {settled 0} {shift 0.0} {margin 5}} {
+# A spread in ps brackets each transition about its expected place, from
+# the nominal step of 12.9 ps (240 MHz) as the benches do.
+proc model_search {thresholds bits low high {spacing {}} {settled 0} {shift 0.0} {margin 5} {spread {}} {step 12.9}} {
     set record {}
     set queue {}
     for {set cycles 1} {$cycles < 200} {incr cycles} {
@@ -166,7 +168,8 @@ proc model_search {thresholds bits low high {spacing {}} {settled 0} {shift 0.0}
             }
         }
         set pending [lsearch -all -inline -not -exact $queue idle]
-        set next [transitions::next_delay $record $pending $bits $low $high $spacing]
+        set guide [expr {$spread eq "" ? "" : [list [transitions::expected_places $record $step] $spread]}]
+        set next [transitions::next_delay $record $pending $bits $low $high $spacing $guide]
         if {$next ne ""} {
             lappend queue $next
         } elseif {$pending ne ""} {
@@ -282,6 +285,110 @@ if {[llength $late] == [llength $drifted]} {
     puts "FAIL settling search: no conversion was made while settling"
     incr failures
 }
+
+# -----------------------------------------------------------------------------
+# Search about the expected places
+# -----------------------------------------------------------------------------
+
+# With no word read, the transitions are expected a nominal step apart about
+# the window's middle. A word with q0 to q6 set at 0 ps puts the line's
+# offset between -7 and -6 steps, so q7 is expected half a step above 0.
+set step 12.9
+set centred [transitions::expected_places {} $step]
+expect_near "expected q0, no word"  [lindex $centred 0] [expr {-7 * $step}] 1e-9
+expect_near "expected q14, no word" [lindex $centred 14] [expr {7 * $step}] 1e-9
+set placed [transitions::expected_places {{0 111111100000000}} $step]
+expect_near "expected q7 from one word" [lindex $placed 7] [expr {$step / 2.0}] 1e-9
+expect_near "expected q0 from one word" [lindex $placed 0] [expr {-6.5 * $step}] 1e-9
+
+# A bit whose 0 and 1 lie 1 ps apart is expected between them; the bits
+# beyond it a nominal step apart, and those between two such bits on the
+# line that joins them.
+set narrow {{-91 000000000000000} {-90 100000000000000} {30 111111111000000} {31 111111111100000}}
+set places [transitions::expected_places $narrow $step]
+expect_near "expected q0, narrow"          [lindex $places 0] -90.5 1e-9
+expect_near "expected q9, narrow"          [lindex $places 9] 30.5 1e-9
+expect_near "expected q3, between narrow"  [lindex $places 3] [expr {-90.5 + 3 * 121.0 / 9.0}] 1e-9
+expect_near "expected q12, beyond narrow"  [lindex $places 12] [expr {30.5 + 3 * $step}] 1e-9
+expect_near "expected q0, record reversed" [lindex [transitions::expected_places [lreverse $narrow] $step] 0] -90.5 1e-9
+
+# A place outside its bit's own bracket moves inside it: q14 read 1 at 80 ps
+# with q9 narrow at 30.5 ps would be expected at 95 ps, so it is put half a
+# step below 80 ps.
+set outside [concat $narrow {{80 111111111111111} {40 111111111110000}}]
+expect_near "expected place kept in its bracket" [lindex [transitions::expected_places $outside $step] 14] \
+    [expr {80 - $step / 2.0}] 1e-9
+
+# The first delay goes to the expected place rather than the window's middle.
+# A 0 read there with nothing above it puts q0 half a step higher.
+set guide [list $centred 0.65]
+expect_equal "guided first delay, q0"  [transitions::next_delay {} {} {0} -127 127 {} $guide] -90
+set after [list [list -90 000000000000000]]
+expect_equal "guided second delay, q0" \
+    [transitions::next_delay $after {} {0} -127 127 {} [list [transitions::expected_places $after $step] 0.65]] -84
+
+# About the expected places the same thresholds give the same transitions
+# in fewer cycles than halving, with a spread well under a step or of a
+# whole step, and while the controls settle.
+foreach spread {0.65 12.9} {
+    lassign [model_search $thresholds {0 6 7 8 9 14} -127 127 {} 0 0.0 5 $spread] guided guided_cycles
+    incr checks
+    if {$guided_cycles >= $cycles} {
+        puts "FAIL guided search length, spread $spread ps: $guided_cycles cycles against $cycles"
+        incr failures
+    }
+    foreach bit {0 6 7 8 9 14} {
+        expect_near "guided transition q$bit, spread $spread ps" [transitions::locate $guided $bit] [lindex $thresholds $bit] 0.5
+    }
+}
+lassign [model_search $thresholds {0 6 7 8 9 14} -127 127 {} 12 3.0 5 0.65] guided_drift guided_drift_cycles
+foreach bit {0 6 7 8 9 14} {
+    expect_near "guided settled transition q$bit" [transitions::locate [settled_only $guided_drift] $bit] [lindex $thresholds $bit] 0.5
+}
+incr checks
+if {$guided_drift_cycles > $drifted_cycles} {
+    puts "FAIL guided settling search: $guided_drift_cycles cycles against $drifted_cycles"
+    incr failures
+}
+
+# Transitions 25 ps off the nominal line, so that the first places miss,
+# are still found.
+set far [lmap threshold $thresholds {expr {$threshold + 25.0}}]
+lassign [model_search $far {0 7 14} -127 127 {} 0 0.0 5 0.65] far_found far_cycles
+foreach bit {0 7 14} {
+    expect_near "transition 25 ps off the line, q$bit" [transitions::locate $far_found $bit] [lindex $far $bit] 0.5
+}
+
+# Replay of two runs whose search halved the widest bracket: the transitions
+# they located are searched again about their expected places, on words
+# from a TDC with exactly those transitions. The new search finds every
+# transition within 1 ps of the run's and needs fewer conversions. The tdc
+# run settled after 13 conversions; its settling words steer as in the run.
+proc replay {name bits spacing spread settled} {
+    set record [transitions::parse_record [read_case $name]]
+    set all [transitions::parse_record [string map {"# settling: " ""} [read_case $name]]]
+    set located {}
+    for {set bit 0} {$bit < 15} {incr bit} {
+        lappend located [expr {[catch {transitions::locate $record $bit} ps] ? [transitions::locate $all $bit] : $ps}]
+    }
+    lassign [model_search $located $bits -157 157 $spacing $settled 0.0 3 $spread] found cycles
+    foreach bit $bits {
+        expect_near "$name: q$bit against the halving run" [transitions::locate [settled_only $found] $bit] [lindex $located $bit] 1.0
+    }
+    incr ::checks
+    if {[llength $found] >= [llength $all]} {
+        puts "FAIL $name: [llength $found] conversions against the run's [llength $all]"
+        incr ::failures
+    }
+}
+replay tdc_dnl_bisection_typ_sample_1.txt {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} {11.61 14.19 4} 12.9 0
+replay tdc_bisection_typ_240.txt {0 6 7 8 9 14} {} 0.65 13
+
+expect_error "guide of 14 places"   {transitions::next_delay {} {} {0} -127 127 {} [list [lrange $centred 1 end] 0.65]} "*15 expected places*"
+expect_error "guide of no spread"   {transitions::next_delay {} {} {0} -127 127 {} [list $centred 0]} "*spread*"
+expect_error "guide place a word"   {transitions::next_delay {} {} {0} -127 127 {} [list [lreplace $centred 3 3 x] 0.65]} "*not a number*"
+expect_error "places of no step"    {transitions::expected_places {} 0} "*step*"
+expect_error "places of short word" {transitions::expected_places {{0 0101}} 12.9} "*not 15 bits*"
 
 # Inputs that must fail
 expect_error "search, short word"     {transitions::next_delay {{0 0101}} {} {0} -127 127} "*not 15 bits*"

@@ -260,20 +260,29 @@ dict with files {}
 # Run plan
 # -----------------------------------------------------------------------------
 
-# The logic leaves reset before REF edge 0, so its first write is taken at
-# edge 2. The gear register is not written and the loop tracks from its
-# first update. Four writes put the first word at edge 8, and ten cycles
-# follow it. The filter updates at edges 11, 13, 15 and 17, so the tank
-# period is taken over the first two DIV cycles, before any update, and over
-# the last, after the fourth.
-set cycles         10
-set reset_s        0.25e-9
-set first_write    2
+# The logic starts from its presets in the bench's wrapper, as loop_phase
+# and settle do: reset is released before REF edge 0, no register is written, and
+# the gear register keeps its reset, so the loop tracks from its first
+# update. The first word is taken at REF edge 2, and ten cycles follow it.
+# The divider is released 0.85 of a cycle in, and from its second period,
+# about 2 ns later, it counts 32 (note on the divider's release transient).
+# The filter updates at edges 5, 7, 9 and 11, so the tank period is taken
+# over the first two DIV cycles, before any update, and over the last,
+# after the fourth.
+set cycles      10
+set hold_cycles 2
 
-# DIV lags by 2.5 steps at the TDC's pins. The fast line's rail still stands
-# high at the first word, so the first words read up to two steps less
-# (note on the first words of the ten-cycle run).
-set start_lag_steps 2.5
+# The waveforms must hold the DIV rise that ends the tenth cycle. At slow
+# REF reaches the core about 0.25 ns after its nominal edge and DIV follows
+# it by about 0.1 ns, past the loop runs' usual 0.3 ns.
+set stop_margin_s 0.6e-9
+
+# At edge 2 the fast line's rail still stands about 10 mV high from the
+# idle before DIV starts, and the TDC reads the lag about four steps short
+# at typ (note on the lead-in with presets from reset). DIV is aimed 7.5
+# steps late, so the first words keep the sign of the lag: they read +3 at
+# typ and +5 at slow.
+set start_lag_steps 7.5
 
 if {[catch {loop::gains [dict get $dco khz_per_fine]} gains]} {
     fail $gains
@@ -306,8 +315,8 @@ set settings [dict create \
     alignment_initial  [loop::initial_state 0 1 $vdd $replica] \
     words_total        $cycles \
     window             $cycles \
-    reset_s            $reset_s \
-    first_write_edge   $first_write \
+    hold_cycles        $hold_cycles \
+    stop_margin_s      $stop_margin_s \
     start_lag_steps    $start_lag_steps \
     lock_title         "Imatra-Lock whole loop, ten cycles from lock" \
     lock_control       $control \

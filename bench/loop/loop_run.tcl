@@ -218,7 +218,8 @@ proc loop::aligned_settings {settings alignment khz_per_fine} {
 # -----------------------------------------------------------------------------
 
 # settings may hold lock_title and lock_control, the deck's title and the
-# commands that follow the samples.
+# commands that follow the samples, and stop_margin_s, how long the run goes
+# on after the nominal REF edge that follows the last word (0.3 ns).
 proc loop::lock_pass {dir settings} {
     set period [dict get $settings period_s]
     set words  [dict get $settings words_total]
@@ -238,7 +239,11 @@ proc loop::lock_pass {dir settings} {
     dict set settings title        $title
     dict set settings first_rise   [expr {$first + 2}]
     dict set settings last_rise    [expr {$last + 2}]
-    dict set settings tstop_s      [expr {[loop::ref_edge_time $settings [expr {$last + 1}]] + 0.3e-9}]
+    set stop_margin_s 0.3e-9
+    if {[dict exists $settings stop_margin_s]} {
+        set stop_margin_s [dict get $settings stop_margin_s]
+    }
+    dict set settings tstop_s      [expr {[loop::ref_edge_time $settings [expr {$last + 1}]] + $stop_margin_s}]
     dict set settings samples_path samples.txt
     dict set settings control      $control
 

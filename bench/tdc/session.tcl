@@ -185,10 +185,16 @@ proc read_word {values done bits unresolved_name} {
 # pending, or "done" when the search has nothing left to choose or wait for.
 # While a pending word is on its way and nothing is left to choose, the cycle
 # converts at the delay of cycle k (current) and is not read; a searched
-# cycle is added to the caller's list.
-proc choose_delay {known pending bits reach bounds current k searched_name} {
+# cycle is added to the caller's list. Each transition is bracketed about
+# the place where the nominal step and the words so far put it, with the
+# given spread (expected_places and next_delay, in the transitions file).
+proc choose_delay {known pending bits reach bounds spread_ps current k searched_name} {
     upvar 1 $searched_name searched
-    if {[catch {transitions::next_delay $known $pending $bits [expr {-$reach}] $reach $bounds} next]} {
+    global step_ps
+    if {[catch {
+            set guide [list [transitions::expected_places $known $step_ps] $spread_ps]
+            transitions::next_delay $known $pending $bits [expr {-$reach}] $reach $bounds $guide
+        } next]} {
         fail "search: $next"
     }
     if {$next eq "" && $pending eq ""} {

@@ -34,14 +34,16 @@ set settling_margin_ps 3
 
 # The search finds the end transitions for the window figures and the middle
 # ones for the even and odd split, to 1 ps, inside a window of the nominal
-# reach plus a margin. Transitions n bits apart are taken to lie between
-# 0.85 n and 1.15 n nominal steps apart, give or take 10 ps, which only
-# steers the search. The run stops once a cycle, 0.42 of a period after REF,
-# past the word clock and while the divider is high for every delay in the
-# window.
+# reach plus a margin. Each transition is bracketed about the place that the
+# nominal step and the words read so far give it, words read while the
+# controls settle included. A narrow spread, 0.05 of a step, took the fewest
+# cycles in a replay of the nine runs of the last sign-off run (note on the
+# TDC search about the expected places). The run stops once a cycle, 0.42 of
+# a period after REF, past the word clock and while the divider is high for
+# every delay in the window.
 set fine_bits        {0 6 7 8 9 14}
 set window_margin_ps 30
-set spacing_slack_ps 10
+set spread_steps     0.05
 set stop_phase       0.42
 set conversion_limit 70
 set started_ms       [clock milliseconds]
@@ -60,9 +62,8 @@ set started_ms       [clock milliseconds]
 # cycle (divider_pulse, in the session file).
 proc convert {name presets} {
     global tref_ps step_ps edge_ps source_ohm vdd half_vdd settle_cycles words lead_ps
-    global fine_bits window_margin_ps spacing_slack_ps stop_phase conversion_limit
+    global fine_bits window_margin_ps spread_steps stop_phase conversion_limit
     global settle_span settle_v settling_margin_ps start_ps high_ps
-    set spacing [list [expr {0.85 * $step_ps}] [expr {1.15 * $step_ps}] $spacing_slack_ps]
     lassign [dict get $presets 17] vctrl_s supply_s
     lassign [dict get $presets 19] vctrl_f supply_f
     set start_ps [expr {fmod([dict get $presets ring_edge_ps] + $lead_ps, $tref_ps)}]
@@ -156,7 +157,8 @@ proc convert {name presets} {
         if {$k + 1 >= $settle_cycles} {
             set pending [expr {$k in $searched ? [list [dict get $programmed $k]] : {}}]
             set known [lmap entry $record {list [lindex $entry 0] [lindex $entry 2] [lindex $entry 3]}]
-            set next [choose_delay $known $pending $fine_bits $reach $spacing [dict get $programmed $k] $k searched]
+            set next [choose_delay $known $pending $fine_bits $reach {} [expr {$spread_steps * $step_ps}] \
+                [dict get $programmed $k] $k searched]
             if {$next eq "done"} {
                 break
             }

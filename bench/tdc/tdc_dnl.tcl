@@ -83,12 +83,16 @@ set rail_pf  200
 # to 1 ps inside the nominal reach plus a margin. The margin is wide because
 # mismatch samples put transitions up to 134 ps out. Transitions n bits apart
 # are taken to lie 0.9 n to 1.1 n nominal steps apart, give or take 4 ps,
-# which only steers the search: a sample outside these bounds costs more
-# conversions and reads the same transitions.
+# and each is bracketed about the place that the nominal step and the words
+# read so far give it, with a spread of one step, since a sample's
+# transitions lie up to several steps off that place (note on the TDC search
+# about the expected places). Both only steer the search: a sample outside
+# them costs more conversions and reads the same transitions.
 set start_ps         500
 set stop_phase       0.42
 set window_margin_ps 60
 set spacing          {0.9 1.1 4}
+set spread_steps     1.0
 set conversion_limit 110
 set bits             {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}
 set words            [lmap bit $bits {string cat q $bit}]
@@ -149,7 +153,7 @@ proc deck {} {
 # read. The lag is measured at the TDC's pins.
 proc convert {name} {
     global tref_ps step_ps half_vdd vdd start_ps high_ps edge_ps read_rises
-    global stop_phase window_margin_ps spacing conversion_limit bits words
+    global stop_phase window_margin_ps spacing spread_steps conversion_limit bits words
     set high_ps [expr {$tref_ps / 2.0 - $edge_ps}]
     set reach [expr {round(7.5 * $step_ps) + $window_margin_ps}]
     lassign $spacing short long slack
@@ -192,7 +196,8 @@ proc convert {name} {
             }
         }
         set known [lmap entry $record {list [lindex $entry 0] [lindex $entry 2]}]
-        set next [choose_delay $known $pending $bits $reach $bounds [dict get $programmed $k] $k searched]
+        set next [choose_delay $known $pending $bits $reach $bounds [expr {$spread_steps * $step_ps}] \
+            [dict get $programmed $k] $k searched]
         if {$next eq "done"} {
             break
         }

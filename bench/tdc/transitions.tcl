@@ -4,7 +4,7 @@
 
 namespace eval transitions {
     namespace export parse_record locate disagreements figures bubbles thresholds even_odd_split line_ring_pct \
-        next_delay control_change
+        next_delay expected_places control_change
 }
 
 # -----------------------------------------------------------------------------
@@ -149,7 +149,16 @@ proc transitions::disagreements {record bits} {
 # never ends a bracket. These bounds only choose where to convert. A bracket
 # is finished by conversions without a margin, so a bound that does not hold
 # costs conversions and never moves a transition.
-proc transitions::next_delay {record pending bits low high {spacing {}} {bits_in_word 15}} {
+#
+# A guide {places spread_ps} brackets each bit about its expected place
+# (expected_places) instead of halving: the next delay is the median of a
+# Cauchy spread about the place, cut to the gap. That converts at the place
+# while it lies inside the gap, about twice as far out each time the place
+# misses, and halfway across once the gap is narrow against the spread. The
+# bit served first is the one whose cut spread has the widest middle half,
+# scaled by the share of its bracket's spread in that gap. Like the bounds,
+# a guide only chooses where to convert.
+proc transitions::next_delay {record pending bits low high {spacing {}} {guide {}} {bits_in_word 15}} {
     if {![string is integer -strict $low] || ![string is integer -strict $high] || $low >= $high} {
         error "window from \"$low\" to \"$high\" ps is not two rising whole numbers"
     }
@@ -185,6 +194,20 @@ proc transitions::next_delay {record pending bits low high {spacing {}} {bits_in
         }
         if {$short > $long} {
             error "spacing \"$spacing\" has its short step above its long one"
+        }
+    }
+    if {$guide ne ""} {
+        lassign $guide places spread
+        if {[llength $guide] != 2 || [llength $places] != $bits_in_word} {
+            error "guide \"$guide\" is not $bits_in_word expected places and a spread"
+        }
+        foreach value [concat $places $spread] {
+            if {![string is double -strict $value]} {
+                error "guide value \"$value\" is not a number"
+            }
+        }
+        if {$spread <= 0} {
+            error "spread \"$spread\" ps is not above 0"
         }
     }
 
@@ -261,11 +284,24 @@ proc transitions::next_delay {record pending bits low high {spacing {}} {bits_in
             }
         }
         set points [lsort -integer -unique $points]
+        if {$guide ne ""} {
+            set place [lindex $places $bit]
+            set share [expr {[spread_fraction $place $spread $upper_end] - [spread_fraction $place $spread $lower_end]}]
+        }
 
-        # A gap of 1 ps whose ends were never converted gets an end tested
+        # A gap of 1 ps whose ends were never converted gets an end tested.
+        # With a guide, a gap's width is the middle half of its spread.
         foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
             set gap [expr {$upper - $lower}]
-            if {$gap > 1} {
+            if {$gap > 1 && $guide ne ""} {
+                set from [spread_fraction $place $spread $lower]
+                set to   [spread_fraction $place $spread $upper]
+                set median [spread_point $place $spread [expr {($from + $to) / 2.0}]]
+                set candidate [expr {max($lower + 1, min($upper - 1, round($median)))}]
+                set middle_half [expr {[spread_point $place $spread [expr {$from + 0.75 * ($to - $from)}]]
+                                     - [spread_point $place $spread [expr {$from + 0.25 * ($to - $from)}]]}]
+                set gap [expr {1.0 + max(1.0, $middle_half) * ($to - $from) / max($share, 1e-12)}]
+            } elseif {$gap > 1} {
                 set candidate [expr {($lower + $upper) >> 1}]
             } elseif {$lower != $last_zero && $lower ni $pending} {
                 set candidate $lower
@@ -281,6 +317,112 @@ proc transitions::next_delay {record pending bits low high {spacing {}} {bits_in
         }
     }
     return $choice
+}
+
+# Share of a Cauchy spread about a place that lies below x, and its inverse.
+proc transitions::spread_fraction {place spread x} {
+    return [expr {0.5 + atan(($x - $place) / double($spread)) / acos(-1)}]
+}
+
+proc transitions::spread_point {place spread fraction} {
+    return [expr {$place + $spread * tan(acos(-1) * ($fraction - 0.5))}]
+}
+
+# Expected place of every transition, in ps, from the words read so far and
+# the nominal step. Every entry counts here, margin or not, since a place
+# only steers. A bit whose own 0 and 1 lie within narrow_ps of each other
+# (or cross) is expected between them. Any other bit is expected on the line
+# between the nearest such bits on either side, or a nominal step per bit
+# from the nearest one, or, before any bit is narrow, on the line of nominal
+# slope that fits every bit's bracket (its offset the middle of the offsets
+# that all brackets allow). An expected place outside the bit's own bracket
+# is moved half a step inside it, or to its middle when it is under two
+# steps wide.
+proc transitions::expected_places {record step {narrow_ps 4.0} {bits_in_word 15}} {
+    if {![string is double -strict $step] || $step <= 0} {
+        error "step \"$step\" ps is not above 0"
+    }
+    set zeros {}
+    set ones {}
+    for {set bit 0} {$bit < $bits_in_word} {incr bit} {
+        set last_zero -Inf
+        set first_one Inf
+        foreach entry $record {
+            lassign $entry delay word
+            if {[string length $word] != $bits_in_word || ![regexp {^[01]+$} $word]} {
+                error "word \"$word\" is not $bits_in_word bits of 0 and 1"
+            }
+            if {[string index $word $bit]} {
+                set first_one [expr {min($first_one, $delay)}]
+            } else {
+                set last_zero [expr {max($last_zero, $delay)}]
+            }
+        }
+        lappend zeros $last_zero
+        lappend ones $first_one
+    }
+
+    # offset of the line of nominal slope
+    set lowest -Inf
+    set highest Inf
+    for {set bit 0} {$bit < $bits_in_word} {incr bit} {
+        set lowest  [expr {max($lowest, [lindex $zeros $bit] - $bit * $step)}]
+        set highest [expr {min($highest, [lindex $ones $bit] - $bit * $step)}]
+    }
+    if {$lowest > -Inf && $highest < Inf} {
+        set offset [expr {($lowest + $highest) / 2.0}]
+    } elseif {$lowest > -Inf} {
+        set offset [expr {$lowest + $step / 2.0}]
+    } elseif {$highest < Inf} {
+        set offset [expr {$highest - $step / 2.0}]
+    } else {
+        set offset [expr {-($bits_in_word - 1) / 2.0 * $step}]
+    }
+
+    set narrow {}
+    foreach last_zero $zeros first_one $ones {
+        lappend narrow [expr {$first_one - $last_zero <= $narrow_ps ? ($last_zero + $first_one) / 2.0 : ""}]
+    }
+    set places {}
+    for {set bit 0} {$bit < $bits_in_word} {incr bit} {
+        set place [lindex $narrow $bit]
+        if {$place ne ""} {
+            lappend places $place
+            continue
+        }
+        set below {}
+        set above {}
+        for {set other [expr {$bit - 1}]} {$other >= 0 && $below eq ""} {incr other -1} {
+            if {[lindex $narrow $other] ne ""} {
+                set below $other
+            }
+        }
+        for {set other [expr {$bit + 1}]} {$other < $bits_in_word && $above eq ""} {incr other} {
+            if {[lindex $narrow $other] ne ""} {
+                set above $other
+            }
+        }
+        if {$below ne "" && $above ne ""} {
+            set low_place [lindex $narrow $below]
+            set place [expr {$low_place + ([lindex $narrow $above] - $low_place) * ($bit - $below) / double($above - $below)}]
+        } elseif {$below ne ""} {
+            set place [expr {[lindex $narrow $below] + ($bit - $below) * $step}]
+        } elseif {$above ne ""} {
+            set place [expr {[lindex $narrow $above] - ($above - $bit) * $step}]
+        } else {
+            set place [expr {$offset + $bit * $step}]
+        }
+        set last_zero [lindex $zeros $bit]
+        set first_one [lindex $ones $bit]
+        set inside [expr {$first_one - $last_zero < 2.0 * $step ? ($last_zero + $first_one) / 2.0 : ""}]
+        if {$place <= $last_zero} {
+            set place [expr {$inside ne "" ? $inside : $last_zero + $step / 2.0}]
+        } elseif {$place >= $first_one} {
+            set place [expr {$inside ne "" ? $inside : $first_one - $step / 2.0}]
+        }
+        lappend places $place
+    }
+    return $places
 }
 
 # -----------------------------------------------------------------------------
