@@ -86,12 +86,12 @@ with its cause and fix.
 =========
 
 The figures below come from the sign-off benches in the whole sign-off run
-of ``.ci/run`` of 22 December (commit c749478) on a clean clone (schematic,
+of ``.ci/run`` of 22 December (commit 27bf0c8) on a clean clone (schematic,
 kit models of the corner: typ is tt, 1.20 V, 27 C; slow is ss, 1.14 V, 120
 C; fast is ff, 1.26 V, -20 C). TDC figures are the worst of 236, 240 and 244
 MHz at the corner, and the DNL is the worst of ten mismatch samples at
 typical. A row that is not met stands in ``signoff/pending`` with its
-reason. That run ended SIGNOFF OPEN after 45 minutes (section 7).
+reason. That run ended SIGNOFF OPEN after 46 minutes (section 7).
 
 ==================  =================  ==========  ==========  ==========  =========
 Row                 Limit              typ         slow        fast        State
@@ -101,12 +101,12 @@ dco_high            at least 7.87 GHz  8.388       8.026       8.794       met
 dco_overlap         at least 30 %      65.3        64.7        65.5        met
 div_ratio_low       exactly 32         32          32          32          met
 div_ratio_high      exactly 32         32          32          32          met
-tdc_step            +-10 %             1.422       0.723       2.051       met
-tdc_range           at least 150 ps    191.9       190.8       193.5       met
-tdc_reach_early     at most -75 ps     -93.05      -91.73      -96.26      met
-tdc_reach_late      at least 75 ps     98.89       99.05       97.23       met
-tdc_reg_margin      at least 50 mV     149.8       58.18       281.3       met
-tdc_dnl             at most 0.5 LSB    3.84        n/a         n/a         pending
+tdc_step            +-10 %             1.989       0.780       2.695       met
+tdc_range           at least 150 ps    194.1       190.8       193.6       met
+tdc_reach_early     at most -75 ps     -94.13      -91.73      -96.29      met
+tdc_reach_late      at least 75 ps     99.98       99.06       97.28       met
+tdc_reg_margin      at least 50 mV     149.9       58.22       281.4       met
+tdc_dnl             at most 0.5 LSB    3.95        n/a         n/a         pending
 logic_reset         0 unknown          0           n/a         n/a         met
 lock_typical        at most 1 LSB      1.0         n/a         n/a         met
 lock_typical_start  at least 3 LSB     3.0         n/a         n/a         met
@@ -115,12 +115,12 @@ lock_settle         at most 1 LSB      1.0         1.0         1.0         met
 lock_settle_start   at least 3 LSB     4.0         4.0         4.0         met
 lock_count          exactly 32         32          32          32          met
 lock_sign           +1                 +1          +1          +1          met
-bandwidth           1.5 to 2.5 MHz     2.131       1.810       2.168       met
-phase_margin        at least 50 deg    76.6        77.2        77.0        met
-jitter              at most 1.5 ps     n/a         0.255       n/a         met
+bandwidth           1.5 to 2.5 MHz     2.130       1.812       2.165       met
+phase_margin        at least 50 deg    76.6        77.3        77.2        met
+jitter              at most 1.5 ps     n/a         0.254       n/a         met
 relock              at most 64 cycles  40          41          42          met
-spur_ref            at most -40 dBc    -104.6      -109.9      -96.6       met
-spur_half_ref       at most -40 dBc    -117.6      -121.9      -128.6      met
+spur_ref            at most -40 dBc    -106.4      -111.4      -96.3       met
+spur_half_ref       at most -40 dBc    -142.8      -129.9      -120.3      met
 ==================  =================  ==========  ==========  ==========  =========
 
 The loop figures come from four benches. The whole transistor loop
@@ -167,25 +167,29 @@ Kdco                       251.1 kHz    277.3 kHz    221.9 kHz
 pushing, supply            58.1 MHz/V   35.2 MHz/V   32.1 MHz/V
 pushing, tail              14.8 MHz/mA  9.3 MHz/mA   12.9 MHz/mA
 L(1 MHz), all sources      -108.8 dBc   -108.8 dBc   -110.3 dBc
-TDC step                   12.88 ps     12.84 ps     12.89 ps
-TDC jitter                 751 fs       739 fs       759 fs
+TDC step                   12.89 ps     12.84 ps     12.88 ps
+TDC jitter                 752 fs       738 fs       759 fs
 divider jitter             293 fs       692 fs       157 fs
 REF buffer jitter          47 fs        95 fs        26 fs
-jitter (model)             0.224 ps     0.255 ps     0.215 ps
+jitter (model)             0.224 ps     0.254 ps     0.216 ps
 =========================  ===========  ===========  ===========
 
 The model bench takes the TDC step from the line taps of its last
-conversion and brackets only q6 to q9, so its step sits 1.2 to 1.7 % below
-the tdc bench's step from the outer transitions (``bench/model/README.rst``).
+conversion and brackets only q6 to q9, so its step sits 1.2 to 2.8 % below
+the tdc bench's step from the outer transitions in the run of 27bf0c8 (``bench/model/README.rst``).
 
 The settling run and the ten-cycle run give the figures below. The settling
 run starts its logic from the presets and aims DIV 5.5 steps late at its
 first word, the conversion of REF edge 8, because the fast line's rail still
 stands about 3.5 mV high there and the TDC reads about one and a half steps
-less (note on the lead-in with presets from reset). The ten-cycle run counts the tank
-periods between consecutive DIV rises in each of its ten cycles, and its
-sign is +1 when both the fine code and the tank period of the last cycle
-move against the DIV lag measured at the TDC's pins at its first word.
+less (note on the lead-in with presets from reset). The ten-cycle run also
+starts its logic from the presets, takes its first word at REF edge 2 and
+aims DIV 7.5 steps late, because the fast line's rail stands about 10 mV
+high there and the TDC reads about four steps less; its first words read +3
+to +5. It counts the tank periods between consecutive DIV rises in each of
+its ten cycles, and its sign is +1 when both the fine code and the tank
+period of the last cycle move against the DIV lag measured at the TDC's
+pins at its first word.
 
 =========================  ==========  ==========  ==========
 Figure                     typ         slow        fast
@@ -195,8 +199,8 @@ settle: settled at word    16          15          17
 settle: fitted Kdco        251.1 kHz   277.8 kHz   221.1 kHz
 settle: divider delay      684.9 ps    903.9 ps    526.6 ps
 lock10: counts             32 (x10)    32 (x10)    32 (x10)
-lock10: fine code          71 to 64    63 to 55    99 to 93
-lock10: DIV lag            38.4 ps     46.0 ps     31.5 ps
+lock10: fine code          69 to 60    59 to 48    98 to 84
+lock10: DIV lag            93.8 ps     96.6 ps     93.7 ps
 =========================  ==========  ==========  ==========
 
 The DCO bench also prints the figures below, which the model and the loop
@@ -227,23 +231,28 @@ output buffer 1.99 mA (1.60, 2.54).
 The tdc bench locks the replica from its preset controls at the corner and
 REF, counts conversions only once both controls have moved less than 0.2 mV
 over four cycles, and then brackets the first, last and middle transitions
-to 1 ps with the transistor TDC on the replica's own rails. Its other
+to 1 ps with the transistor TDC on the replica's own rails. Each transition
+is bracketed about the place where the nominal step and the words read so
+far put it (note on the TDC search about the expected places). Its other
 figures at 240 MHz are below; the stretch row of +-5 % on the step is met at
 every corner and REF as well.
 
 =======================  ==========  ==========  ==========
 Figure at 240 MHz        typ         slow        fast
 =======================  ==========  ==========  ==========
-fitted step              13.08 ps    12.99 ps    13.13 ps
-even and odd split       0.045 LSB   0.193 LSB   -0.228 LSB
-slow line against ring   -0.072 %    -0.390 %    -0.046 %
-fast line against ring   -0.151 %    -0.531 %    -0.121 %
+fitted step              13.06 ps    13.00 ps    13.21 ps
+even and odd split       0.023 LSB   0.196 LSB   -0.204 LSB
+slow line against ring   -0.089 %    -0.366 %    0.018 %
+fast line against ring   -0.105 %    -0.556 %    -0.096 %
 bubbles                  0           0           0
 =======================  ==========  ==========  ==========
 
-The split is 0.04 to 0.07 LSB at typical, 0.18 to 0.22 at slow and -0.23 to
--0.25 at fast over the three REF frequencies, against the plan's 0.2 LSB;
-the slow and fast cases stand in the pending list.
+The split is -0.02 to 0.02 LSB at typical, 0.18 to 0.31 at slow and -0.20
+to -0.31 at fast over the three REF frequencies, against the plan's
+0.2 LSB; the slow and fast cases stand in the pending list. The run of
+c749478, which halved the widest bracket, read 0.04 to 0.07, 0.18 to 0.22 and
+-0.23 to -0.25: the transitions that the two runs located differ by up to
+2.07 ps (see the comparison below).
 
 Both arbiter types carry a tie filter between the mutex and the hold latch,
 so a tie cannot set the latch. The arbiter tie testbench raced one arbiter of
@@ -262,9 +271,47 @@ The tdc_dnl bench runs the TDC core alone on fixed rails at the typical
 corner's locked line supplies, one mismatch sample a run, and brackets all
 fifteen transitions to 1 ps. In the sign-off run's ten samples (typical,
 240 MHz, schematic) the worst DNL of a sample was 1.29 to 3.84 LSB against
-the row's 0.5 LSB. The even-tap buffers and
+the row's 0.5 LSB (1.40 to 3.95 LSB in the run of 27bf0c8). The even-tap buffers and
 the arbiters set it, and the line cells take 0.20 LSB (note on the TDC DNL
 under mismatch). The row stands in the pending list.
+
+Both benches took the search about the expected places in place of halving
+the widest bracket from a wide window. The same runs were made both ways
+with ``signoff sim`` at typical (schematic): the halving runs are those of
+the c749478 sign-off run, and the runs about the places are of commit
+27bf0c8, made with three to five other ngspice runs on the machine.
+
+==========================  ===============  ===============  ==========================
+Run                         Halving          About places     Transitions, new against
+                                                              halving
+==========================  ===============  ===============  ==========================
+tdc, 240 MHz                39 cycles        35 cycles        all 6 within 1.0 ps
+                            (36 read)        (32 read)        (largest 0.999 ps, q7)
+tdc_dnl, sample 1           71 conversions   66 conversions   14 of 15 within 1 ps;
+                                                              q7 2.12 ps
+tdc_dnl, sample 2           65 conversions   61 conversions   12 of 15 within 1 ps;
+                                                              q3, q5, q9 1.02 to 1.18 ps
+==========================  ===============  ===============  ==========================
+
+A replay of all nineteen records of the c749478 run in Tcl, on a model TDC
+with the located transitions, gave 314 cycles against 356 for the nine tdc
+runs and 682 conversions against 697 for the ten tdc_dnl samples. The whole
+sign-off run of 27bf0c8 took 329 cycles for the nine tdc runs and 670
+conversions for the ten samples, against 356 and 697 in the run of c749478.
+
+The comparison within 1 ps holds at the typical corner and 240 MHz, where
+q7 moved by 0.999 ps because the two runs read different bits at the same
+lag of 2.33 ps in different cycles. Over all nine tdc runs of the two
+sign-off runs, the six transitions agreed within 1.02 ps at typical 240 and
+244 MHz and within 0.13 ps at slow 240 and 244 MHz. In the other five runs,
+one or two transitions moved by 1.9 to 2.07 ps. The located transitions of the mismatch samples also move with the
+order of the conversions. A probe held sample 1 at 5.77 ps, and its
+arbiter 7 read 1 and 0 in turn, each time against its previous decision.
+These cases stand in the pending list. They set how far any two searches
+can agree, so the step error, the reach and the split carry about 1 ps of
+their transitions' repeatability. At fast and 240 MHz the step error read
+2.695 % in the run of 27bf0c8 and 1.648 % in the run of c749478, where q0
+and q14 moved by -0.94 and +0.95 ps.
 
 4 Crossings
 ===========
@@ -333,7 +380,8 @@ lagging REF by 6.5 TDC steps at the TDC's pins. The logic is started from
 its presets by the bench's own wrapper, and its first word is the conversion
 of REF edge 6, 25.6 ns in. The figure shows the loop_phase run of the
 sign-off run of commit c749478 at the typical corner, drawn from its run
-folder by ``bench/loop/plot_lock.py``.
+folder by ``bench/loop/plot_lock.py``; the run of 27bf0c8 read the same
+figures (first word +5, settled at word 17, agreement 10.75 %).
 
 .. image:: plots/lock_typical.png
 
@@ -423,13 +471,13 @@ iteration. With seven other ngspice runs sharing the machine the same
 quantity rose to 12 us per device and iteration (loop probe, 15 ns).
 
 The whole sign-off run of ``.ci/run`` on a clean clone with an empty HOME,
-for commit c749478 on 22 December, took 2714 s (45 minutes) and ended
+for commit 27bf0c8 on 22 December, took 2784 s (46 minutes) and ended
 SIGNOFF OPEN with the figures of section 3. The build and the project's own
-tests took 0.7 minutes, the rows 2404 s and the planted DCO fault 268 s
+tests took 0.6 minutes, the rows 2364 s and the planted DCO fault 249 s
 after them. signoff ran eight runs at a time on the machine's eight cores,
 and nothing else ran beside them. The loop_phase, lock10, model and first
-settle runs started 0.7 minutes in, and eight runs shared the machine until
-35 minutes in, after which loop_phase ran alone for its last 6 minutes. The
+settle runs started 0.6 minutes in, and eight runs shared the machine until
+32 minutes in. After that, loop_phase ran alone for its last 8 minutes. The
 lock comparison reported not applicable, because the clone had no shared
 lock folder beside it; ``signoff lock`` in the project passed. The wall time
 of each run against the budget of the plan's CPU time table is listed
@@ -438,35 +486,35 @@ below.
 =================  ==========  =====================  ===========================================
 Bench              Budget      Wall time of one run   Conditions
 =================  ==========  =====================  ===========================================
-loop_phase         60 min      2404 s (40 min)        started at 0.7 min; alignment pass 129 s
-                                                      (28.2 ns), lock pass 2272 s (234.2 ns,
-                                                      9.70 s per ns)
-lock10             12 min      953 to 1063 s          started at 0.7 min, three corners; written
-                               (16 to 18 min)         start, 34 of its 76 ns before the first
-                                                      word, over budget
-model              12 min      621 to 679 s           started at 0.7 min, three corners; TDC part
-                               (10 to 11 min)         323 s at typ
-settle             18 min      695 to 749 s           fit 132 to 139 s, lock pass 531 to 595 s
-                               (12 min)               (242.5 ns)
-tdc                10 min      383 to 470 s           nine corner and REF runs from 12 to 23
-                               (6 to 8 min)           minutes in
-tdc_dnl            7 min       260 to 314 s           ten samples from 24 to 30 minutes in
-                               (4 to 5 min)
-dco                8 min       157 to 240 s           three corners
-divider            1 min       34 to 37 s             three corners
+loop_phase         60 min      2362 s (39 min)        started at 0.6 min; alignment pass 116 s
+                                                      (28.1 ns), lock pass 2245 s (234.2 ns,
+                                                      9.59 s per ns)
+lock10             12 min      566 to 612 s           started at 0.6 min, three corners; preset
+                               (9.4 to 10.2 min)      start, first word at REF edge 2, lock pass
+                                                      492 to 534 s (51.2 ns)
+model              12 min      566 to 643 s           started at 0.6 min, three corners; TDC part
+                               (9.4 to 10.7 min)      284 s at typ
+settle             18 min      635 to 665 s           fit 126 to 135 s, lock pass 481 to 518 s
+                               (11 min)               (242.5 ns); typ at 0.6 min, slow and fast at
+                                                      10 min
+tdc                10 min      336 to 419 s           nine corner and REF runs from 10 to 24
+                               (5.6 to 7.0 min)       minutes in; 32 to 44 cycles each
+tdc_dnl            7 min       238 to 335 s           ten samples from 18 to 31 minutes in; 61 to
+                               (4.0 to 5.6 min)       74 conversions each
+dco                8 min       154 to 243 s           three corners
+divider            1 min       34 to 35 s             three corners
 logic              3 min       under 1 s              Icarus reset test
-faults             24 min      268 s                  planted DCO fault, three corners
+faults             24 min      249 s                  planted DCO fault, three corners
 =================  ==========  =====================  ===========================================
 
-Every bench but lock10 kept its budget on this machine. lock10 keeps the
-written start of its logic, four register writes from REF edge 2, because
-its sign check takes the error's sign from the DIV lag at the TDC's pins and
-a preset start with the zero further off at an earlier first word has not
-been run. The tdc and tdc_dnl benches still bracket every transition by
-bisection from a wide window (notes on the tdc run time and the TDC DNL run
-time). They kept their budgets in this run, but the plan's cut by
-bracketing from the nominal step is not made, and it stands in
-``signoff/pending``. The whole run misses the specification's 30-minute aim.
+Every bench kept its budget on this machine. lock10 now starts its logic
+from the presets and takes its first word at REF edge 2. In the run of
+c749478 it had written four registers and taken its first word at edge 8,
+and it took 953 to 1063 s a corner. The tdc and tdc_dnl benches bracket each
+transition about its expected place (section 3). In this run they took 329
+cycles and 670 conversions in all, against 356 and 697 in the run of
+c749478. The whole run misses the specification's 30-minute aim, which
+stands in ``signoff/pending``. loop_phase alone takes 39 minutes.
 
 Earlier whole runs ran on a machine that was about 1.5 to 1.7 times slower
 a run. The run of commit c50b6cc took 126 minutes with its rows started

@@ -105,6 +105,28 @@ the plan's section 8.3 redesigns, and it stands in ``signoff/pending``.
 Until then the comparison within 1 ps holds for the tdc bench and not for
 every transition of a mismatch sample.
 
+Sign-off run
+------------
+
+The whole sign-off run of 27bf0c8 (clean clone, eight runs at a time) took
+329 cycles for the nine tdc runs (32 to 44 each) and 670 conversions for the
+ten tdc_dnl samples (61 to 74 each). The run of c749478 took 356 and 697.
+The model bench's TDC part runs the tdc bench's search on q6 to q9, and it
+also brackets about the places now (27 cycles at typical).
+
+The six transitions of each tdc run were compared with those of the
+c749478 run at the same corner and REF. They agreed within 1.02 ps at
+typical 240 and 244 MHz and within 0.13 ps at slow 240 and 244 MHz. In the
+other five runs, one or two transitions moved by 1.9 to 2.07 ps. The step
+error moves with the outer transitions, by 0.55 % a ps of their distance:
+at fast and 240 MHz it read 2.695 % against 1.648 %, where q0 and q14 moved
+by -0.94 and +0.95 ps. The split read -0.31 to 0.31 LSB against -0.25 to
+0.22. The figures of the tdc bench therefore carry about 1 ps of their
+transitions' repeatability. Moves of 2 ps are twice the 1 ps by which the
+replica's alternate updates move the lines from one cycle to the next.
+Arbiter memory like the one shown above may add to them, but it was probed
+only in a mismatch sample.
+
 Test
 ----
 
