@@ -182,7 +182,7 @@ The settling run and the ten-cycle run give the figures below. The settling
 run starts its logic from the presets and aims DIV 5.5 steps late at its
 first word, the conversion of REF edge 8, because the fast line's rail still
 stands about 3.5 mV high there and the TDC reads about one and a half steps
-less (note on the lead-in with presets from reset). The ten-cycle run also
+less (note on the loop's start from reset presets). The ten-cycle run also
 starts its logic from the presets, takes its first word at REF edge 2 and
 aims DIV 7.5 steps late, because the fast line's rail stands about 10 mV
 high there and the TDC reads about four steps less; its first words read +3
@@ -390,7 +390,7 @@ at 7.6656 GHz at the DCO bench's preset) and moved the divider release by
 -2 DCO periods. At the first word VREG_F stood 4.92 mV and VREG_S 0.99 mV
 above their presets, which moves the TDC's zero by about 1.9 steps, so the
 first word read +5, which is 2 to 3 LSB, and meets the start row with no
-margin (note on the lead-in with presets from reset). The word rose to +9
+margin (note on the loop's start from reset presets). The word rose to +9
 at word 3 while the rail came back, and in the acquisition gear, 8 updates
 at three times kp, the fine code stepped from 69 to 28 and back up. The word
 came down to +1 by word 17 and then held +-1, the fine code ending at 69 and
@@ -410,7 +410,7 @@ start_vreg_s_mv             0.99        VREG_S above its preset at word 0
 ==========================  ==========  ====================================
 
 The written start, with the first word at edge 10 and 4.5 steps at the
-pins, read +7 first and settled by word 14 (run of 21 December). Its lead-in
+pins, read +7 first and settled by word 14 (run of 21 December). Its longer start
 cost 16.7 ns more in the lock pass and 17 ns more in the alignment pass.
 
 The model's step run under the same presets, gains and gear word is drawn
@@ -519,7 +519,7 @@ stands in ``signoff/pending``. loop_phase alone takes 39 minutes.
 Earlier whole runs ran on a machine that was about 1.5 to 1.7 times slower
 a run. The run of commit c50b6cc took 126 minutes with its rows started
 shortest first and a second planted fault, and the run of the next landing
-attempt, with the rows started longest first and the written lead-in,
+attempt, with the rows started longest first and the written start,
 stopped loop_phase at its 75-minute limit and ended SIGNOFF FAIL after
 4928 s. On that machine the loop ran at 13.9 to 14.9 s per simulated ns
 against 9.7 here. The frequency-step run of the whole transistor loop took

@@ -279,7 +279,7 @@ set stop_margin_s 0.6e-9
 
 # At edge 2 the fast line's rail still stands about 10 mV high from the
 # idle before DIV starts, and the TDC reads the lag about four steps short
-# at typ (note on the lead-in with presets from reset). DIV is aimed 7.5
+# at typ (note on the loop's start from reset presets). DIV is aimed 7.5
 # steps late, so the first words keep the sign of the lag: they read +3 at
 # typ and +5 at slow.
 set start_lag_steps 7.5

@@ -14,7 +14,7 @@ set loop::start_lag_steps  6.5
 # REF edge 6, 25.6 ns in. The fast line's rail then still stands about 5 mV
 # high from the idle before DIV starts, and the TDC reads the lag about two
 # steps short, so DIV is aimed 6.5 steps late for a first word of +5 or more
-# (note on the lead-in with presets from reset).
+# (note on the loop's start from reset presets).
 set loop::preset_hold_cycles 6
 
 # The rings start from one low node each, and ring17's level shifter first

@@ -17,7 +17,7 @@ set settle::hold_cycles 0.75
 # line's rail then still stands about 3.5 mV high, so the first word reads
 # +7 at every corner. From edge 4 the zero drifted by 2.5 steps after the
 # first word and the loop settled a word too late for the window (note on
-# the lead-in with presets from reset).
+# the loop's start from reset presets).
 set settle::start_lag_steps   5.5
 set settle::logic_hold_cycles 8
 

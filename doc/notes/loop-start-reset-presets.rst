@@ -1,6 +1,6 @@
-==========================================
-Loop: presets from reset, and the lead-in
-==========================================
+==================================
+Loop: the start from reset presets
+==================================
 
 The loop benches spent 34 to 42 ns before their first word: the reset
 synchroniser, four or five register writes through the logic's write port and
@@ -32,8 +32,8 @@ The first word read +3 for a programmed lag of 4.5 steps. settle printed the
 fast line's rail 8.6 mV and the slow line's 1.9 mV above the replica's preset
 levels at that word.
 
-The TDC's zero over the lead-in
--------------------------------
+The TDC's zero over the first REF edges
+---------------------------------------
 
 Four runs of the whole transistor deck at the typical corner (schematic, up to
 55 ns, no filter update before edge 13) then recorded the word and both line
@@ -74,8 +74,8 @@ at 0.2 ns and rose again at 0.3 or 0.4 ns left the logic in reset, with no
 update in 80 ns. The table therefore starts low at time 0 and rises once, as
 before.
 
-Lead-in
--------
+First word
+----------
 
 The first word must come late enough that the zero's drift after it is small
 against the loop's settling, and the lag must be large enough that the first
