@@ -6,6 +6,8 @@
 
 set root [pwd]
 source [file join $root bench loop loop_measure.tcl]
+source [file join $root bench loop loop_compare.tcl]
+source [file join $root bench loop loop_freq_run.tcl]
 source [file join $root bench loop loop_deck.tcl]
 source [file join $root bench loop loop_run.tcl]
 source [file join $root bench loop loop_blocks.tcl]

@@ -8,6 +8,8 @@ namespace import ::tcltest::test
 set root  [file normalize [file join [file dirname [info script]] .. ..]]
 set cases [file join $root tests cases]
 source [file join $root bench loop loop_measure.tcl]
+source [file join $root bench loop loop_compare.tcl]
+source [file join $root bench loop loop_freq_run.tcl]
 source [file join $root bench loop loop_deck.tcl]
 source [file join $root bench loop loop_run.tcl]
 source [file join $root bench loop loop_blocks.tcl]

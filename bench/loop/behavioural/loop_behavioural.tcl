@@ -5,6 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
 source [file join $root bench loop loop_measure.tcl]
+source [file join $root bench loop loop_compare.tcl]
+source [file join $root bench loop loop_freq_run.tcl]
 source [file join $root bench loop loop_deck.tcl]
 source [file join $root bench loop loop_run.tcl]
 source [file join $root bench loop loop_blocks.tcl]
