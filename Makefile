@@ -88,14 +88,17 @@ lock: all
 	  exit $$status
 
 # typical-corner frequency step of the whole transistor loop, with its plot
-# The run needs 110 words, about two hours, so it stays outside the sign-off.
-LOCK_FREQ_RUN := build/loop/behavioural/freq_transistors
+LOCK_FREQ_RUN := build/signoff/imatra.sim.loop_freq/spec/loop_freq/typ
 
 lock-freq: all
-	tclsh bench/loop/behavioural/loop_behavioural.tcl -real bias,replica,tdc,dco,divider,cml_buf \
-	  -run freq -name freq_transistors
-	python3 bench/loop/plot_lock.py $(LOCK_FREQ_RUN) --out doc/plots/lock_freq_typical.png \
-	  --title "Whole transistor loop, typical corner, coarse frequency step"
+	@signoff sim signoff/imatra.toml loop_freq --corner typ > build/lock_freq_sim.log 2>&1 & pid=$$!; \
+	  shown=""; while kill -0 $$pid 2>/dev/null; do sleep 20; \
+	    line=$$(tail -n 1 $(LOCK_FREQ_RUN)/command.log 2>/dev/null); \
+	    if [ -n "$$line" ] && [ "$$line" != "$$shown" ]; then echo "$$line"; shown="$$line"; fi; done; \
+	  wait $$pid; status=$$?; cat build/lock_freq_sim.log; \
+	  python3 bench/loop/plot_lock.py $(LOCK_FREQ_RUN) --out doc/plots/lock_freq_typical.png \
+	    --title "Whole transistor loop, typical corner, fine frequency step" || status=1; \
+	  exit $$status
 
 # DCO tuning sweep at the typical corner, with its plot (about 15 minutes)
 tuning: netlist
@@ -117,6 +120,8 @@ test: logic-test
 	tclsh tests/loop/loop_preset.test.tcl
 	tclsh tests/loop/settle_fit.test.tcl
 	tclsh tests/loop/lock10_measure.test.tcl
+	tclsh tests/loop/loop_start.test.tcl
+	tclsh tests/loop/logic_wiring.test.tcl
 	tclsh tests/model_bench/measure.test.tcl
 	tclsh tests/tdc_transitions.tcl
 	tclsh tests/tdc_dnl.tcl

@@ -461,6 +461,31 @@ coarse code unchanged.
 
 .. image:: plots/settle_fast.png
 
+The settling run was also run once at the ends of the reference range, at
+236 and 244 MHz at the slow and fast corners, with ``signoff sim
+signoff/imatra.toml settle --corner C --at fref_mhz=F`` on the code of this
+change (schematic, eight ngspice runs sharing the machine). Each found its
+own presets by the band search, started from its own replica pass, and met
+both settling rows. At slow and 244 MHz, where a copy of the bench with its
+coarse preset moved to code 6 had read +3 first and missed both rows, the
+band search locked code 6 and the first word read +9.
+
+=======================  ===========  ===========  ===========  ===========
+Figure                   slow 236     slow 244     fast 236     fast 244
+=======================  ===========  ===========  ===========  ===========
+preset codes             17, 86       6, 139       52, 167      39, 141
+kdco_khz                 265.3        289.8        210.8        231.2
+kp, ki                   405, 472     371, 432     510, 593     465, 541
+start_lag_ps             51.6         55.1         58.5         56.9
+start_vreg_f_mv          0.57         0.58         0.63         0.66
+first words              +9 +9 +9 +9  +9 +9 +9 +9  +9 +9 +9 +9  +9 +9 +9 +9
+start_error_lsb          4.0          4.0          4.0          4.0
+error_lsb                1.0          1.0          1.0          1.0
+settle_words             11           12           13           13
+vreg_f_drift_mv          -0.19        -0.23        -0.12        -0.16
+wall_s                   835          826          904          878
+=======================  ===========  ===========  ===========  ===========
+
 7 Run cost
 ==========
 

@@ -101,7 +101,8 @@ def check_lock_gear(run):
 def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
         policy=None, quantised=True, integrator_fine=None, noise=None,
         ref_modulation_s=None, coarse_steps=(), frequency_offset_hz=0.0,
-        kp_lock=pi_filter.KP_LOCK_RESET, ki_lock=pi_filter.KI_LOCK_RESET):
+        kp_lock=pi_filter.KP_LOCK_RESET, ki_lock=pi_filter.KI_LOCK_RESET, fine_writes=(),
+        added_latency_edges=0):
     """Runs the loop for `cycles` conversions from word 0.
 
     start_lag_s is the lag at the TDC of word 0 with the codes preset.
@@ -110,10 +111,15 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
     divider, ref_buffer, and replica (relative step error). coarse_steps
     lists (word, delta): the coarse code moves by delta at the update that
     takes that word, as a coarse write after the word's conversion does.
+    fine_writes lists (word, delta): the integrator and the fine code move
+    by delta at the update that takes that word, as a fine write of delta in
+    tracking does.
     kp_lock and ki_lock are the lock gear's, the registers' reset values
     unless given. The run returns, besides the sequences, at each edge
     whether its update ran in the lock gear and the detector's lock after
-    it."""
+    it. added_latency_edges delays every update and the lock detector by
+    whole REF edges. It is a fault for the agreement's tests, which no bench
+    sets."""
     policy = policy or Tracking()
     fref = figures["fref_hz"]
     period = 1.0 / fref
@@ -168,6 +174,7 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
     if len(reference) < cycles:
         raise ValueError("the REF modulation is shorter than the run")
     pending_coarse = {update_edge(word): delta for word, delta in coarse_steps}
+    pending_fine = {update_edge(word): delta for word, delta in fine_writes}
 
     coarse = preset_coarse
     fine = loop_filter.fine
@@ -184,20 +191,29 @@ def run(figures, cycles, kp, ki, preset_fine, preset_coarse, start_lag_s,
     lock_updates = [False] * cycles
     locked = [False] * cycles
     update_index = 0
+    pair_edges = PAIR_EDGES + added_latency_edges
+    read_edges = READ_EDGES + added_latency_edges
+    if added_latency_edges and (coarse_steps or fine_writes):
+        raise ValueError("an added latency would miss the code writes, which keep their edges")
 
     for k in range(cycles):
         # codes applied at edge k
         fines[k], coarses[k] = fine, coarse
         updated = None
-        if k >= PAIR_EDGES and (k - PAIR_EDGES) % 2 == 0:
+        if k >= pair_edges and (k - pair_edges) % 2 == 0:
             kp_scale, ki_scale, freeze = policy.scales(update_index)
             lock_updates[k] = policy.lock_gear(update_index)
-            pair = words[k - PAIR_EDGES] + words[k - PAIR_EDGES + 1]
+            pair = words[k - pair_edges] + words[k - pair_edges + 1]
+            if k in pending_fine:
+                delta = pending_fine[k]
+                if not -128 <= delta <= 127:
+                    raise ValueError(f"fine step {delta} does not fit the register's 8 signed bits")
+                loop_filter.integrator += delta << pi_filter.FRAC_BITS if quantised else float(delta)
             fine = loop_filter.update(pair, kp_scale, ki_scale, freeze, lock_updates[k])
             updated = fine
             update_index += 1
-        if k >= READ_EDGES:
-            policy.observe(words[k - READ_EDGES], updated)
+        if k >= read_edges:
+            policy.observe(words[k - read_edges], updated)
         locked[k] = policy.detector.lock
         if k in pending_coarse:
             coarse = min(max(coarse + pending_coarse[k], 0), 63)

@@ -21,6 +21,7 @@ module config_regs #(
   input  logic [10:0] data_i,
   output logic        write_o,
   output logic        coarse_write_o,
+  output logic        fine_write_o,
   output logic  [9:0] kp_o,
   output logic  [9:0] ki_o,
   output logic  [7:0] preset_fine_o,
@@ -92,6 +93,7 @@ module config_regs #(
 
   assign write_o           = (address_i != ADDR_IDLE);
   assign coarse_write_o    = (address_i == ADDR_PRESET_COARSE);
+  assign fine_write_o      = (address_i == ADDR_PRESET_FINE);
   assign kp_o              = kp_q;
   assign ki_o              = ki_q;
   assign preset_fine_o     = preset_fine_q;

@@ -73,6 +73,7 @@ module imatra_logic #(
 
   logic       config_write;
   logic       coarse_write;
+  logic       fine_write;
   logic [9:0] kp;
   logic [9:0] ki;
   logic [7:0] preset_fine;
@@ -98,6 +99,7 @@ module imatra_logic #(
     .data_i            (config_data),
     .write_o           (config_write),
     .coarse_write_o    (coarse_write),
+    .fine_write_o      (fine_write),
     .kp_o              (kp),
     .ki_o              (ki),
     .preset_fine_o     (preset_fine),
@@ -175,6 +177,7 @@ module imatra_logic #(
     .load_i          (load),
     .update_i        (update),
     .coarse_write_i  (coarse_write),
+    .fine_write_i    (fine_write),
     .acquire_i       (acquire),
     .lock_i          (lock),
     .kp_gear_i       (kp_gear),

@@ -13,6 +13,7 @@ module pi_filter #(
   input  logic              load_i,
   input  logic              update_i,
   input  logic              coarse_write_i,
+  input  logic              fine_write_i,
   input  logic              acquire_i,
   input  logic              lock_i,
   input  logic        [1:0] kp_gear_i,
@@ -45,6 +46,7 @@ module pi_filter #(
   logic         [7:0] fine_d, fine_q;
   logic         [5:0] coarse_d, coarse_q;
   logic               coarse_pending_d, coarse_pending_q;
+  logic               fine_pending_d, fine_pending_q;
 
   logic               lock_gear;
   logic         [9:0] kp_base;
@@ -55,6 +57,7 @@ module pi_filter #(
   logic        [13:0] ki_geared;
   logic signed [17:0] proportional;
   logic signed [19:0] integral_step;
+  logic signed [25:0] fine_step;
   logic signed [25:0] integrator_sum;
   logic signed [25:0] integrator_clamped;
   logic signed [25:0] fine_offset;
@@ -100,7 +103,10 @@ module pi_filter #(
   assign proportional  = $signed({1'b0, kp_geared}) * pair_sum_i;
   assign integral_step = $signed({1'b0, ki_geared}) * pair_sum_i;
 
-  assign integrator_sum = $signed({3'b000, integrator_q}) - 26'(integral_step);
+  // A fine write in tracking moves the integrator by the written code, read
+  // as a signed offset, at the next update. The fine code moves with it.
+  assign fine_step      = fine_pending_q ? (26'($signed(preset_fine_i)) <<< FracBits) : '0;
+  assign integrator_sum = $signed({3'b000, integrator_q}) + fine_step - 26'(integral_step);
 
   always_comb begin
     if (integrator_sum < 0) begin
@@ -132,12 +138,14 @@ module pi_filter #(
   // A coarse write in tracking reaches the bank at the next update, which
   // also moves the fine code as usual. The register takes the new code on
   // the write's edge, so a write on an update edge waits for the next one.
+  // A fine write is held the same way.
   always_comb begin
     integrator_d     = integrator_q;
     residue_d        = residue_q;
     fine_d           = fine_q;
     coarse_d         = coarse_q;
     coarse_pending_d = coarse_pending_q;
+    fine_pending_d   = fine_pending_q;
 
     if (load_i) begin
       integrator_d     = {preset_fine_i, 15'd0};
@@ -145,6 +153,7 @@ module pi_filter #(
       fine_d           = preset_fine_i;
       coarse_d         = preset_coarse_i;
       coarse_pending_d = 1'b0;
+      fine_pending_d   = 1'b0;
     end else begin
       if (update_i) begin
         integrator_d = integrator_next;
@@ -163,9 +172,13 @@ module pi_filter #(
           coarse_d         = preset_coarse_i;
           coarse_pending_d = 1'b0;
         end
+        fine_pending_d = 1'b0;
       end
       if (coarse_write_i) begin
         coarse_pending_d = 1'b1;
+      end
+      if (fine_write_i) begin
+        fine_pending_d = 1'b1;
       end
     end
   end
@@ -177,12 +190,14 @@ module pi_filter #(
       fine_q           <= FineReset;
       coarse_q         <= CoarseReset;
       coarse_pending_q <= 1'b0;
+      fine_pending_q   <= 1'b0;
     end else begin
       integrator_q     <= integrator_d;
       residue_q        <= residue_d;
       fine_q           <= fine_d;
       coarse_q         <= coarse_d;
       coarse_pending_q <= coarse_pending_d;
+      fine_pending_q   <= fine_pending_d;
     end
   end
 

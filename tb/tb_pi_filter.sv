@@ -16,6 +16,7 @@ module tb_pi_filter;
   logic              load = 1'b0;
   logic              update = 1'b0;
   logic              coarse_write = 1'b0;
+  logic              fine_write = 1'b0;
   logic              acquire = 1'b1;
   logic              gear = 1'b0;
   logic              lock = 1'b1;
@@ -56,6 +57,7 @@ module tb_pi_filter;
     .load_i          (load),
     .update_i        (update),
     .coarse_write_i  (coarse_write),
+    .fine_write_i    (fine_write),
     .acquire_i       (acquire),
     .lock_i          (lock),
     .kp_gear_i       (kp_gear),
@@ -148,6 +150,20 @@ module tb_pi_filter;
     #1;
     coarse_write  = 1'b0;
     preset_coarse = 6'(code);
+    if (on_update) begin
+      update  = 1'b0;
+      acquire = !gear;
+      lock    = !lock_setting;
+    end
+  endtask
+
+  task automatic write_fine(input int code, input logic on_update);
+    if (!on_update) @(negedge clk);
+    fine_write = 1'b1;
+    @(posedge clk);
+    #1;
+    fine_write  = 1'b0;
+    preset_fine = 8'(code);
     if (on_update) begin
       update  = 1'b0;
       acquire = !gear;
@@ -314,6 +330,84 @@ module tb_pi_filter;
       run_pair(1, -1);
       check("no pending coarse write after the load", coarse, 25);
       preset_coarse = 6'd0;
+      gear = 1'b0;
+    end
+
+    // fine write in tracking
+    // The same pairs run from one preset with and without fine writes. From
+    // the update after a write of d, both codes stand d above the plain run's
+    // and the integrator d << 15; before it neither moves.
+    begin
+      static int pairs [6][2] = '{'{-9, -11}, '{-7, -7}, '{5, 3}, '{-3, -1}, '{1, 1}, '{-1, 1}};
+      int fine_plain [6];
+      int integrator_plain [6];
+
+      gear = 1'b1;
+      kp_gear = 2'd3;
+      ki_gear = 2'd3;
+      load_preset(120, 20, 430, 500);
+      foreach (pairs[k]) begin
+        run_pair(pairs[k][0], pairs[k][1]);
+        fine_plain[k]       = fine;
+        integrator_plain[k] = u_pi_filter.integrator_q;
+      end
+
+      load_preset(120, 20, 430, 500);
+      for (int k = 0; k < 6; k++) begin
+        if (k == 1) begin
+          write_fine(15, 1'b0);
+          check("fine held from the write to the next update", fine, fine_plain[0]);
+          check("integrator held from the write to the next update", u_pi_filter.integrator_q,
+                integrator_plain[0]);
+        end
+        if (k == 4) begin
+          // -20 as the register's 8 bits
+          capture_pair(pairs[k][0], pairs[k][1]);
+          write_fine(236, 1'b1);
+          check("fine moved by the first write only on the update that shares the second's edge",
+                fine, fine_plain[k] + 15);
+        end else begin
+          run_pair(pairs[k][0], pairs[k][1]);
+        end
+        if (k >= 1 && k <= 4) begin
+          check($sformatf("fine write: fine after pair %0d", k), fine, fine_plain[k] + 15);
+          check($sformatf("fine write: integrator after pair %0d", k), u_pi_filter.integrator_q,
+                integrator_plain[k] + (15 << 15));
+        end
+        if (k == 5) begin
+          check("fine written on an update edge moves at the next update", fine, fine_plain[k] - 5);
+          check("integrator after both writes", u_pi_filter.integrator_q,
+                integrator_plain[k] - (5 << 15));
+        end
+        check($sformatf("fine write: coarse after pair %0d", k), coarse, 20);
+      end
+      run_pair(1, -1);
+      check("no second move", fine, fine_plain[5] - 5);
+
+      // An offset past the top of the bank stops the integrator at code 255.
+      write_fine(127, 1'b0);
+      run_pair(1, -1);
+      write_fine(127, 1'b0);
+      run_pair(1, -1);
+      check("fine at the top after two writes of 127", fine, 255);
+      check("integrator clamped at the top", u_pi_filter.integrator_q, 255 << 15);
+
+      // A write during the load is taken by the load and leaves nothing pending.
+      @(negedge clk);
+      load       = 1'b1;
+      fine_write = 1'b1;
+      @(posedge clk);
+      #1;
+      fine_write  = 1'b0;
+      preset_fine = 8'd25;
+      @(posedge clk);
+      #1;
+      load = 1'b0;
+      check("fine written during the load", fine, 25);
+      run_pair(1, -1);
+      run_pair(1, -1);
+      check("no pending fine write after the load", fine, 25);
+      preset_fine = 8'd0;
       gear = 1'b0;
     end
 

@@ -244,51 +244,42 @@ source [file join [pwd] bench loop loop_bench.tcl]
 
 set dir    $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
-set corner $env(SIGNOFF_CORNER)
-if {[catch {loop::presets $corner} presets]} {
-    fail $presets
+set start  [clock milliseconds]
+if {[catch {loop::bench_setup $root} setup]} {
+    fail $setup
 }
-set dco     [dict get $presets dco]
-set replica [dict get $presets replica]
-
-if {[catch {loop::bench_files $root} files]} {
-    fail $files
-}
-dict with files {}
+set devices      [dict get $setup devices]
+set khz_per_fine [dict get $setup khz_per_fine]
 
 # -----------------------------------------------------------------------------
 # Run plan
 # -----------------------------------------------------------------------------
 
 # The logic starts from its presets in the bench's wrapper, as loop_phase
-# and settle do: reset is released before REF edge 0, no register is written, and
-# the gear register keeps its reset, so the loop tracks from its first
-# update. The first word is taken at REF edge 2, and ten cycles follow it.
-# The divider is released 0.85 of a cycle in, and from its second period,
-# about 2 ns later, it counts 32 (note on the divider's release transient).
-# The filter updates at edges 5, 7, 9 and 11, so the tank period is taken
-# over the first two DIV cycles, before any update, and over the last,
-# after the fourth.
-set cycles      10
-set hold_cycles 2
+# and settle do: reset is released before REF edge 0, no register is
+# written, and the gear register keeps its reset, so the loop tracks from
+# its first update. DIV's first period after the release is irregular, so
+# the ten cycles are counted from REF edge 1. The first word is taken at
+# edge 2 and nine follow up to edge 10, whose last update, at edge 9, comes
+# before the tenth cycle. The tank period is taken over the first two
+# cycles, before the first update at edge 5, and over the last.
+set cycles 10
+set words  9
 
 # The waveforms must hold the DIV rise that ends the tenth cycle. At slow
 # REF reaches the core about 0.25 ns after its nominal edge and DIV follows
 # it by about 0.1 ns, past the loop runs' usual 0.3 ns.
 set stop_margin_s 0.6e-9
 
-# At edge 2 the fast line's rail still stands about 10 mV high from the
-# idle before DIV starts, and the TDC reads the lag about four steps short
-# at typ (note on the loop's start from reset presets). DIV is aimed 7.5
-# steps late, so the first words keep the sign of the lag: they read +3 at
-# typ and +5 at slow.
-set start_lag_steps 7.5
+# Started in lock with a small error: DIV 2.5 steps late at the TDC's pins,
+# a first word of +5, so that the error has a sign.
+set start_lag_steps 2.5
 
-if {[catch {loop::gains [dict get $dco khz_per_fine]} gains]} {
-    fail $gains
-}
-lassign $gains kp ki
-set period_s [expr {1.0 / ($env(SIGNOFF_FREF_MHZ) * 1e6)}]
+# The lock pass is 48 ns long, so a shorter replica pass, whose rails may
+# still move by 1 mV over its last eight cycles, keeps the TDC's zero within
+# a step over the run. At slow 16 cycles left 1.27 mV.
+
+set period_s [dict get $setup settings period_s]
 
 # Tank, DIV, REF and the line rails at every time point
 set control [join [list \
@@ -297,34 +288,20 @@ set control [join [list \
     "let tank = v(xtop.tankp) - v(xtop.tankn)" \
     "wrdata waves.txt tank v(xtop.div) v(xtop.ref_core) v(xtop.vreg_s) v(xtop.vreg_f)"] \n]
 
-set settings [dict create \
-    includes           $includes \
-    alignment_includes $alignment_includes \
-    parameters         [dict create vreg_s_preset [dict get $replica supply_s] \
-                                    vreg_f_preset [dict get $replica supply_f]] \
-    vdd                $vdd \
-    period_s           $period_s \
-    preset_state       $loop::divider_preset_state \
-    kp                 $kp \
-    ki                 $ki \
-    preset_fine        [dict get $dco fine] \
-    preset_coarse      [dict get $dco coarse] \
-    preset_tail        [dict get $dco tail] \
-    logic_vvp          $logic_vvp \
-    initial            [loop::initial_state 1 1 $vdd $replica] \
-    alignment_initial  [loop::initial_state 0 1 $vdd $replica] \
-    words_total        $cycles \
-    window             $cycles \
-    hold_cycles        $hold_cycles \
+set settings [dict merge [dict get $setup settings] [dict create \
+    hold_cycles        2 \
+    words_total        $words \
+    window             $words \
+    replica_cycles     20 \
+    replica_drift_limit_v 1.0e-3 \
     stop_margin_s      $stop_margin_s \
     start_lag_steps    $start_lag_steps \
     lock_title         "Imatra-Lock whole loop, ten cycles from lock" \
-    lock_control       $control \
-    tmax_s             $loop::time_step_s]
+    lock_control       $control]]
+dict unset settings acquire
 
 file delete [file join $dir waves.txt]
-set start [clock milliseconds]
-if {[catch {loop::lock_run $dir $settings [dict get $dco khz_per_fine]} result]} {
+if {[catch {loop::lock_run $dir $settings $khz_per_fine} result]} {
     fail $result
 }
 set wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -336,14 +313,14 @@ set samples [dict get $result lock samples]
 # Counts and sign
 # -----------------------------------------------------------------------------
 
-set first_edge [loop::edge_first_word [dict get $result settings]]
+set count_edge [expr {[loop::edge_first_word [dict get $result settings]] - 1}]
 set half [expr {$vdd / 2.0}]
 if {[catch {
     lassign [loop::read_waves [file join $dir waves.txt] 5] times tank div ref rail_s rail_f
     set tank_rises [loop::rising_crossings $times $tank 0.0]
     set ref_rises  [loop::rising_crossings $times $ref $half]
     set div_rises  [loop::div_rises_from $ref_rises [loop::rising_crossings $times $div $half] \
-                        $first_edge $cycles $period_s]
+                        $count_edge $cycles $period_s]
     set counts     [loop::cycle_counts $div_rises $tank_rises]
     set count      [loop::count_figure $counts]
     set period_first [loop::mean_period $tank_rises [lindex $div_rises 0] [lindex $div_rises 2]]
@@ -351,7 +328,7 @@ if {[catch {
 } message]} {
     fail "counts: $message"
 }
-puts stderr "lock10: DCO cycles in each DIV cycle from REF edge $first_edge: $counts"
+puts stderr "lock10: DCO cycles in each DIV cycle from REF edge $count_edge: $counts"
 
 set words {}
 set fines {}
@@ -363,17 +340,19 @@ puts stderr "lock10: words $words"
 puts stderr "lock10: fine codes at the REF rises that read them $fines"
 set fine_first [lindex $fines 0]
 set fine_last  [lindex $fines end]
-set lag_first [expr {[lindex $div_rises 0] - [lindex $ref_rises $first_edge]}]
-set last_ref  [lindex $ref_rises [expr {$first_edge + $cycles}]]
+set lag_first [expr {[lindex $div_rises 0] - [lindex $ref_rises $count_edge]}]
+set last_ref  [lindex $ref_rises [expr {$count_edge + $cycles}]]
 if {$last_ref eq ""} {
-    fail "REF edge [expr {$first_edge + $cycles}] is missing from the waveforms"
+    fail "REF edge [expr {$count_edge + $cycles}] is missing from the waveforms"
 }
 set lag_last [expr {[lindex $div_rises end] - $last_ref}]
 
-# line rails against their presets at the first and last REF edges
+# line rails against the replica pass's settled levels at the first and
+# last REF edges
+set settled [loop::replica_rails [dict get $result replica]]
 set rails {}
-foreach edge_time [list [lindex $ref_rises $first_edge] $last_ref] {
-    foreach rail [list $rail_s $rail_f] preset [list [dict get $replica supply_s] [dict get $replica supply_f]] {
+foreach edge_time [list [lindex $ref_rises $count_edge] $last_ref] {
+    foreach rail [list $rail_s $rail_f] preset [list [dict get $settled supply_s] [dict get $settled supply_f]] {
         if {[catch {loop::value_at $times $rail $edge_time} level]} {
             fail "line rails: $level"
         }
@@ -383,7 +362,7 @@ foreach edge_time [list [lindex $ref_rises $first_edge] $last_ref] {
 
 set sign_error ""
 if {[catch {loop::correction_sign $lag_first [expr {$period_s / 323.0}] $fine_first $fine_last \
-        $period_first $period_last [dict get $dco khz_per_fine]} sign]} {
+        $period_first $period_last $khz_per_fine} sign]} {
     set sign_error $sign
 }
 
@@ -407,6 +386,7 @@ puts [format "period_last_ps = %.5f" [expr {$period_last * 1e12}]]
 foreach name {vreg_s_first_mv vreg_f_first_mv vreg_s_last_mv vreg_f_last_mv} value $rails {
     puts [format "%s = %.2f" $name $value]
 }
+loop::print_tuning [dict get $setup tuning]
 loop::print_run_figures $result $wall_s $devices
 
 if {$sign_error ne ""} {

@@ -11,6 +11,9 @@ source [file join $root bench loop loop_freq_run.tcl]
 source [file join $root bench loop loop_deck.tcl]
 source [file join $root bench loop loop_run.tcl]
 source [file join $root bench loop loop_blocks.tcl]
+source [file join $root bench loop loop_replica.tcl]
+source [file join $root bench loop loop_tuning.tcl]
+source [file join $root bench loop settle settle_fit.tcl]
 
 proc fail {message} {
     puts stderr "$::bench_name: $message"

@@ -75,37 +75,55 @@ proc loop::gains {khz_per_fine} {
 # Presets at each corner
 # -----------------------------------------------------------------------------
 
-# DCO bench (schematic), sign-off run of the datasheet: codes nearest
-# 32 x 240 MHz, the fine gain about mid code there and the tail code of the
-# amplitude search.
+# DCO bench (schematic), sign-off run of the datasheet: the tail code of the
+# amplitude search, which every loop bench takes, and the codes nearest
+# 32 x 240 MHz with the fine gain there. The benches find their own codes
+# and fine gain by the band search; these serve the comparison of finished
+# runs that kept no tuning record.
 set loop::dco_presets [dict create \
     typ  [dict create coarse 27 fine 126 khz_per_fine 251.1 tail 3] \
     slow [dict create coarse 12 fine 110 khz_per_fine 277.3 tail 6] \
     fast [dict create coarse 46 fine 155 khz_per_fine 221.8 tail 2]]
 
-# Replica at 240 MHz: controls, ring supplies and line rails averaged over
-# the last cycles of the replica's locked run in the tdc bench (schematic).
-# typ comes from the tdc bench before ring17 carried the word clock's
-# shifter copy, and loop_phase keeps it: a tdc run with the copy at 240 MHz
-# on 21 December read every value within 0.3 mV of it. slow and fast come
-# from tdc runs at 240 MHz on 21 December with the copy (signoff sim, one
-# corner), whose split and line-against-ring figures equal the datasheet's.
+# Replica starting guess: controls, ring supplies and line rails averaged
+# over the last cycles of the replica's locked run in the tdc bench
+# (schematic, sign-off run of 27bf0c8) at 236, 240 and 244 MHz. The replica
+# pass starts from them, interpolated to the run's REF, and settles the rest.
 set loop::replica_presets [dict create \
-    typ  [dict create vctrl_s 0.8704 vctrl_f 0.8956 ring_s 0.6894 ring_f 0.7125 supply_s 0.6873 supply_f 0.7103] \
-    slow [dict create vctrl_s 0.8938 vctrl_f 0.9258 ring_s 0.7420 ring_f 0.7712 supply_s 0.7405 supply_f 0.7696] \
-    fast [dict create vctrl_s 0.8033 vctrl_f 0.8247 ring_s 0.6289 ring_f 0.6491 supply_s 0.6270 supply_f 0.6468]]
+    typ  [dict create \
+        236 [dict create vctrl_s 0.8663 vctrl_f 0.8908 ring_s 0.6859 ring_f 0.7087 supply_s 0.6840 supply_f 0.7066] \
+        240 [dict create vctrl_s 0.8707 vctrl_f 0.8955 ring_s 0.6892 ring_f 0.7124 supply_s 0.6873 supply_f 0.7102] \
+        244 [dict create vctrl_s 0.8750 vctrl_f 0.9001 ring_s 0.6925 ring_f 0.7160 supply_s 0.6906 supply_f 0.7138]] \
+    slow [dict create \
+        236 [dict create vctrl_s 0.8881 vctrl_f 0.9197 ring_s 0.7378 ring_f 0.7666 supply_s 0.7362 supply_f 0.7651] \
+        240 [dict create vctrl_s 0.8939 vctrl_f 0.9258 ring_s 0.7421 ring_f 0.7711 supply_s 0.7405 supply_f 0.7697] \
+        244 [dict create vctrl_s 0.8994 vctrl_f 0.9318 ring_s 0.7462 ring_f 0.7757 supply_s 0.7447 supply_f 0.7744]] \
+    fast [dict create \
+        236 [dict create vctrl_s 0.7996 vctrl_f 0.8207 ring_s 0.6260 ring_f 0.6459 supply_s 0.6240 supply_f 0.6438] \
+        240 [dict create vctrl_s 0.8033 vctrl_f 0.8247 ring_s 0.6289 ring_f 0.6491 supply_s 0.6269 supply_f 0.6470] \
+        244 [dict create vctrl_s 0.8070 vctrl_f 0.8286 ring_s 0.6318 ring_f 0.6521 supply_s 0.6298 supply_f 0.6501]]]
+
+# The guess at a REF of 236 to 244 MHz, linear between the two nearest.
+proc loop::replica_guess {corner fref_mhz} {
+    if {![dict exists $loop::replica_presets $corner]} {
+        error "no replica guess for the corner '$corner'"
+    }
+    if {$fref_mhz < 236 || $fref_mhz > 244} {
+        error "REF of $fref_mhz MHz is outside the 236 to 244 MHz of the replica guess"
+    }
+    set table [dict get $loop::replica_presets $corner]
+    set low  [expr {$fref_mhz <= 240 ? 236 : 240}]
+    set high [expr {$low + 4}]
+    set x [expr {($fref_mhz - $low) / 4.0}]
+    set guess [dict create]
+    dict for {name value} [dict get $table $low] {
+        dict set guess $name [expr {$value + $x * ([dict get $table $high $name] - $value)}]
+    }
+    return $guess
+}
 
 set loop::dco_presets_typ     [dict get $loop::dco_presets typ]
-set loop::replica_presets_typ [dict get $loop::replica_presets typ]
-
-# Both preset sets of a corner.
-proc loop::presets {corner} {
-    if {![dict exists $loop::dco_presets $corner] || ![dict exists $loop::replica_presets $corner]} {
-        error "no loop presets for the corner '$corner'"
-    }
-    return [dict create dco [dict get $loop::dco_presets $corner] \
-                        replica [dict get $loop::replica_presets $corner]]
-}
+set loop::replica_presets_typ [dict get $loop::replica_presets typ 240]
 
 # Fixed gear schedule of the lock pass: 8 updates at 3 kp with ki unchanged
 # (acquire register 8 + 128 x 2), then the tracking gear. From a start of 3.5
@@ -140,6 +158,8 @@ proc loop::initial_state {replica dco vdd {presets ""}} {
         dict set state xtop.xreplica.ring_f  [dict get $presets ring_f]
         dict set state xtop.xreplica.tap17   0
         dict set state xtop.xreplica.tap19   0
+        dict set state xtop.xreplica.xfollower.gate_s [dict get $presets vctrl_s]
+        dict set state xtop.xreplica.xfollower.gate_f [dict get $presets vctrl_f]
     }
     dict set state xtop.vreg_s [dict get $presets supply_s]
     dict set state xtop.vreg_f [dict get $presets supply_f]
@@ -162,3 +182,7 @@ set loop::time_step_s 2.4e-12
 # iterations of the whole deck. The alignment deck takes the same options,
 # because its tank period must be that of the lock pass.
 set loop::options ".option klu xtrtol=7 reltol=1e-3"
+
+# The replica pass has no tank, and its rails came out within 0.1 mV of a
+# run at the loop's step with a 40 ps step (typical, 240 MHz).
+set loop::replica_time_step_s 40e-12

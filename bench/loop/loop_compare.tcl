@@ -124,13 +124,41 @@ proc loop::model_step_arguments {run} {
         lappend arguments --coarse-step-word [dict get $run coarse_step_word] \
                           --coarse-step      [dict get $run coarse_step]
     }
+    if {[dict exists $run fine_step_word]} {
+        lappend arguments --fine-step-word [dict get $run fine_step_word] \
+                          --fine-step      [dict get $run fine_step]
+    }
     return $arguments
+}
+
+# The model starts from the transistor run's first word, in the middle of
+# its bin, and from its first codes, in place of the lag and presets that
+# the run aimed at.
+proc loop::model_start_arguments {arguments run} {
+    set start [dict create \
+        --start-lag-steps [list --first-word    [dict get $run first_word]] \
+        --fine-preset     [list --fine-preset   [dict get $run first_fine]] \
+        --coarse-preset   [list --coarse-preset [dict get $run first_coarse]]]
+    set result {}
+    foreach {option value} $arguments {
+        if {[dict exists $start $option]} {
+            lappend result {*}[dict get $start $option]
+            dict unset start $option
+        } else {
+            lappend result $option $value
+        }
+    }
+    if {[dict size $start] > 0} {
+        error "the model's step arguments lack [join [dict keys $start] {, }]"
+    }
+    return $result
 }
 
 # Runs the model's step command from the project root and returns its
 # output. A non-zero exit fails with the model's message.
 proc loop::run_model_step {root figures_path run} {
-    set command [concat [list python3 -m model.step $figures_path] [loop::model_step_arguments $run]]
+    set arguments [loop::model_start_arguments [loop::model_step_arguments $run] $run]
+    set command [concat [list python3 -m model.step $figures_path] $arguments]
     set here [pwd]
     cd $root
     set status [catch {exec {*}$command 2>@1} output]
@@ -141,13 +169,14 @@ proc loop::run_model_step {root figures_path run} {
     return $output
 }
 
-# The agreement figure is the model's own (model/agreement.py), so that
-# both loop benches and the model's tests judge one definition. Returns its
+# The agreement figure is the model's own (model.agreement), so that both
+# loop benches and the model's tests judge one definition. It reads the
+# run's word and code records and the model's step output. Returns its
 # figures, which must hold agree_pct.
-proc loop::agreement {root transistor_path model_path} {
+proc loop::agreement {root words_path codes_path model_path} {
     set here [pwd]
     cd $root
-    set status [catch {exec python3 -m model.agreement $transistor_path $model_path 2>@1} output]
+    set status [catch {exec python3 -m model.agreement $words_path $codes_path $model_path 2>@1} output]
     cd $here
     if {$status} {
         error "agreement failed: $output"
@@ -220,14 +249,52 @@ proc loop::read_run_words {dir} {
     return $words
 }
 
-# Runs the model under a run's start and schedule and keeps its inputs,
-# output and words in out. Returns the model's words and figures with the
-# agreement of the transistor words.
-proc loop::compare_words {root out run figures_json transistor} {
-    if {[llength $transistor] != [dict get $run words]} {
-        error "the run holds [llength $transistor] words, not [dict get $run words]"
+# Fine and coarse code of a finished run's first sample, from its
+# loop_codes.txt.
+proc loop::read_first_codes {dir} {
+    foreach line [split [loop::read_file [file join $dir loop_codes.txt]] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lassign $line - fine coarse
+        if {[llength $line] != 3 || ![string is integer -strict $fine] || ![string is integer -strict $coarse]} {
+            error "run code row '$line' is not a time, a fine and a coarse code"
+        }
+        return [list $fine $coarse]
     }
+    error "no codes in [file join $dir loop_codes.txt]"
+}
+
+# The run settings with the first word and codes of the run's records. A
+# folder compared before must hold the same ones.
+proc loop::run_start {run dir} {
+    set words [loop::read_run_words $dir]
+    if {[llength $words] != [dict get $run words]} {
+        error "the run holds [llength $words] words, not [dict get $run words]"
+    }
+    lassign [loop::read_first_codes $dir] fine coarse
+    set start [dict create first_word [lindex $words 0] first_fine $fine first_coarse $coarse]
+    dict for {key value} $start {
+        if {[dict exists $run $key] && [dict get $run $key] != $value} {
+            error "the run settings hold $key [dict get $run $key], the records $value"
+        }
+    }
+    return [dict merge $run $start]
+}
+
+# Runs the model from the first word and codes of the run records in dir,
+# under the run's schedule, and keeps its inputs, output and words in out
+# with a copy of the records. Returns the model's words and figures with the
+# agreement.
+proc loop::compare_words {root out run figures_json dir} {
+    set run [loop::run_start $run $dir]
     file mkdir $out
+    foreach name {loop_words.txt loop_codes.txt} {
+        if {[file normalize [file join $dir $name]] ne [file normalize [file join $out $name]]} {
+            file copy -force [file join $dir $name] [file join $out $name]
+        }
+    }
     set figures_path [file normalize [file join $out model_figures.json]]
     loop::write_file $figures_path "[string trim $figures_json]\n"
     loop::write_model_run $out $run
@@ -235,8 +302,6 @@ proc loop::compare_words {root out run figures_json transistor} {
     set model_path [file normalize [file join $out model_step.txt]]
     loop::write_file $model_path "$output\n"
     set model [loop::read_model_step $output [dict get $run words]]
-    set transistor_path [file normalize [file join $out transistor_words.txt]]
-    loop::write_file $transistor_path "[join $transistor \n]\n"
 
     set channel [open [file join $out model_words.txt] w]
     puts $channel "# index  word  fine  coarse"
@@ -246,16 +311,29 @@ proc loop::compare_words {root out run figures_json transistor} {
         incr index
     }
     close $channel
-    dict set model agreement [loop::agreement $root $transistor_path $model_path]
+    dict set model agreement [loop::agreement $root [file normalize [file join $out loop_words.txt]] \
+                                  [file normalize [file join $out loop_codes.txt]] $model_path]
     return $model
 }
 
-# Compares and prints agree_pct with the model's own figures. A model run
-# that fails leaves agree_pct unprinted, so its row fails for want of a
-# figure while the lock figures stand.
+# Compares the run whose records are in out and prints agree_pct with the
+# model's own figures. A model run that fails leaves agree_pct unprinted, so
+# its row fails for want of a figure while the lock figures stand.
 proc loop::print_comparison {root out inputs words} {
     set figures_json [loop::model_figures_json [dict get $inputs figures]]
-    if {[catch {loop::compare_words $root $out [dict get $inputs run] $figures_json $words} model]} {
+    set status [catch {
+        set recorded [loop::read_run_words $out]
+        if {[llength $recorded] != [llength $words]} {
+            error "$out records [llength $recorded] words, the run [llength $words]"
+        }
+        foreach a $recorded b $words {
+            if {$a != $b} {
+                error "the words recorded in $out are not the run's"
+            }
+        }
+        loop::compare_words $root $out [dict get $inputs run] $figures_json $out
+    } model]
+    if {$status} {
         puts stderr "model comparison failed: $model"
         return 0
     }
@@ -287,7 +365,7 @@ proc loop::compare_folder {root dir out khz_per_fine period_s} {
         set run [dict get $inputs run]
         set figures_json [loop::model_figures_json [dict get $inputs figures]]
     }
-    return [loop::compare_words $root $out $run $figures_json [loop::read_run_words $dir]]
+    return [loop::compare_words $root $out $run $figures_json $dir]
 }
 
 # -----------------------------------------------------------------------------
@@ -298,6 +376,11 @@ proc loop::compare_folder {root dir out khz_per_fine period_s} {
 # the mean of its steps at both ends of the coarse range. A phase-step run
 # never moves the coarse code, but the model's figures need both neighbours.
 set loop::coarse_step_typ_hz 22.4e6
+
+# The replica presets of the typical runs before the replica pass, against
+# which their start rails were read.
+set loop::replica_presets_before [dict create vctrl_s 0.8704 vctrl_f 0.8956 ring_s 0.6894 ring_f 0.7125 \
+                                              supply_s 0.6873 supply_f 0.7103]
 
 # Block figures and run settings of a phase-step run. Only the preset codes
 # are timed (alignment pass). The other points follow from the presets' fine
@@ -493,7 +576,7 @@ proc loop::preset_folder_inputs {dir khz_per_fine period_s logged} {
 
     set t_release [expr {$loop::first_ref_s + $loop::release_edge * $period_s}]
     lassign [loop::folder_lag $dir $logged $trim $khz_per_fine $t_release $period_s] dco_hz lag_steps
-    set rails [loop::read_start_rails [file join $dir start_rails.txt] $loop::replica_presets_typ]
+    set rails [loop::read_start_rails [file join $dir start_rails.txt] $loop::replica_presets_before]
     set start_lag_steps [format %.2f [expr {$lag_steps - [loop::rail_zero_offset_steps $rails $period_s]}]]
 
     set acquire [expr {[dict get $lock AcquireUpdatesReset] | ([dict get $lock KpGearReset] << 7) \

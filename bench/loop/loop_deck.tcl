@@ -241,6 +241,77 @@ proc loop::range_nodes {prefix count {first 0}} {
     return $nodes
 }
 
+# ngspice lowers the case of the d_cosim model line, sim_args included, and
+# runs in the run folder, so a deck names its logic by a lower-case bare name.
+# The deck records where the file comes from, and loop::run_ngspice copies it
+# in under that name.
+proc loop::logic_name {path} {
+    return [string tolower [file tail $path]]
+}
+
+# The analog top and its logic boundary. Top port therm_k carries q_k and
+# reaches the logic as din[k+3]. Each code output drives its top pin through
+# a kit buffer of the logic flops' size. settings: vdd preset_state
+# preset_tail stimulus_path logic_vvp
+proc loop::logic_boundary {settings} {
+    set vdd  [dict get $settings vdd]
+    set half [expr {$vdd / 2.0}]
+    set vvp  [dict get $settings logic_vvp]
+
+    # The tail trim is held at its preset code, as the sequencer leaves it.
+    lassign [dict get $settings preset_state] p0 p1 p2
+    set tail [dict get $settings preset_tail]
+    set tail_pins {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend tail_pins [expr {($tail >> $bit) & 1 ? {vdd} : {vss}}]
+    }
+    set therm_ports {}
+    for {set k 0} {$k < 15} {incr k} {
+        lappend therm_ports therm$k
+    }
+    set text "\n* analog top\n"
+    append text "xtop ref_in ref_logic [join $therm_ports { }] word_logic\n"
+    append text "+ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 [join $tail_pins { }] amp_osc amp_ok\n"
+    append text "+ div_rst_n [expr {$p0 ? {vdd} : {vss}}] [expr {$p1 ? {vdd} : {vss}}] [expr {$p2 ? {vdd} : {vss}}]\n"
+    append text "+ vss vss vss ring17_logic ring19_logic clkout_p clkout_n\n"
+    append text "+ vdd vdd vdd vdd vdd vdd vss imatra_top\n"
+
+    # bus lists from the highest bit down, as the logic takes them
+    set therm_nodes [loop::range_nodes therm 15]
+    set din  [concat [loop::range_nodes din_address 3] [loop::range_nodes din_data 11] \
+                     [loop::range_nodes din_therm 15] din_word din_rst_n din_ref]
+    set dout [concat acquire word_valid [loop::range_nodes word 5] \
+                     [loop::range_nodes fine_bit 8] [loop::range_nodes coarse_bit 6]]
+    set code_nodes {}
+    foreach node [concat [loop::range_nodes f 8] [loop::range_nodes c 6]] {
+        lappend code_nodes ${node}_logic
+    }
+
+    append text "\n* logic in d_cosim\n"
+    append text "aref_in \[ref_logic\] \[din_ref\] input_bridge\n"
+    append text "atherm_in \[$therm_nodes\]\n+ \[[loop::range_nodes din_therm 15]\] input_bridge\n"
+    append text "aword_in \[word_logic\] \[din_word\] input_bridge\n"
+    append text "acontrol_in \[din_rst_n [loop::range_nodes din_address 3] [loop::range_nodes din_data 11]\]\n"
+    append text "+ logic_stimulus\n"
+    append text ".model logic_stimulus d_source input_file=\"[dict get $settings stimulus_path]\"\n"
+    append text "alogic \[$din\]\n+ \[$dout\] logic\n"
+    append text "acode_out \[[lrange $dout 7 end]\]\n+ \[$code_nodes\] output_bridge\n"
+    append text [format ".model input_bridge adc_bridge in_low=%g in_high=%g rise_delay=%.3e fall_delay=%.3e\n" \
+        $half $half $loop::input_delay_s $loop::input_delay_s]
+    append text [format ".model output_bridge dac_bridge out_low=0 out_high=%g t_rise=%.3e t_fall=%.3e\n" \
+        $vdd $loop::output_edge_s $loop::output_edge_s]
+    if {$vvp ne [loop::logic_name $vvp]} {
+        append text "* [loop::logic_name $vvp] is copied into the run folder from $vvp\n"
+    }
+    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[loop::logic_name $vvp]\"\] delay=[format %.3e $loop::clock_to_q_s]\n"
+
+    append text "\n* code buffers\n"
+    foreach node [concat [loop::range_nodes f 8] [loop::range_nodes c 6]] {
+        append text [format "xcode_%-3s %-3s %-9s vdd vss sg13g2_buf_1\n" $node $node ${node}_logic]
+    }
+    return $text
+}
+
 # settings: title includes vdd period_s ref_delay_s release_s preset_state
 # kp ki acquire preset_fine preset_coarse preset_tail logic_vvp initial
 # tstop_s tmax_s first_rise last_rise samples_path stimulus_path control
@@ -269,19 +340,7 @@ proc loop::deck_text {settings} {
         [dict get $settings ref_delay_s] $loop::ref_edge_s $loop::ref_edge_s $width $period]
     append text "rref ref_source ref_in $loop::ref_source_ohm\n"
 
-    # The tail trim is held at its preset code, as the sequencer leaves it.
-    lassign [dict get $settings preset_state] p0 p1 p2
-    set tail [dict get $settings preset_tail]
-    set tail_pins {}
-    for {set bit 0} {$bit < 3} {incr bit} {
-        lappend tail_pins [expr {($tail >> $bit) & 1 ? {vdd} : {vss}}]
-    }
-    append text "\n* analog top\n"
-    append text "xtop ref_in ref_logic [join [loop::range_nodes therm 15] { }] word_logic\n"
-    append text "+ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 [join $tail_pins { }] amp_osc amp_ok\n"
-    append text "+ div_rst_n [expr {$p0 ? {vdd} : {vss}}] [expr {$p1 ? {vdd} : {vss}}] [expr {$p2 ? {vdd} : {vss}}]\n"
-    append text "+ vss vss vss ring17_logic ring19_logic clkout_p clkout_n\n"
-    append text "+ vdd vdd vdd vdd vdd vdd vss imatra_top\n"
+    append text [loop::logic_boundary $settings]
 
     # The output buffer drives a CML load off the macro: 50 fF a side.
     append text "\n* output buffer load\n"
@@ -289,28 +348,6 @@ proc loop::deck_text {settings} {
 
     append text "\n* divider release\n"
     append text "[loop::pwl_steps div_rst_n div_rst_n $vdd [list [dict get $settings release_s] 1]]\n"
-
-    set therm_nodes  [loop::range_nodes therm 15]
-    set din  [concat [loop::range_nodes din_address 3] [loop::range_nodes din_data 11] \
-                     [loop::range_nodes din_therm 15] din_word din_rst_n din_ref]
-    set dout [concat acquire word_valid [loop::range_nodes word 5] \
-                     [loop::range_nodes fine_bit 8] [loop::range_nodes coarse_bit 6]]
-    set code_nodes [concat [loop::range_nodes f 8] [loop::range_nodes c 6]]
-
-    append text "\n* logic in d_cosim\n"
-    append text "aref_in \[ref_logic\] \[din_ref\] input_bridge\n"
-    append text "atherm_in \[$therm_nodes\]\n+ \[[loop::range_nodes din_therm 15]\] input_bridge\n"
-    append text "aword_in \[word_logic\] \[din_word\] input_bridge\n"
-    append text "acontrol_in \[din_rst_n [loop::range_nodes din_address 3] [loop::range_nodes din_data 11]\]\n"
-    append text "+ logic_stimulus\n"
-    append text ".model logic_stimulus d_source input_file=\"[dict get $settings stimulus_path]\"\n"
-    append text "alogic \[$din\]\n+ \[$dout\] logic\n"
-    append text "acode_out \[[lrange $dout 7 end]\]\n+ \[$code_nodes\] output_bridge\n"
-    append text [format ".model input_bridge adc_bridge in_low=%g in_high=%g rise_delay=%.3e fall_delay=%.3e\n" \
-        $half $half $loop::input_delay_s $loop::input_delay_s]
-    append text [format ".model output_bridge dac_bridge out_low=0 out_high=%g t_rise=%.3e t_fall=%.3e\n" \
-        $vdd $loop::output_edge_s $loop::output_edge_s]
-    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings logic_vvp]\"\] delay=[format %.3e $loop::clock_to_q_s]\n"
 
     if {[dict size [dict get $settings initial]] > 0} {
         append text "\n* preset state\n.ic"
@@ -392,12 +429,49 @@ proc loop::read_file {path} {
     return $text
 }
 
+# Copies the logic that the deck names into dir, under the lower-case name
+# that its d_cosim model line gives. A relative source is taken from dir.
+# Every logic the deck names must then be in dir.
+proc loop::stage_logic {dir deck} {
+    set text [loop::read_file [file join $dir $deck]]
+    foreach {line name source} [regexp -all -inline -line \
+            {^\* (\S+) is copied into the run folder from (.+)$} $text] {
+        set source [file join $dir $source]
+        if {![file isfile $source]} {
+            error "logic $source named in $deck is missing"
+        }
+        set target [file join $dir $name]
+        if {[file normalize $source] ne [file normalize $target]} {
+            file copy -force $source $target
+        }
+    }
+    foreach {line name} [regexp -all -inline -line {d_cosim .*sim_args=\["([^"]*)"\]} $text] {
+        if {$name ne [string tolower $name] || [file tail $name] ne $name} {
+            error "logic '$name' in $deck is not a lower-case name in the run folder"
+        }
+        if {![file isfile [file join $dir $name]]} {
+            error "logic $name of $deck is not in $dir"
+        }
+    }
+}
+
+# Lines that ngspice and the logic's vvp print when the logic or a d_source
+# table fails to load. ngspice carries on without them and often hangs after
+# the initial transient solution, so the run is stopped at the first of them.
+set loop::logic_load_failures {
+    {: Unable to open input file}
+    {\.vvp:[0-9]+: }
+    {mismatched XSPICE/co-simulator}
+    {D_SOURCE: source.in file was not read successfully}
+}
+
 # Runs one deck in dir and returns the wall time in seconds. ngspice prints
 # its simulated time to stdout only when no log file is named, so the output
 # is piped through unbuffered and copied to the log here, and a line of
 # progress goes to stderr every progress_s seconds. ngspice can exit 0 after
 # an aborted transient, so its log is read as well.
 proc loop::run_ngspice {dir deck {tstop_s 0} {progress_s 60}} {
+    loop::stage_logic $dir $deck
     set log [file join $dir [file rootname $deck].log]
     set command [list ngspice -b $deck]
     if {[auto_execok stdbuf] ne ""} {
@@ -411,7 +485,17 @@ proc loop::run_ngspice {dir deck {tstop_s 0} {progress_s 60}} {
     fconfigure $pipe -translation auto -buffering line
     set channel [open $log w]
     set reported $start
+    set failed_load ""
     while {[gets $pipe line] >= 0} {
+        foreach pattern $loop::logic_load_failures {
+            if {[regexp $pattern $line]} {
+                set failed_load $line
+            }
+        }
+        if {$failed_load ne ""} {
+            puts $channel $line
+            break
+        }
         if {[regexp {^\s*Reference value\s*:\s*(\S+)} $line -> simulated]} {
             set now [clock milliseconds]
             if {$tstop_s > 0 && $now - $reported >= 1000 * $progress_s} {
@@ -422,6 +506,12 @@ proc loop::run_ngspice {dir deck {tstop_s 0} {progress_s 60}} {
             continue
         }
         puts $channel $line
+    }
+    if {$failed_load ne ""} {
+        close $channel
+        catch {exec kill {*}[pid $pipe]}
+        catch {close $pipe}
+        error "the logic boundary did not load in $deck: $failed_load"
     }
     close $channel
     set status [catch {close $pipe} message]

@@ -117,8 +117,15 @@ proc loop::decode_samples {rows vdd} {
 # Lock figures
 # -----------------------------------------------------------------------------
 
+# A word w spans lags of (|w| - 1)/2 to (|w| + 1)/2 steps. An error held
+# within the window takes the top of its bin, and a start error the bottom,
+# so that neither row is met by a lag the word does not prove.
 proc loop::error_lsb {word} {
     return [expr {(abs($word) + 1) / 2.0}]
+}
+
+proc loop::start_error_lsb {word} {
+    return [expr {(abs($word) - 1) / 2.0}]
 }
 
 # words: the valid TDC words in order. The window is the last 32 of them.
@@ -152,7 +159,7 @@ proc loop::figures {words {window 32}} {
 
     return [dict create \
         words           $count \
-        start_error_lsb [loop::error_lsb [lindex $words 0]] \
+        start_error_lsb [loop::start_error_lsb [lindex $words 0]] \
         error_lsb       [loop::error_lsb $largest] \
         settle_words    $settle]
 }
@@ -194,6 +201,50 @@ proc loop::read_start_rails {path presets} {
     lassign $values vreg_s vreg_f
     return [list [expr {$vreg_s - [dict get $presets supply_s]}] \
                  [expr {$vreg_f - [dict get $presets supply_f]}]]
+}
+
+# Lines of the lock pass's control that record both rails at the REF edges
+# of the first and the last word in run_rails.txt.
+proc loop::run_rails_control {settings} {
+    set half  [expr {[dict get $settings vdd] / 2.0}]
+    set first [loop::edge_first_word $settings]
+    set last  [expr {$first + [dict get $settings words_total] - 1}]
+    set lines {}
+    set row {}
+    foreach {name edge} [list first $first last $last] {
+        lappend lines "meas tran rails_$name when v(xtop.ref_core)=$half rise=[expr {$edge + 1}]"
+        foreach rail {vreg_s vreg_f} {
+            lappend lines "meas tran ${rail}_$name find v(xtop.$rail) at=\$&rails_$name"
+            lappend row "\$&${rail}_$name"
+        }
+    }
+    lappend lines "echo \"[join $row { }]\" > run_rails.txt"
+    return [join $lines \n]
+}
+
+# Both rails at the first and the last word, in V, and their drift.
+proc loop::read_run_rails {path} {
+    set values [string trim [loop::read_file $path]]
+    if {[llength $values] != 4} {
+        error "$path holds '$values', not two rail levels at two edges"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value < 0.3 || $value > 1.2} {
+            error "$path holds '$values', not two rail levels at two edges"
+        }
+    }
+    lassign $values s_first f_first s_last f_last
+    return [dict create vreg_s_first $s_first vreg_f_first $f_first vreg_s_last $s_last vreg_f_last $f_last \
+                        vreg_s_drift [expr {$s_last - $s_first}] vreg_f_drift [expr {$f_last - $f_first}]]
+}
+
+proc loop::print_run_rails {rails} {
+    foreach name {vreg_s_first vreg_f_first vreg_s_last vreg_f_last} {
+        puts [format "%s_v = %.5f" $name [dict get $rails $name]]
+    }
+    foreach name {vreg_s_drift vreg_f_drift} {
+        puts [format "%s_mv = %.3f" $name [expr {1e3 * [dict get $rails $name]}]]
+    }
 }
 
 # Steps by which the rails' excess at the first word moves the TDC's zero
@@ -245,39 +296,70 @@ proc loop::bench_files {root} {
         devices $devices logic_vvp $logic_vvp]
 }
 
-# Base settings of a whole transistor loop bench at the typical corner.
+# Base settings of a whole transistor loop bench at signoff's corner and
+# REF. The coarse and fine presets and the fine gain come from the bench's
+# own band search and fine fit in its run folder, the tail code from the dco
+# bench, and the replica pass starts from the guess at that REF.
 proc loop::bench_setup {root} {
     global env
-    if {$env(SIGNOFF_CORNER) ne "typ"} {
-        error "the presets are those of the typical corner, not $env(SIGNOFF_CORNER)"
+    set corner $env(SIGNOFF_CORNER)
+    set dir    $env(SIGNOFF_DIR)
+    if {![dict exists $loop::dco_presets $corner]} {
+        error "no DCO tail code for the corner '$corner'"
     }
     set files [loop::bench_files $root]
     dict with files {}
 
-    set dco $loop::dco_presets_typ
-    set replica $loop::replica_presets_typ
-    lassign [loop::gains [dict get $dco khz_per_fine]] kp ki
-    set vdd $env(SIGNOFF_VDD)
+    set vdd       $env(SIGNOFF_VDD)
+    set fref_mhz  $env(SIGNOFF_FREF_MHZ)
+    set period_s  [expr {1.0 / ($fref_mhz * 1e6)}]
+    set tail      [dict get $loop::dco_presets $corner tail]
+    set replica   [loop::replica_guess $corner $fref_mhz]
+    set rails     [dict create vreg_s_preset [format %.5f [dict get $replica supply_s]] \
+                               vreg_f_preset [format %.5f [dict get $replica supply_f]]]
+
+    loop::write_spiceinit $dir
+    set tuning [loop::tuning_presets $dir [dict create \
+        includes   $alignment_includes \
+        options    $loop::options \
+        parameters $rails \
+        vdd        $vdd \
+        tail       $tail \
+        initial    [dict create xtop.tankp [expr {$vdd + 0.02}] xtop.tankn [expr {$vdd - 0.02}] \
+                                xtop.vreg_s [dict get $replica supply_s] xtop.vreg_f [dict get $replica supply_f]] \
+        tmax_s     $loop::time_step_s \
+        waves      0] [expr {32.0 / $period_s}] 0]
+    loop::write_tuning_table [file join $dir tuning_table.txt] [dict get $tuning points]
+    set fit [dict get $tuning fit]
+    set khz_per_fine [dict get $fit khz_per_fine]
+    puts stderr [format "tuning: coarse %d, fine %d, %.1f kHz a code, %d codes timed in %.0f s" \
+        [dict get $fit coarse] [dict get $fit preset_fine] $khz_per_fine \
+        [llength [dict get $tuning points]] [dict get $tuning wall_s]]
+
+    lassign [loop::gains $khz_per_fine] kp ki
+    set base [lrange $includes 0 2]
     set settings [dict create \
         includes           $includes \
         alignment_includes $alignment_includes \
-        parameters         [dict create vreg_s_preset [dict get $replica supply_s] \
-                                        vreg_f_preset [dict get $replica supply_f]] \
+        replica_includes   [loop::replica_includes $root $base] \
+        parameters         $rails \
         vdd                $vdd \
-        period_s           [expr {1.0 / ($env(SIGNOFF_FREF_MHZ) * 1e6)}] \
+        period_s           $period_s \
         preset_state       $loop::divider_preset_state \
         kp                 $kp \
         ki                 $ki \
         acquire            $loop::acquire_schedule \
-        preset_fine        [dict get $dco fine] \
-        preset_coarse      [dict get $dco coarse] \
-        preset_tail        [dict get $dco tail] \
+        preset_fine        [dict get $fit preset_fine] \
+        preset_coarse      [dict get $fit coarse] \
+        preset_tail        $tail \
         logic_vvp          $logic_vvp \
-        initial            [loop::initial_state 1 1 $vdd] \
-        alignment_initial  [loop::initial_state 0 1 $vdd] \
+        initial            [loop::initial_state 0 1 $vdd $replica] \
+        alignment_initial  [loop::initial_state 0 1 $vdd $replica] \
+        replica_initial    [loop::initial_state 1 0 $vdd $replica] \
+        hold_cycles        $loop::preset_hold_cycles \
         words_total        [loop::words_total $loop::settling_words] \
         tmax_s             $loop::time_step_s]
-    return [dict create settings $settings devices $devices khz_per_fine [dict get $dco khz_per_fine]]
+    return [dict create settings $settings devices $devices khz_per_fine $khz_per_fine tuning $tuning]
 }
 
 # Figures that both loop benches print after their own.
@@ -290,11 +372,11 @@ proc loop::print_run_figures {result wall_s devices} {
     puts [format "lock_wall_s = %.0f" [dict get $lock wall_s]]
     puts [format "lock_simulated_ns = %.1f" $simulated_ns]
     puts [format "s_per_ns = %.2f" [expr {[dict get $lock wall_s] / $simulated_ns}]]
-    puts [format "align_lag_ps = %.2f" [expr {[dict get $alignment lag_s] * 1e12}]]
     puts [format "dco_preset_ghz = %.5f" [expr {1e-9 / [dict get $alignment dco_period_s]}]]
     puts "fine_trim = [dict get $alignment trim]"
-    puts "release_periods = [dict get $alignment release_periods]"
-    puts [format "ref_shift_ps = %.2f" [expr {[dict get $alignment ref_shift_s] * 1e12}]]
+    puts [format "ref_delay_ns = %.4f" [expr {[dict get $alignment ref_delay_s] * 1e9}]]
+    puts "word_div_rise = [dict get $alignment word_div_rise]"
+    loop::print_replica_pass [dict get $result replica]
     dict for {kind count} $devices {
         puts "devices_$kind = $count"
     }

@@ -8,41 +8,40 @@ namespace eval loop {}
 # Run plan
 # -----------------------------------------------------------------------------
 
-set loop::start_lag_steps  6.5
+set loop::start_lag_steps 4.5
 
-# loop_phase starts its logic from the presets and takes its first word at
-# REF edge 6, 25.6 ns in. The fast line's rail then still stands about 5 mV
-# high from the idle before DIV starts, and the TDC reads the lag about two
-# steps short, so DIV is aimed 6.5 steps late for a first word of +5 or more
-# (note on the loop's start from reset presets).
-set loop::preset_hold_cycles 6
+# A run from its presets takes its first word at REF edge hold_cycles. Two
+# cycles is the least that the logic's synchroniser allows, but after its
+# release the divider's delay from the tank to DIV shrinks by about 15, 6 and
+# 3 ps over its first cycles, with a time constant near 5 ns, while the tank
+# holds its period (ten-cycle run at typical), and the TDC read the lag a
+# step short from the second word. From edge 4 about 2 ps of it is left.
+set loop::preset_hold_cycles 4
 
-# The rings start from one low node each, and ring17's level shifter first
-# rises 0.35 ns in. REF starts 0.2 ns later, so the rings run 0.2 to 0.35 ns
-# ahead of REF's source once the lag is aligned: with the rings 0.77 ns ahead
-# the replica pump pulled vctrl_s down by 1.6 mV over 50 ns, with 0.32 ns by
-# 0.6 mV (doc/notes/loop-line-supply-start.rst).
-set loop::first_ref_s      0.55e-9
+# The replica pass ends its REF and DIV cycles at the lock pass's time zero,
+# and the lock pass continues them: REF edge 0 comes within the first REF
+# period, and the divider is released early enough that its first DIV rise
+# meets that edge. The fast line then never idles, which would lift its
+# rail by about 2 mV a ns and move the TDC's zero by about 5 ps a mV for
+# some 50 ns after it (note on the loop's start from reset presets).
+#
+# The tank starts from a kick at its centre tap, rings at about 430 to
+# 630 mV of differential swing from the start, and the divider is released
+# at a fixed time in it. REF is then moved so that its edges meet the DIV
+# rises at the aimed lag, within REF edge 0's window.
+set loop::divider_release_s 1.2e-9
+set loop::alignment_ref_s   2.0e-9
+set loop::ref_window_s      0.5e-9
 
-# The divider is released in the first REF cycle, once the tank's kick has
-# rung up to its swing, because the fast line fires only on DIV: while it
-# idles its follower's current falls and VREG_F rises by about 1.6 mV a ns,
-# and it comes back with the follower's 24 ns time constant, moving the TDC's
-# zero by about 5 ps a mV (doc/notes/loop-line-supply-start.rst). The release
-# comes before the fine preset reaches the bank, because the fine trim of the
-# lock pass moves the tank's phase from then on and a release after it can
-# catch the next tank cycle. It moves by up to 17 DCO periods either way, by
-# tank crossings taken from the alignment pass, and the divider's output
-# settles about 10 ns after it.
-set loop::release_edge      0.85
-set loop::release_crossings 48
+# Runs before the replica pass started REF 0.55 ns in and released the
+# divider 0.85 of a REF period after it. The tank timing pass keeps that
+# start, and the comparison of those runs' folders reads it.
+set loop::first_ref_s  0.55e-9
+set loop::release_edge 0.85
 
-# The tank is timed over 64 periods from 0.5 ns after the codes are final.
-# A run started from its presets has its codes from the start, but the bank's
-# switch nodes and the divider's release still move the tank for a few ns,
-# so it is timed from 4 ns after the release.
+# The tank is timed over 64 periods from 4 ns after the release, past the
+# release's pull on the tank.
 set loop::tank_periods         64
-set loop::tank_settle_s        0.5e-9
 set loop::tank_settle_preset_s 4.0e-9
 
 # Words of the lock pass: the acquisition gear, the settling that the loop
@@ -55,124 +54,90 @@ proc loop::words_total {settling_words} {
 # Alignment pass
 # -----------------------------------------------------------------------------
 
-# Runs the alignment deck, the clock path alone, to just past the first
-# word's REF edge. Returns the lag of the DIV rise nearest that edge at the
-# TDC's inputs and the DCO period at the preset codes.
+# Runs the alignment deck, the clock path alone, with REF at the alignment
+# delay. Returns the DIV rises after the release up to the first word's, the
+# REF edge's delay from its source to the TDC and the DCO period at the
+# preset codes.
 proc loop::align_pass {dir settings} {
-    set period  [dict get $settings period_s]
     set half    [expr {[dict get $settings vdd] / 2.0}]
-    set edge    [loop::edge_first_word $settings]
-    set t_edge  [loop::ref_edge_time $settings $edge]
-    set t_tank  [expr {[loop::ref_edge_time $settings [loop::edge_codes_final $settings]] + $loop::tank_settle_s}]
-    if {[loop::preset_start $settings]} {
-        set t_tank [expr {[dict get $settings release_s] + $loop::tank_settle_preset_s}]
-    }
-    set t_stop  [expr {max($t_edge + 0.6 * $period, $t_tank + $loop::tank_periods * 140e-12)}]
+    set release [dict get $settings release_s]
+    set t_tank  [expr {$release + $loop::tank_settle_preset_s}]
+    set rise_count [expr {[loop::edge_first_word $settings] + 1}]
+    set t_last_div [expr {$release + ($rise_count - 0.2) * [dict get $settings period_s]}]
+    set t_stop  [expr {max($t_last_div, $t_tank + $loop::tank_periods * 140e-12)}]
 
-    # tank crossings about the release, one a line
-    set t_cross [expr {[dict get $settings release_s] - $loop::release_crossings / 2 * 140e-12}]
-    set crossings [join [list \
-        "echo \"# tank rising crossings\" > crossings.txt" \
-        "let crossing = 1" \
-        "while crossing <= $loop::release_crossings" \
-        "  meas tran tank_cross when tank=0 rise=\$&crossing td=[format %.6e $t_cross]" \
-        "  echo \"\$&tank_cross\" >> crossings.txt" \
-        "  let crossing = crossing + 1" \
-        "end"] \n]
-
-    set control [join [list \
-        "meas tran align_ref when v(xtop.ref_core)=$half rise=[expr {$edge + 1}]" \
-        "meas tran align_div when v(xtop.div)=$half rise=1 td=[format %.6e [expr {$t_edge - $period / 2.0}]]" \
+    set rises {}
+    set control [list \
+        "meas tran align_ref when v(xtop.ref_core)=$half rise=1" \
         "let tank = v(xtop.tankp) - v(xtop.tankn)" \
         "meas tran tank_first when tank=0 rise=1 td=[format %.6e $t_tank]" \
-        "meas tran tank_last when tank=0 rise=[expr {$loop::tank_periods + 1}] td=[format %.6e $t_tank]" \
-        "echo \"\$&align_ref \$&align_div \$&tank_first \$&tank_last\" > align.txt" \
-        $crossings] \n]
+        "meas tran tank_last when tank=0 rise=[expr {$loop::tank_periods + 1}] td=[format %.6e $t_tank]"]
+    for {set rise 1} {$rise <= $rise_count} {incr rise} {
+        lappend control "meas tran align_div$rise when v(xtop.div)=$half rise=$rise td=[format %.6e $release]"
+        lappend rises "\$&align_div$rise"
+    }
+    lappend control "echo \"\$&align_ref \$&tank_first \$&tank_last [join $rises { }]\" > align.txt"
 
     dict set settings title        "Imatra-Lock clock path, alignment pass"
     dict set settings includes     [dict get $settings alignment_includes]
     dict set settings initial      [dict get $settings alignment_initial]
     dict set settings tstop_s      $t_stop
     dict set settings samples_path ""
-    dict set settings control      $control
+    dict set settings control      [join $control \n]
 
-    file delete [file join $dir align.txt] [file join $dir crossings.txt]
+    file delete [file join $dir align.txt]
     dict set settings stimulus_path align_stimulus.txt
     loop::write_file [file join $dir align_stimulus.txt] [loop::logic_stimulus $settings]
     loop::write_file [file join $dir align.cir] [loop::deck_text $settings]
     set wall_s [loop::run_ngspice $dir align.cir $t_stop]
 
     set values [string trim [loop::read_file [file join $dir align.txt]]]
-    if {[llength $values] != 4} {
-        error "alignment pass measured '$values'"
+    set alignment [loop::read_alignment $values [dict get $settings ref_delay_s] [dict get $settings period_s] \
+                       $rise_count]
+    dict set alignment wall_s $wall_s
+    dict set alignment simulated_s $t_stop
+    return $alignment
+}
+
+# align.txt: the first REF rise at the TDC, the tank's first and last timed
+# rising crossings and the DIV rises after the release. A failed meas
+# repeats a value or leaves a word, so every DIV period must lie within 20 %
+# of REF's, but the first, which the release's state makes 29 to 36 tank
+# periods long.
+proc loop::read_alignment {values ref_delay_s period_s rise_count} {
+    set count [expr {3 + $rise_count}]
+    if {[llength $values] != $count} {
+        error "alignment pass measured '$values', not $count times"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [catch {expr {abs($value)}} size] || $size > 1e-6} {
             error "alignment pass measured '$values'"
         }
     }
-    lassign $values t_ref t_div t_first t_last
-    set lag_s [expr {$t_div - $t_ref}]
+    set rises [lrange $values 3 end]
+    lassign $values t_ref t_first t_last
     set dco_period_s [expr {($t_last - $t_first) / $loop::tank_periods}]
-    if {abs($lag_s) > $period / 2.0 || $dco_period_s < 100e-12 || $dco_period_s > 160e-12} {
-        error "alignment pass: DIV lag $lag_s s, DCO period $dco_period_s s"
+    if {$dco_period_s < 100e-12 || $dco_period_s > 160e-12} {
+        error [format "alignment pass: DCO period %.3f ps" [expr {$dco_period_s * 1e12}]]
     }
-    return [dict create lag_s $lag_s dco_period_s $dco_period_s t_div_s $t_div \
-                        crossings [loop::read_crossings [file join $dir crossings.txt]] \
-                        wall_s $wall_s simulated_s $t_stop]
-}
-
-# Tank crossings in rising order. A failed meas repeats its last value, so
-# each crossing must follow the one before it by 100 to 160 ps.
-proc loop::read_crossings {path} {
-    set crossings {}
-    foreach line [split [loop::read_file $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![string is double -strict $line]} {
-            error "tank crossing '$line' is not a number"
-        }
-        if {[llength $crossings] > 0} {
-            set period [expr {$line - [lindex $crossings end]}]
-            if {$period < 100e-12 || $period > 160e-12} {
-                error "tank crossings [lindex $crossings end] s and $line s are not one period apart"
-            }
-        }
-        lappend crossings $line
-    }
-    if {[llength $crossings] != $loop::release_crossings} {
-        error "[llength $crossings] tank crossings, not $loop::release_crossings"
-    }
-    return $crossings
-}
-
-# The release time moved by whole tank periods: the crossing just before
-# the release, and the one that many periods away, keep the same distance
-# to it.
-proc loop::shifted_release {release_s crossings periods} {
-    set before -1
-    foreach crossing $crossings {
-        if {$crossing <= $release_s} {
-            incr before
+    for {set i 2} {$i < [llength $rises]} {incr i} {
+        set gap [expr {[lindex $rises $i] - [lindex $rises $i-1]}]
+        if {$gap < 0.8 * $period_s || $gap > 1.2 * $period_s} {
+            error [format "alignment pass: DIV period %.1f ps after rise %d" [expr {$gap * 1e12}] $i]
         }
     }
-    set target [expr {$before + $periods}]
-    if {$before < 0 || $target < 0 || $target >= [llength $crossings]} {
-        error "a release moved by $periods periods leaves the recorded tank crossings"
-    }
-    return [expr {$release_s + [lindex $crossings $target] - [lindex $crossings $before]}]
+    return [dict create ref_path_s [expr {$t_ref - $ref_delay_s}] dco_period_s $dco_period_s div_rises $rises]
 }
 
 # Trims the fine preset by the measured tank frequency, because a tenth of a
-# femtofarad or a change of integration step moves the tank by a code. The
-# trim shifts DIV from the fine code's load onwards, which the lag takes into
-# account to first order.
+# femtofarad or a change of integration step moves the tank by a code, and
+# stops where the trim leaves the tuning fit by more than the limit. The
+# trimmed code is in the bank from the start, so DIV's edges move by the
+# period ratio from the release on.
 #
-# Then moves the divider release by whole DCO periods, so the divider starts
-# at the same tank phase, and REF later by less than one DCO period, which
-# leaves the logic's code steps where they were to a small fraction of a ps.
+# Then places REF so that REF edge k meets DIV rise k after the release, and
+# the rise at REF edge hold_cycles lags by the aimed lag at the TDC's pins.
+# REF edge 0 must fall inside its window, after the logic's reset.
 proc loop::aligned_settings {settings alignment khz_per_fine} {
     set period_s [dict get $settings period_s]
     set target_hz [expr {32.0 / $period_s}]
@@ -180,37 +145,42 @@ proc loop::aligned_settings {settings alignment khz_per_fine} {
     set hz_per_fine [expr {$khz_per_fine * 1e3}]
 
     set trim [expr {round(($dco_hz - $target_hz) / $hz_per_fine)}]
+    if {abs($trim) > $loop::trim_limit_codes} {
+        error [format "the alignment pass puts the tank %d fine codes from the tuning fit's preset, more than %d" \
+            $trim $loop::trim_limit_codes]
+    }
     set fine [expr {[dict get $settings preset_fine] + $trim}]
     if {$fine < 0 || $fine > 255} {
         error "the fine preset trimmed by $trim codes leaves the bank"
     }
-    set t_fine_load [expr {[loop::ref_edge_time $settings [loop::edge_codes_final $settings]] \
-                           + $loop::clock_to_q_s}]
-    if {[loop::preset_start $settings]} {
-        # the trimmed code is in the bank from the start, so DIV carries it
-        # from the divider's release on
-        set t_fine_load [dict get $settings release_s]
-    }
     set trimmed_hz [expr {$dco_hz - $trim * $hz_per_fine}]
-    set lag_s [expr {[dict get $alignment lag_s] + ($dco_hz / $trimmed_hz - 1.0) \
-                     * ([dict get $alignment t_div_s] - $t_fine_load)}]
+    set release [dict get $settings release_s]
+    set rises {}
+    foreach rise [dict get $alignment div_rises] {
+        lappend rises [expr {$rise + ($dco_hz / $trimmed_hz - 1.0) * ($rise - $release)}]
+    }
 
-    set step_s   [expr {$period_s / 323.0}]
     set lag_steps $loop::start_lag_steps
     if {[dict exists $settings start_lag_steps]} {
         set lag_steps [dict get $settings start_lag_steps]
     }
-    set target_s [expr {$lag_steps * $step_s}]
-    set dco_s    [expr {1.0 / $trimmed_hz}]
-    set periods  [expr {int(ceil(($target_s - $lag_s) / $dco_s))}]
-    set ref_shift_s [expr {$lag_s + $periods * $dco_s - $target_s}]
+    set target_s [expr {$lag_steps * $period_s / 323.0}]
+    set hold [loop::edge_first_word $settings]
+    if {[llength $rises] <= $hold} {
+        error "the alignment pass timed [llength $rises] DIV rises, not the $hold after the first"
+    }
+    set earliest [expr {$loop::preset_reset_s + $loop::ref_window_s}]
+    set ref_delay_s [expr {[lindex $rises $hold] - $target_s - [dict get $alignment ref_path_s] \
+                           - $hold * $period_s}]
+    if {$ref_delay_s < $earliest || $ref_delay_s >= $earliest + $period_s} {
+        error [format "the first DIV rise puts REF edge 0 at %.3f ns, outside %.2f to %.2f ns" \
+            [expr {$ref_delay_s * 1e9}] [expr {$earliest * 1e9}] [expr {($earliest + $period_s) * 1e9}]]
+    }
 
     dict set settings preset_fine $fine
-    dict set settings release_s   [loop::shifted_release [dict get $settings release_s] \
-                                       [dict get $alignment crossings] $periods]
-    dict set settings ref_delay_s [expr {[dict get $settings ref_delay_s] + $ref_shift_s}]
+    dict set settings ref_delay_s $ref_delay_s
     return [dict create settings $settings trim $trim predicted_lag_s $target_s \
-                        release_periods $periods ref_shift_s $ref_shift_s]
+                        word_div_rise [expr {$hold + 1}] ref_delay_s $ref_delay_s]
 }
 
 # -----------------------------------------------------------------------------
@@ -290,12 +260,13 @@ proc loop::write_records {dir samples acquire_words} {
 # -----------------------------------------------------------------------------
 
 # settings as for loop::deck_text, less the timing that this procedure sets,
-# plus alignment_includes, alignment_initial and words_total, and optionally
-# start_lag_steps, window and the keys of loop::lock_pass. Returns the
-# figures with the alignment, run times and sample records.
+# plus alignment_includes, alignment_initial, replica_includes,
+# replica_initial and words_total, and optionally start_lag_steps, window,
+# replica_cycles, replica_drift_limit_v and the keys of loop::lock_pass. Returns the figures with the alignment,
+# the replica pass, run times and sample records.
 proc loop::lock_run {dir settings khz_per_fine} {
-    dict set settings ref_delay_s $loop::first_ref_s
-    dict set settings release_s   [loop::ref_edge_time $settings $loop::release_edge]
+    dict set settings ref_delay_s $loop::alignment_ref_s
+    dict set settings release_s   $loop::divider_release_s
     dict set settings first_rise  0
     dict set settings last_rise   -1
 
@@ -304,15 +275,34 @@ proc loop::lock_run {dir settings khz_per_fine} {
         set settings [loop::compile_preset_logic $::root $dir $settings align]
     }
     set alignment [loop::align_pass $dir $settings]
-    puts stderr [format "alignment pass: %.0f s, DCO %.5f GHz at the presets, DIV lag %.1f ps" \
-        [dict get $alignment wall_s] [expr {1e-9 / [dict get $alignment dco_period_s]}] \
-        [expr {[dict get $alignment lag_s] * 1e12}]]
     set aligned   [loop::aligned_settings $settings $alignment $khz_per_fine]
     set settings  [dict get $aligned settings]
+    puts stderr [format "alignment pass: %.0f s, DCO %.5f GHz at the presets, fine trim %d, REF edge 0 at %.3f ns" \
+        [dict get $alignment wall_s] [expr {1e-9 / [dict get $alignment dco_period_s]}] \
+        [dict get $aligned trim] [expr {[dict get $aligned ref_delay_s] * 1e9}]]
+
+    set pass [dict create \
+        includes    [dict get $settings replica_includes] \
+        vdd         [dict get $settings vdd] \
+        period_s    [dict get $settings period_s] \
+        ref_delay_s [dict get $settings ref_delay_s] \
+        initial     [dict get $settings replica_initial] \
+        tmax_s      $loop::replica_time_step_s]
+    foreach {key name} {replica_cycles cycles replica_drift_limit_v drift_limit_v} {
+        if {[dict exists $settings $key]} {
+            dict set pass $name [dict get $settings $key]
+        }
+    }
+    set replica [loop::replica_pass $dir $pass]
+    puts stderr [format "replica pass: %.0f s, VREG_S %.2f mV, VREG_F %.2f mV" [dict get $replica wall_s] \
+        [expr {1e3 * [lindex [dict get $replica drift vreg_s] 0]}] \
+        [expr {1e3 * [lindex [dict get $replica drift vreg_f] 0]}]]
+    dict set settings initial [dict merge [dict get $settings initial] [dict get $replica state]]
+
     if {[loop::preset_start $settings]} {
         set settings [loop::compile_preset_logic $::root $dir $settings lock]
     }
-    set lock      [loop::lock_pass $dir $settings]
+    set lock [loop::lock_pass $dir $settings]
 
     set samples [dict get $lock samples]
     set acquire_words 0
@@ -333,5 +323,5 @@ proc loop::lock_run {dir settings khz_per_fine} {
     set figures [loop::figures $words $window]
     dict set figures bubbles $bubbles
     return [dict create figures $figures alignment [dict merge $alignment $aligned] \
-                        lock $lock settings $settings]
+                        replica $replica lock $lock settings $settings]
 }

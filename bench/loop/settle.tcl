@@ -16,11 +16,13 @@ set vdd       $env(SIGNOFF_VDD)
 set corner    $env(SIGNOFF_CORNER)
 set period_s  [expr {1.0 / ($env(SIGNOFF_FREF_MHZ) * 1e6)}]
 set target_hz [expr {32.0 / $period_s}]
-if {[catch {loop::presets $corner} presets]} {
-    fail $presets
+if {![dict exists $loop::dco_presets $corner]} {
+    fail "no DCO tail code for the corner '$corner'"
 }
-set dco     [dict get $presets dco]
-set replica [dict get $presets replica]
+set tail [dict get $loop::dco_presets $corner tail]
+if {[catch {loop::replica_guess $corner $env(SIGNOFF_FREF_MHZ)} replica]} {
+    fail $replica
+}
 if {$loop::divider_preset_state ne {0 0 0}} {
     fail "the settling-run divider releases from state 0 only"
 }
@@ -57,75 +59,29 @@ if {![file exists $logic_vvp]} {
 # Fit
 # -----------------------------------------------------------------------------
 
-# The first run takes the preset coarse code and its neighbours at the
-# middle fine code, which picks the locked coarse code. The second takes
-# the locked code's other fine codes and a neighbour still missing.
+# The band search and the fine fit of the loop benches, whose fine run
+# records the divider from its first point.
 set fit_settings [dict create \
     includes   $fit_includes \
     options    $loop::options \
     parameters [dict create vreg_s_preset [dict get $replica supply_s] \
                             vreg_f_preset [dict get $replica supply_f]] \
     vdd        $vdd \
-    tail       [dict get $dco tail] \
+    tail       $tail \
     initial    [dict create xtop.tankp [expr {$vdd + 0.02}] xtop.tankn [expr {$vdd - 0.02}] \
                             xtop.vreg_s [dict get $replica supply_s] \
                             xtop.vreg_f [dict get $replica supply_f]] \
-    tmax_s     $loop::time_step_s]
+    tmax_s     $loop::time_step_s \
+    waves      1]
 
 loop::write_spiceinit $dir
 set start [clock milliseconds]
-set preset_coarse [dict get $dco coarse]
-set points {}
-foreach offset {0 -1 1} {
-    set coarse [expr {$preset_coarse + $offset}]
-    if {$coarse >= 0 && $coarse <= 63} {
-        lappend points [list $coarse $settle::mid_fine]
-    }
+if {[catch {loop::tuning_presets $dir $fit_settings $target_hz} tuning]} {
+    fail $tuning
 }
-set measured {}
-foreach run {1 2} {
-    if {$run == 2} {
-        set table [settle::frequency_table $measured]
-        if {[catch {settle::locked_coarse $table $target_hz} locked]} {
-            fail $locked
-        }
-        set points {}
-        foreach coarse [list [expr {$locked - 1}] $locked [expr {$locked + 1}]] {
-            set fines [expr {$coarse == $locked ? $settle::fine_codes : [list $settle::mid_fine]}]
-            foreach fine $fines {
-                set known 0
-                foreach point $measured {
-                    if {[lindex $point 0] == $coarse && [lindex $point 1] == $fine} {
-                        set known 1
-                    }
-                }
-                if {!$known && $coarse >= 0 && $coarse <= 63} {
-                    lappend points [list $coarse $fine]
-                }
-            }
-        }
-        if {[llength $points] == 0} {
-            break
-        }
-    }
-    dict set fit_settings waves [expr {$run == 1}]
-    set deck fit$run.cir
-    set text [settle::fit_deck $fit_settings $points]
-    loop::write_file [file join $dir $deck] [string map [list fit_points.txt fit${run}_points.txt \
-                                                               fit_waves.txt fit${run}_waves.txt] $text]
-    if {[catch {loop::run_ngspice $dir $deck} wall_s]} {
-        fail $wall_s
-    }
-    puts stderr [format "fit run %d: %d codes in %.0f s" $run [llength $points] $wall_s]
-    if {[catch {settle::read_points [file join $dir fit${run}_points.txt] $settle::tank_periods} rows]} {
-        fail $rows
-    }
-    set measured [concat $measured $rows]
-}
-if {[catch {settle::fit [settle::frequency_table $measured] $target_hz} fit]} {
-    fail $fit
-}
-if {[catch {settle::divider_delays [file join $dir fit1_waves.txt] $settle::delay_after_s} delays]} {
+set fit      [dict get $tuning fit]
+set measured [dict get $tuning points]
+if {[catch {settle::divider_delays [file join $dir fine_waves.txt] $settle::delay_after_s} delays]} {
     fail $delays
 }
 set fit_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -136,12 +92,8 @@ foreach point $measured {
         set drift_hz [lindex $point 3]
     }
 }
-set channel [open [file join $dir fit_table.txt] w]
-puts $channel "# coarse  fine  f_ghz  drift_mhz"
-foreach point [lsort -integer -index 1 [lsort -integer -index 0 $measured]] {
-    lassign $point coarse fine hz drift
-    puts $channel [format "%6d  %4d  %.6f  %7.3f" $coarse $fine [expr {$hz / 1e9}] [expr {$drift / 1e6 + 0.0}]]
-}
+loop::write_tuning_table [file join $dir fit_table.txt] $measured
+set channel [open [file join $dir fit_table.txt] a]
 puts $channel "# divider trace, DIV back to the tank edge (ns)"
 foreach pair [dict get $delays trace] {
     puts $channel [format "# %-7s %.4f" [lindex $pair 0] [expr {[lindex $pair 1] * 1e9}]]
@@ -173,6 +125,7 @@ set parameters [dict merge \
     [settle::dco_parameters $fit] \
     [dict create div_core_delay_s [format %.4e [dict get $delays core_s]] \
                  div_hold_cycles $settle::hold_cycles]]
+set base [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $top]
 
 set settings [dict create \
     includes           $includes \
@@ -186,16 +139,16 @@ set settings [dict create \
     acquire            $loop::acquire_schedule \
     preset_fine        [dict get $fit preset_fine] \
     preset_coarse      [dict get $fit coarse] \
-    preset_tail        [dict get $dco tail] \
+    preset_tail        $tail \
     logic_vvp          $logic_vvp \
-    initial            [loop::initial_state 1 0 $vdd $replica] \
+    initial            [dict create] \
     alignment_initial  [loop::initial_state 0 0 $vdd $replica] \
     words_total        [loop::words_total $loop::settling_words] \
     tmax_s             $settle::time_step_s \
-    ref_delay_s        $loop::first_ref_s \
+    ref_delay_s        $loop::alignment_ref_s \
     first_rise         0 \
     last_rise          -1]
-dict set settings release_s [loop::ref_edge_time $settings $loop::release_edge]
+dict set settings release_s [expr {$loop::alignment_ref_s - (1.0 - $settle::hold_cycles) * $period_s}]
 dict set settings hold_cycles $settle::logic_hold_cycles
 if {[catch {loop::compile_preset_logic $root $dir $settings settle} settings]} {
     fail $settings
@@ -212,6 +165,20 @@ dict set settings release_s [expr {[dict get $settings release_s] + $shift_s}]
 puts stderr [format "alignment pass: %.0f s, DIV lag %.1f ps, release moved by %.1f ps" \
     [dict get $alignment wall_s] [expr {[dict get $alignment lag_s] * 1e12}] [expr {$shift_s * 1e12}]]
 
+# replica pass, whose state starts the lock pass with REF and DIV going on
+# from it
+if {[catch {loop::replica_pass $dir [dict create \
+        includes    [loop::replica_includes $root $base] \
+        vdd         $vdd \
+        period_s    $period_s \
+        ref_delay_s [dict get $settings ref_delay_s] \
+        initial     [loop::initial_state 1 0 $vdd $replica] \
+        tmax_s      $loop::replica_time_step_s]} replica_pass]} {
+    fail $replica_pass
+}
+dict set settings initial [dict get $replica_pass state]
+set settled [loop::replica_rails $replica_pass]
+
 # lock pass
 set first_edge [loop::edge_first_word $settings]
 set t_first [loop::ref_edge_time $settings $first_edge]
@@ -222,7 +189,8 @@ dict set settings lock_control [join [list \
     [format "meas tran start_div when v(xtop.div)=%g rise=1 td=%.6e" $half [expr {$t_first - $period_s / 2.0}]] \
     "meas tran start_vreg_s find v(xtop.vreg_s) at=\$&start_ref" \
     "meas tran start_vreg_f find v(xtop.vreg_f) at=\$&start_ref" \
-    "echo \"\$&start_ref \$&start_div \$&start_vreg_s \$&start_vreg_f\" > start_lag.txt"] \n]
+    "echo \"\$&start_ref \$&start_div \$&start_vreg_s \$&start_vreg_f\" > start_lag.txt" \
+    [loop::run_rails_control $settings]] \n]
 if {[catch {loop::lock_pass $dir $settings} lock]} {
     fail $lock
 }
@@ -269,9 +237,15 @@ puts [format "s_per_ns = %.2f" [expr {[dict get $lock wall_s] / $simulated_ns}]]
 puts [format "align_lag_ps = %.2f" [expr {[dict get $alignment lag_s] * 1e12}]]
 puts [format "release_shift_ps = %.1f" [expr {$shift_s * 1e12}]]
 puts [format "start_lag_ps = %.2f" [expr {$start_lag_s * 1e12}]]
-puts [format "start_vreg_s_mv = %.2f" [expr {($start_vreg_s - [dict get $replica supply_s]) * 1e3}]]
-puts [format "start_vreg_f_mv = %.2f" [expr {($start_vreg_f - [dict get $replica supply_f]) * 1e3}]]
+puts [format "start_vreg_s_mv = %.2f" [expr {($start_vreg_s - [dict get $settled supply_s]) * 1e3}]]
+puts [format "start_vreg_f_mv = %.2f" [expr {($start_vreg_f - [dict get $settled supply_f]) * 1e3}]]
 puts [format "model_divider_delay_ps = %.1f" [expr {[dict get $alignment model_delay_s] * 1e12}]]
+if {[catch {loop::read_run_rails [file join $dir run_rails.txt]} rails]} {
+    fail $rails
+}
+loop::print_run_rails $rails
+loop::print_replica_pass $replica_pass
+puts "tuning_points = [llength $measured]"
 puts "kp = $kp"
 puts "ki = $ki"
 foreach name {lock fit} {

@@ -67,52 +67,77 @@ test tank-repeat {a row that repeats crossings from a failed meas fails} -body {
 
 test tank-short {a row with a missing crossing fails} -body {
     loop::read_tank_timings [file join $cases loop_freq_tank_short.txt] 24
-} -returnCodes error -match glob -result {*does not hold 4 fields}
+} -returnCodes error -match glob -result {*does not hold 5 fields}
+
+test tank-span {a span that does not match its crossings fails} -body {
+    loop::read_tank_timings [file join $cases loop_freq_tank_span.txt] 24
+} -returnCodes error -match glob -result {*fine 141 spans 3000000.000 fs between other crossings}
+
+test tank-digits {six-digit spans hold a 490.4 ppm step to 1 ppm, six-digit crossings read 479.7} -body {
+    set points [loop::read_tank_timings [file join $cases loop_freq_tank_digits.txt] 24]
+    format %.1f [expr {([lindex $points 1 2] - [lindex $points 0 2]) / 7.68e9 * 1e6}]
+} -result -489.4
 
 test tank-missing {a missing file fails} -body {
     loop::read_tank_timings [file join $cases loop_freq_tank_absent.txt] 24
 } -returnCodes error -match glob -result {couldn't open*}
 
 # -----------------------------------------------------------------------------
-# Fine gain, step sign and start offset
+# Fine step, start offset and plan
 # -----------------------------------------------------------------------------
 
-test gain-low {fine 71 lies between 62 and 126: 250 kHz a code} -body {
-    close_to [loop::fine_gain_hz $tank 27 71] 250e3 1e3
-} -result 1
+set fine_tank [loop::read_tank_timings [file join $cases loop_freq_tank_fine.txt] 24]
 
-test gain-high {fine 140 lies between 126 and 158: 312.5 kHz a code} -body {
-    close_to [loop::fine_gain_hz $tank 27 140] 312.5e3 1e3
-} -result 1
+test offset-fine {15 codes up from 126 slow the tank by 3.77 MHz, -490 ppm} -body {
+    format %.1f [loop::fine_step_ppm $fine_tank 27 126 15 7.68e9]
+} -result -490.4
 
-test gain-one-coarse {one fine code timed at a coarse code gives no gain} -body {
-    loop::fine_gain_hz $tank 26 158
-} -returnCodes error -match glob -result {fewer than two fine codes*}
+test offset-down {15 codes down from 126 speed it by as much} -body {
+    format %.1f [loop::fine_step_ppm $fine_tank 27 126 -15 7.68e9]
+} -result 490.4
 
-test gain-sign {a tank that speeds up with the fine code fails} -body {
-    loop::fine_gain_hz {{27 62 7.670e9} {27 126 7.680e9}} 27 71
-} -returnCodes error -match glob -result {*does not slow down*}
+test offset-sign {a tank that speeds up with the code fails} -body {
+    loop::fine_step_ppm {{27 62 7.670e9} {27 126 7.680e9}} 27 62 64 7.68e9
+} -returnCodes error -match glob -result {the tank does not slow down from fine 62 to fine 126}
 
-test timing-codes {six code pairs, one code changed at a time, clipped at the bank's top} -body {
-    list [loop::timing_codes 27 126] [lindex [loop::timing_codes 27 200] 2]
-} -result {{{27 126} {27 62} {27 222} {27 158} {26 158} {28 158}} {27 255}}
+test offset-untimed {a fine code that was not timed fails} -body {
+    loop::fine_step_ppm $fine_tank 27 126 17 7.68e9
+} -returnCodes error -match glob -result {no tank timing at coarse 27, fine 143}
 
-test sign-both {low fine codes step the coarse code down, high ones up} -body {
-    list [loop::coarse_step_sign 71] [loop::coarse_step_sign 127] \
-         [loop::coarse_step_sign 128] [loop::coarse_step_sign 200]
-} -result {-1 -1 1 1}
+test offset-coarse {the old coarse rows give a fine step of 32 codes} -body {
+    format %.0f [loop::fine_step_ppm $tank 27 126 32 7.68e9]
+} -result -1302
 
-test offset-down {coarse 26 at fine 158 is 19 MHz fast, +2474 ppm} -body {
-    format %.0f [loop::start_offset_ppm $tank 27 -1 158 7.68e9]
-} -result 2474
+test timing-codes {the locked code, one step up and one down} -body {
+    loop::timing_codes 27 126 15
+} -result {{27 126} {27 141} {27 111}}
 
-test offset-up {coarse 28 at fine 158 is 18 MHz slow, -2344 ppm} -body {
-    format %.0f [loop::start_offset_ppm $tank 27 1 158 7.68e9]
-} -result -2344
+test timing-codes-bank {a step that leaves the bank fails} -body {
+    loop::timing_codes 27 250 15
+} -returnCodes error -match glob -result {a step of 15 codes from fine 250 leaves the bank}
 
-test offset-untimed {a coarse code that was not timed fails} -body {
-    loop::start_offset_ppm $tank 27 -1 126 7.68e9
-} -returnCodes error -match glob -result {no tank timing at coarse 26, fine 126}
+test step-data {the register takes the step as 8 signed bits} -body {
+    list [loop::fine_step_data 15] [loop::fine_step_data -15] [loop::fine_step_data -128]
+} -result {15 241 128}
+
+test step-data-range {a step beyond 8 signed bits, none or not a number fails} -body {
+    list [catch {loop::fine_step_data 128}] [catch {loop::fine_step_data 0}] \
+         [catch {loop::fine_step_data 1.5}]
+} -result {1 1 1}
+
+test plan-settings {19 updates at 3 kp and 16 ki, then the 32-word window} -body {
+    set settings [loop::freq_settings [dict create kp 428]]
+    list [dict get $settings acquire] [dict get $settings words_total] \
+         [dict get $settings start_lag_steps] [dict get $settings kp]
+} -result {1811 70 0.5 428}
+
+test plan-margin {a gear shorter than the settling with 50 % margin fails} -body {
+    set plan $loop::freq_plan
+    dict set loop::freq_plan gear_updates 14
+    set status [catch {loop::freq_settings {}} message]
+    set loop::freq_plan $plan
+    list $status $message
+} -result {1 {a gear of 14 updates holds less than the settling with 50 % margin}}
 
 # -----------------------------------------------------------------------------
 # Model output
@@ -178,6 +203,25 @@ test arguments-step {a frequency-step run passes its coarse step, a phase-step r
     list [lrange [loop::model_step_arguments $run] end-3 end] \
          [llength [loop::model_step_arguments [dict remove $run coarse_step_word coarse_step]]]
 } -result {{--coarse-step-word 1 --coarse-step -1} 14}
+
+test arguments-fine-step {a fine-step run passes its step word and step} -body {
+    set run [dict create start_lag_steps 0.5 words 70 acquire 1811 kp 428 ki 498 \
+                 fine_preset 71 coarse_preset 27 fine_step_word 1 fine_step 15]
+    lrange [loop::model_step_arguments $run] end-3 end
+} -result {--fine-step-word 1 --fine-step 15}
+
+test model-inputs-fine {a fine-step run's model inputs: its step, the timed codes and typed neighbours} -body {
+    set result [dict create \
+        settings [dict create start_lag_steps 0.5 words_total 70 acquire 1811 kp 428 ki 498 \
+                      preset_fine 126 preset_coarse 27 period_s [expr {1.0 / 240e6}]] \
+        step [dict create codes 15 word 1] \
+        timing [dict create points $fine_tank]]
+    set inputs [loop::freq_model_inputs $result typ schematic note]
+    set points [dict get $inputs figures f_hz]
+    list [dict get $inputs run fine_step] [dict get $inputs run fine_step_word] [llength $points] \
+         [lrange [lindex $points 3] 0 1] \
+         [format %.1f [expr {([lindex $points 3 2] - [lindex $points 0 2]) * 1e-6}]]
+} -result {15 1 5 {26 126} 22.4}
 
 # -----------------------------------------------------------------------------
 # Finished phase-step run

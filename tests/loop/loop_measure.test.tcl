@@ -39,7 +39,7 @@ set period_s [expr {1.0 / 240e6}]
 
 test figures-lock {a run that settles: start 7, closing run of +-1 from word 9} -body {
     loop::figures [read_words loop_words_lock.txt]
-} -result {words 46 start_error_lsb 4.0 error_lsb 1.0 settle_words 9}
+} -result {words 46 start_error_lsb 3.0 error_lsb 1.0 settle_words 9}
 
 test figures-worst-late {the -5 after the +3 sets the error} -body {
     dict get [loop::figures [read_words loop_words_worst.txt]] error_lsb
@@ -57,12 +57,12 @@ test figures-larger-positive {a +7 beats a -5 in either order} -body {
     list $late $early
 } -result {4.0 4.0}
 
-test figures-start-sign {a leading -9 is 5 LSB, a leading +3 is 2 LSB} -body {
+test figures-start-sign {a leading -9 is at least 4 LSB, a leading +3 at least 1 LSB} -body {
     set words [read_words loop_words_worst.txt]
     set negative [dict get [loop::figures $words] start_error_lsb]
     lset words 0 3
     list $negative [dict get [loop::figures $words] start_error_lsb]
-} -result {5.0 2.0}
+} -result {4.0 1.0}
 
 test figures-settle-late {the -5 at word 29 puts settling at word 30} -body {
     dict get [loop::figures [read_words loop_words_worst.txt]] settle_words

@@ -88,8 +88,49 @@ test rail-offset-sign {a high fast rail shortens the lag read, a high slow rail 
 test rails-garbled {a rail record of one value fails} -body {
     set dir [tcltest::makeDirectory loop_preset_rails]
     loop::write_file [file join $dir start_rails.txt] "0.7\n"
-    loop::read_start_rails [file join $dir start_rails.txt] $loop::replica_presets_typ
+    loop::read_start_rails [file join $dir start_rails.txt] $loop::replica_presets_before
 } -returnCodes error -match glob -result {*not two rail levels}
+
+# -----------------------------------------------------------------------------
+# Comparison from the run's first word and codes
+# -----------------------------------------------------------------------------
+
+set step_arguments {--start-lag-steps 4.64 --words 50 --acquire 264 --kp 428 --ki 498 \
+    --fine-preset 126 --coarse-preset 27}
+set start [dict create first_word 5 first_fine 69 first_coarse 27]
+
+test start-arguments {the first word and codes take the place of the aimed lag and presets} -body {
+    loop::model_start_arguments $step_arguments $start
+} -result {--first-word 5 --words 50 --acquire 264 --kp 428 --ki 498 --fine-preset 69 --coarse-preset 27}
+
+test start-arguments-missing {step arguments without the coarse preset fail} -body {
+    loop::model_start_arguments [lrange $step_arguments 0 end-2] $start
+} -returnCodes error -match glob -result {*lack --coarse-preset}
+
+test start-records {the first word and codes come from the run's records} -body {
+    set run [loop::read_model_run [file join $cases agree_start_run]]
+    dict filter [loop::run_start $run [file join $cases agree_start_run]] key first_*
+} -result {first_word 5 first_fine 69 first_coarse 27}
+
+test start-moved {settings whose first word is not the records' fail} -body {
+    set dir [file join $cases agree_moved_run]
+    loop::run_start [loop::read_model_run $dir] $dir
+} -returnCodes error -match glob -result {*hold first_word 7, the records 5}
+
+test compare-folder {the finished run compared again from its first word} -body {
+    set out [tcltest::makeDirectory agree_start_out]
+    set model [loop::compare_folder $root [file join $cases agree_start_run] $out 251.1 [expr {1.0 / 240e6}]]
+    set agreement [dict get $model agreement]
+    list [dict get $model figures first_word] [lrange [dict get $model fine] 0 4] \
+         [dict get $agreement agree_difference_codes] [dict get $agreement agree_excursion_codes] \
+         [dict get $agreement agree_window_words] [dict get $agreement agree_pct] \
+         [lsort [glob -tails -directory $out *]]
+} -result {5 {69 69 69 69 44} 20 41 18 48.78 {loop_codes.txt loop_words.txt model_figures.json model_run.txt model_step.txt model_words.txt}}
+
+test compare-flat {a run whose fine code never moves cannot be judged} -body {
+    set out [tcltest::makeDirectory agree_flat_out]
+    loop::compare_folder $root [file join $cases agree_flat_run] $out 251.1 [expr {1.0 / 240e6}]
+} -returnCodes error -match glob -result {agreement failed:*no step to compare*}
 
 set failed $::tcltest::numTests(Failed)
 ::tcltest::cleanupTests

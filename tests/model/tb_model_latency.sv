@@ -86,6 +86,19 @@ module tb_model_latency;
     end
   end
 
+  // A fine write in tracking, taken at edge fine_edge, steps the fine code.
+  int fine_edge = 0;
+  int fine_code = 0;
+
+  initial begin
+    void'($value$plusargs("fine_edge=%d", fine_edge));
+    void'($value$plusargs("fine_code=%d", fine_code));
+    if (fine_edge > 8) begin
+      #(fine_edge * Period - Period / 2) write_register(3'd3, 11'(fine_code));
+      #(Period) write_register(3'd0, 11'd0);
+    end
+  end
+
   always @(posedge din[0]) begin
     #300 $display("edge %0d fine %0d coarse %0d acquire %0d", edge_count - 1, dout[13:6], dout[5:0], dout[20]);
   end

@@ -13,7 +13,7 @@ from model import lock_detect, loop, step
 FIRST_CONVERSION = 10
 
 
-def logic_codes(words, coarse_edge=0, coarse_code=0):
+def logic_codes(words, coarse_edge=0, coarse_code=0, fine_edge=0, fine_code=0):
     """Fine and coarse code after each REF edge, from the logic in Icarus."""
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
@@ -27,7 +27,8 @@ def logic_codes(words, coarse_edge=0, coarse_code=0):
             raise RuntimeError(build.stderr)
         run = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), f"+words={folder / 'words.hex'}",
                               f"+conversions={len(words)}", f"+coarse_edge={coarse_edge}",
-                              f"+coarse_code={coarse_code}"],
+                              f"+coarse_code={coarse_code}", f"+fine_edge={fine_edge}",
+                              f"+fine_code={fine_code}"],
                              capture_output=True, text=True)
         if run.returncode != 0:
             raise RuntimeError(run.stderr)
@@ -60,6 +61,17 @@ class Latency(unittest.TestCase):
                                         coarse_step_word=word)
             codes = logic_codes([-1] * FIRST_CONVERSION + result["words"] + [-1] * 4,
                                 FIRST_CONVERSION + word + 1, 28)
+            self.compare(result, codes)
+
+    def test_fine_write(self):
+        # A fine write after word K's conversion moves the integrator at the
+        # next update, for a word of either place in its pair, either way.
+        for word, delta in ((1, 15), (2, 15), (15, -17)):
+            result = step.step_response(support.typical(), 0.5, 50, 264, 428, 498, 126, 27,
+                                        fine_step_word=word, fine_step=delta)
+            self.assertGreater(max(abs(fine - 126) for fine in result["fine"]), 8)
+            codes = logic_codes([1] * FIRST_CONVERSION + result["words"] + [-1] * 4,
+                                fine_edge=FIRST_CONVERSION + word + 1, fine_code=delta & 0xFF)
             self.compare(result, codes)
 
     def test_lock_gear(self):

@@ -37,6 +37,34 @@ class StepResponse(unittest.TestCase):
         with self.assertRaises(ValueError):
             step.step_response(block, 0.3, 20, 264, coarse_step_word=20)
 
+    def test_fine_step(self):
+        # The write of 15 after word 1 moves the integrator at the update of
+        # words 0 and 1, whose pair (1, 1) at 3 kp and 16 ki takes 5.5 codes
+        # off: 135.
+        block = support.typical()
+        result = step.step_response(block, 0.5, 70, 1811, 428, 498, 126, 27, fine_step_word=1, fine_step=15)
+        self.assertEqual(result["fine"][:5], [126, 126, 126, 126, 135])
+        self.assertEqual(result["coarse"], [27] * 70)
+        # a slower DCO makes DIV lag, and the gear settles it before the window
+        summary = result["summary"]
+        self.assertEqual(summary["peak_word"], 3)
+        self.assertLess(summary["settle_words"], 26)
+        self.assertEqual(summary["error_lsb"], 1.0)
+        # the same update without the write lands 15 codes lower
+        self.assertEqual(step.step_response(block, 0.5, 70, 1811)["fine"][4], 120)
+        with self.assertRaises(ValueError):
+            step.step_response(block, 0.5, 20, 1811, fine_step_word=20)
+        with self.assertRaises(ValueError):
+            step.step_response(block, 0.5, 20, 1811, fine_step_word=1, fine_step=130)
+
+    def test_fine_step_command(self):
+        command = [sys.executable, "-m", "model.step", str(support.TYPICAL), "--start-lag-steps", "0.5",
+                   "--words", "70", "--acquire", "1811", "--kp", "428", "--ki", "498",
+                   "--fine-preset", "126", "--coarse-preset", "27", "--fine-step-word", "1", "--fine-step", "15"]
+        result = subprocess.run(command, cwd=support.ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("word 4 1 135 27", result.stdout.splitlines())
+
     def test_command(self):
         command = [sys.executable, "-m", "model.step", str(support.TYPICAL), "--start-lag-steps", "4.5",
                    "--words", "50", "--acquire", "264", "--kp", "428", "--ki", "498",

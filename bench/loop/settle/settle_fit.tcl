@@ -1,5 +1,5 @@
 # =============================================================================
-# settle_fit.tcl      DCO and divider fit for the settling run
+# settle_fit.tcl      DCO and divider fit of the loop benches
 # =============================================================================
 
 namespace eval settle {}
@@ -50,9 +50,16 @@ proc settle::bit_levels {code bits vdd} {
 
 # points: {coarse fine} pairs. With waves set, the first of them runs on to
 # record the divider waveforms. settings: includes vdd tail parameters
-# initial options tmax_s waves.
+# initial options tmax_s waves, and optionally tank_start_s with
+# point_stop_s for a shorter point.
 proc settle::fit_deck {settings points} {
     set waves [dict get $settings waves]
+    set tank_start $settle::tank_start_s
+    set point_stop $settle::point_stop_s
+    if {[dict exists $settings tank_start_s]} {
+        set tank_start [dict get $settings tank_start_s]
+        set point_stop [dict get $settings point_stop_s]
+    }
     set vdd  [dict get $settings vdd]
     set half [expr {$vdd / 2.0}]
     set tmax [dict get $settings tmax_s]
@@ -132,7 +139,7 @@ proc settle::fit_deck {settings points} {
     foreach point $points {
         lassign $point coarse fine
         set record [expr {$waves && $index == 0}]
-        set stop [expr {$record ? $settle::delay_stop_s : $settle::point_stop_s}]
+        set stop [expr {$record ? $settle::delay_stop_s : $point_stop}]
         append text "\n* coarse $coarse, fine $fine\n"
         append text "alterparam coarse_code=$coarse\nalterparam fine_code=$fine\nreset\n"
         append text "save [join $saved { }]\n"
@@ -140,7 +147,7 @@ proc settle::fit_deck {settings points} {
         append text "let tank = v(xtop.tankp) - v(xtop.tankn)\n"
         foreach {name rise} [list tank_start 1 tank_middle $middle tank_end $end] {
             append text "let $name = -1\n"
-            append text [format "meas tran %s when tank=0 rise=%d td=%.4e\n" $name $rise $settle::tank_start_s]
+            append text [format "meas tran %s when tank=0 rise=%d td=%.4e\n" $name $rise $tank_start]
         }
         # echo prints six digits, 10 fs on a crossing time, so the two half
         # spans go out in fs. That keeps the 1 fs to which meas holds a time.
@@ -297,10 +304,13 @@ proc settle::locked_coarse {table target_hz} {
 # The fit about the locked coarse code: its curve at the fine codes, the
 # curves of its neighbours at offsets -1 and +1, the fine preset nearest the
 # target on its own curve, the fine gain there, and the mean coarse step at
-# the middle fine code. A neighbour measured at the middle fine code alone
+# the middle fine code. A locked code found before, by the band search, may
+# be given. A neighbour measured at the middle fine code alone
 # takes the locked code's curve moved through that point.
-proc settle::fit {table target_hz} {
-    set locked [settle::locked_coarse $table $target_hz]
+proc settle::fit {table target_hz {locked ""}} {
+    if {$locked eq ""} {
+        set locked [settle::locked_coarse $table $target_hz]
+    }
     set curves [dict create]
     foreach offset {0 -1 1} {
         set coarse [expr {$locked + $offset}]

@@ -12,14 +12,12 @@ set settle::time_step_s 10e-12
 # where DIV is low, so its first rise comes a quarter cycle after release.
 set settle::hold_cycles 0.75
 
-# The logic starts from its presets and takes its first word at REF edge 8,
-# 33.9 ns in. DIV is aimed 5.5 TDC steps behind REF at that word. The fast
-# line's rail then still stands about 3.5 mV high, so the first word reads
-# +7 at every corner. From edge 4 the zero drifted by 2.5 steps after the
-# first word and the loop settled a word too late for the window (note on
-# the loop's start from reset presets).
-set settle::start_lag_steps   5.5
-set settle::logic_hold_cycles 8
+# The logic starts from its presets and takes its first word at REF edge 2.
+# DIV is aimed 4.5 TDC steps behind REF there, a first word of +9. The
+# release puts the first DIV rise at REF edge 0, so the fast line goes on
+# firing from the replica pass's state without a gap.
+set settle::start_lag_steps   4.5
+set settle::logic_hold_cycles 2
 
 # -----------------------------------------------------------------------------
 # Alignment pass
