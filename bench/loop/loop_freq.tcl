@@ -52,16 +52,16 @@ if {[catch {loop::read_run_rails [file join $dir run_rails.txt]} rails]} {
 }
 loop::print_run_rails $rails
 
-# A tank pass that failed leaves start_offset_ppm and agree_pct unprinted,
+# A step timing that failed leaves start_offset_ppm and agree_pct unprinted,
 # so their rows fail for want of a figure while the lock figures stand.
 if {[dict exists $result tank_error]} {
-    puts stderr "tank timing pass failed: [dict get $result tank_error]"
+    puts stderr "step timing failed: [dict get $result tank_error]"
     exit 0
 }
 puts [format "start_offset_ppm = %.0f" [dict get $figures start_offset_ppm]]
 puts [format "step_mhz = %.3f" [expr {[dict get $step step_hz] * 1e-6}]]
 puts [format "kdco_khz = %.1f" [expr {[dict get $step kdco_hz] * 1e-3}]]
-puts [format "tank_wall_s = %.0f" [dict get $result timing wall_s]]
+puts [format "step_timing_wall_s = %.0f" [dict get $result timing wall_s]]
 
 # -----------------------------------------------------------------------------
 # Model under the same start and schedule

@@ -1,5 +1,5 @@
 # =============================================================================
-# loop_freq_run.tcl      Frequency-step run: fine step, tank timing, figures
+# loop_freq_run.tcl      Frequency-step run: fine step, step timing, figures
 # =============================================================================
 
 namespace eval loop {}
@@ -25,51 +25,6 @@ proc loop::peak_error_lsb {words} {
     return [loop::error_lsb $largest]
 }
 
-# Tank timings, one row a code pair: coarse, fine, first and last rising
-# crossing, and the span between them in fs. ngspice echoes six digits, so
-# the crossings alone hold the span to about 0.1 ps, 60 ppm of the tank,
-# and the span is taken from its own column. A failed meas repeats an
-# earlier value, so every span must hold its periods at 100 to 160 ps each,
-# match its crossings and share no crossing with another row.
-proc loop::read_tank_timings {path periods} {
-    set points {}
-    set seen {}
-    foreach line [split [loop::read_file $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 5} {
-            error "tank timing row '$line' does not hold 5 fields"
-        }
-        lassign $line coarse fine first last span_fs
-        if {![string is integer -strict $coarse] || ![string is integer -strict $fine]} {
-            error "tank timing row '$line' has a code that is not an integer"
-        }
-        foreach value [list $first $last $span_fs] {
-            if {![string is double -strict $value]} {
-                error "tank timing row '$line' has a crossing that is not a number"
-            }
-        }
-        if {abs($span_fs * 1e-15 - ($last - $first)) > 2e-12} {
-            error "tank timing at coarse $coarse, fine $fine spans $span_fs fs between other crossings"
-        }
-        set period [expr {$span_fs * 1e-15 / $periods}]
-        if {$period < 100e-12 || $period > 160e-12} {
-            error "tank timing at coarse $coarse, fine $fine gives a period of $period s"
-        }
-        if {$first in $seen || $last in $seen} {
-            error "tank timing at coarse $coarse, fine $fine repeats a crossing"
-        }
-        lappend seen $first $last
-        lappend points [list $coarse $fine [expr {1.0 / $period}]]
-    }
-    if {[llength $points] == 0} {
-        error "no tank timings in $path"
-    }
-    return $points
-}
-
 proc loop::point_hz {points coarse fine} {
     foreach point $points {
         if {[lindex $point 0] == $coarse && [lindex $point 1] == $fine} {
@@ -92,80 +47,32 @@ proc loop::fine_step_ppm {points coarse fine step target_hz} {
 }
 
 # -----------------------------------------------------------------------------
-# Tank timing pass
+# Step timing
 # -----------------------------------------------------------------------------
 
-# The clock path alone, as in the alignment pass, with the bank codes moved
-# every second REF cycle while the logic holds its presets. A bank bit's
-# switch nodes settle with a time constant near 1 ns at typ, and a window
-# from 0.5 ns read a fine code a fifth of the way back to the code before it.
-# Each pair is therefore timed over 24 periods from 4 ns after it reaches
-# the bank, which ends 1.2 ns before the next pair arrives. The pass keeps
-# its own REF start and divider release, whatever the lock pass's.
-set loop::timing_periods      24
-set loop::timing_settle_s     4.0e-9
-set loop::timing_ref_s        0.55e-9
-set loop::timing_release_edge 0.85
+# The step's codes are timed in the tuning deck, each from its own operating
+# point over 10 periods from 2 ns. The tank still rings up then, which moves
+# every code alike, so the step is the difference of two timings, and the
+# frequency at the locked code is the alignment pass's, trimmed. Returns the
+# points {coarse fine Hz} and the wall time.
+proc loop::step_timing {dir settings alignment codes khz_per_fine} {
+    set tuning [dict get $settings tuning_settings]
+    dict set tuning waves 0
+    lassign [loop::tuning_run $dir $tuning step $codes] rows wall_s
+    set locked_hz [expr {1.0 / [dict get $alignment dco_period_s] - [dict get $alignment trim] * $khz_per_fine * 1e3}]
+    return [list [loop::step_points $rows $locked_hz] $wall_s]
+}
 
-# codes: {coarse fine} pairs in order, each after the first differing from
-# the one before it in one code. Returns the timed points {coarse fine Hz}.
-proc loop::tank_pass {dir settings codes} {
-    lassign [lindex $codes 0] coarse fine
-    set writes [list $loop::address_preset_coarse $coarse $loop::address_preset_fine $fine]
-    foreach pair [lrange $codes 1 end] {
-        lassign $pair next_coarse next_fine
-        if {$next_coarse != $coarse && $next_fine == $fine} {
-            lappend writes 0 0 $loop::address_preset_coarse $next_coarse
-        } elseif {$next_fine != $fine && $next_coarse == $coarse} {
-            lappend writes 0 0 $loop::address_preset_fine $next_fine
-        } else {
-            error "tank codes $coarse $fine to $next_coarse $next_fine change other than one code"
-        }
-        if {$next_coarse < 0 || $next_coarse > 63 || $next_fine < 0 || $next_fine > 255} {
-            error "tank codes $next_coarse $next_fine leave the banks"
-        }
-        set coarse $next_coarse
-        set fine $next_fine
+# Timed rows {coarse fine Hz drift}, the first at the locked codes, moved so
+# that the locked codes run at locked_hz.
+proc loop::step_points {rows locked_hz} {
+    set base_hz [lindex $rows 0 2]
+    set points {}
+    foreach row $rows {
+        lassign $row coarse fine hz
+        lappend points [list $coarse $fine [expr {$locked_hz + $hz - $base_hz}]]
     }
-
-    set settings [dict remove $settings tracking_writes hold_cycles lock_control]
-    dict set settings writes       $writes
-    dict set settings ref_delay_s  $loop::timing_ref_s
-    dict set settings release_s    [loop::ref_edge_time $settings $loop::timing_release_edge]
-    set final [loop::edge_codes_final $settings]
-
-    set control [list "let tank = v(xtop.tankp) - v(xtop.tankn)" \
-                      "echo \"# coarse fine first last span_fs\" > tank.txt"]
-    set i 0
-    foreach pair $codes {
-        set from [expr {[loop::ref_edge_time $settings [expr {$final + 2 * $i}]] \
-                        + $loop::clock_to_q_s + $loop::timing_settle_s}]
-        lappend control \
-            "meas tran tank_first$i when tank=0 rise=1 td=[format %.6e $from]" \
-            "meas tran tank_last$i when tank=0 rise=[expr {$loop::timing_periods + 1}] td=[format %.6e $from]" \
-            "let tank_span$i = (tank_last$i - tank_first$i) * 1e15" \
-            "echo \"$pair \$&tank_first$i \$&tank_last$i \$&tank_span$i\" >> tank.txt"
-        incr i
-    }
-    set t_stop [expr {$from + $loop::timing_periods * 160e-12}]
-
-    dict set settings title        "Imatra-Lock clock path, tank timing pass"
-    dict set settings includes     [dict get $settings alignment_includes]
-    dict set settings initial      [dict get $settings alignment_initial]
-    dict set settings tstop_s      $t_stop
-    dict set settings samples_path ""
-    dict set settings control      [join $control \n]
-    dict set settings stimulus_path tank_stimulus.txt
-
-    file delete [file join $dir tank.txt]
-    loop::write_file [file join $dir tank_stimulus.txt] [loop::logic_stimulus $settings]
-    loop::write_file [file join $dir tank.cir] [loop::deck_text $settings]
-    set wall_s [loop::run_ngspice $dir tank.cir $t_stop]
-    set points [loop::read_tank_timings [file join $dir tank.txt] $loop::timing_periods]
-    if {[llength $points] != [llength $codes]} {
-        error "tank pass timed [llength $points] code pairs, not [llength $codes]"
-    }
-    return [dict create points $points wall_s $wall_s simulated_s $t_stop]
+    return $points
 }
 
 # -----------------------------------------------------------------------------
@@ -224,7 +131,7 @@ proc loop::fine_step_data {step} {
     return [expr {$step & 0xff}]
 }
 
-# Tank timing codes at the locked coarse code: the locked fine code, the
+# Step timing codes at the locked coarse code: the locked fine code, the
 # code that the step moves it to and the code as far the other way, which
 # the model needs for the undershoot.
 proc loop::timing_codes {coarse fine step} {
@@ -240,10 +147,10 @@ proc loop::timing_codes {coarse fine step} {
 
 # settings as for loop::lock_run, which must include acquire and
 # start_lag_steps. step_word is the odd word after whose conversion the
-# step is written, so that the update of its pair takes it. Runs the
-# alignment, lock and tank timing passes and returns lock_run's result with
-# the step, the words and, once the tank is timed, its figures. A failed
-# tank pass leaves the lock figures and sets tank_error.
+# step is written, so that the update of its pair takes it. Runs the passes
+# of lock_run and the step timing and returns lock_run's result with the
+# step, the words and, once the step is timed, its figures. A failed step
+# timing leaves the lock figures and sets tank_error.
 proc loop::freq_run {dir settings khz_per_fine step_word} {
     if {$step_word < 1 || $step_word % 2 == 0} {
         error "the fine step must come with an odd word, the second of its pair, not $step_word"
@@ -271,17 +178,18 @@ proc loop::freq_run {dir settings khz_per_fine step_word} {
     dict set result words $words
     dict set result step [dict create codes $step word $step_word locked_fine $fine]
 
-    # The tank is timed at the codes that the alignment pass locked to.
+    # The step's codes are timed at the codes that the alignment pass locked to.
     if {[catch {
-        set timing [loop::tank_pass $dir $settings [loop::timing_codes $coarse $fine $step]]
-        set offset_ppm [loop::fine_step_ppm [dict get $timing points] $coarse $fine $step $target_hz]
+        lassign [loop::step_timing $dir $settings [dict get $result alignment] \
+                     [loop::timing_codes $coarse $fine $step] $khz_per_fine] points timing_s
+        set offset_ppm [loop::fine_step_ppm $points $coarse $fine $step $target_hz]
     } message]} {
         dict set result tank_error $message
         return $result
     }
-    puts stderr [format "tank timing pass: %.0f s" [dict get $timing wall_s]]
+    puts stderr [format "step timing: %.0f s" $timing_s]
     set step_hz [expr {abs($offset_ppm) * 1e-6 * $target_hz}]
-    dict set result timing $timing
+    dict set result timing [dict create points $points wall_s $timing_s]
     dict set result figures start_offset_ppm [expr {abs($offset_ppm)}]
     dict set result step offset_ppm $offset_ppm
     dict set result step step_hz $step_hz
@@ -290,7 +198,7 @@ proc loop::freq_run {dir settings khz_per_fine step_word} {
 }
 
 # The model's run settings and block figures of a frequency-step run. The
-# fine points are the tank timing's. The coarse neighbours, which the step
+# fine points are the step timing's. The coarse neighbours, which the step
 # never reaches, take the dco bench's typed mean step.
 proc loop::freq_model_inputs {result corner source note} {
     set settings [dict get $result settings]

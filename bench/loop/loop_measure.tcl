@@ -319,7 +319,7 @@ proc loop::bench_setup {root} {
                                vreg_f_preset [format %.5f [dict get $replica supply_f]]]
 
     loop::write_spiceinit $dir
-    set tuning [loop::tuning_presets $dir [dict create \
+    set tuning_settings [dict create \
         includes   $alignment_includes \
         options    $loop::options \
         parameters $rails \
@@ -328,7 +328,8 @@ proc loop::bench_setup {root} {
         initial    [dict create xtop.tankp [expr {$vdd + 0.02}] xtop.tankn [expr {$vdd - 0.02}] \
                                 xtop.vreg_s [dict get $replica supply_s] xtop.vreg_f [dict get $replica supply_f]] \
         tmax_s     $loop::time_step_s \
-        waves      0] [expr {32.0 / $period_s}] 0]
+        waves      0]
+    set tuning [loop::tuning_presets $dir $tuning_settings [expr {32.0 / $period_s}] 0]
     loop::write_tuning_table [file join $dir tuning_table.txt] [dict get $tuning points]
     set fit [dict get $tuning fit]
     set khz_per_fine [dict get $fit khz_per_fine]
@@ -358,7 +359,8 @@ proc loop::bench_setup {root} {
         replica_initial    [loop::initial_state 1 0 $vdd $replica] \
         hold_cycles        $loop::preset_hold_cycles \
         words_total        [loop::words_total $loop::settling_words] \
-        tmax_s             $loop::time_step_s]
+        tmax_s             $loop::time_step_s \
+        tuning_settings    $tuning_settings]
     return [dict create settings $settings devices $devices khz_per_fine $khz_per_fine tuning $tuning]
 }
 

@@ -22,7 +22,6 @@ proc close_to {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
-set tank [loop::read_tank_timings [file join $cases loop_freq_tank_good.txt] 24]
 
 # -----------------------------------------------------------------------------
 # Peak error
@@ -45,52 +44,21 @@ test peak-empty {no words fail} -body {
 } -returnCodes error -match glob -result {no words*}
 
 # -----------------------------------------------------------------------------
-# Tank timings
-# -----------------------------------------------------------------------------
-
-test tank-good {five points, 24 periods each, back to Hz} -body {
-    set result {}
-    foreach point $tank {
-        lassign $point coarse fine hz
-        lappend result $coarse $fine [format %.4f [expr {$hz * 1e-9}]]
-    }
-    set result
-} -result {27 126 7.6800 27 62 7.6960 27 158 7.6700 26 158 7.6890 28 158 7.6520}
-
-test tank-periods {a count of 12 periods reads every tank at twice its frequency and fails} -body {
-    loop::read_tank_timings [file join $cases loop_freq_tank_good.txt] 12
-} -returnCodes error -match glob -result {*gives a period of*}
-
-test tank-repeat {a row that repeats crossings from a failed meas fails} -body {
-    loop::read_tank_timings [file join $cases loop_freq_tank_repeat.txt] 24
-} -returnCodes error -match glob -result {*repeats a crossing}
-
-test tank-short {a row with a missing crossing fails} -body {
-    loop::read_tank_timings [file join $cases loop_freq_tank_short.txt] 24
-} -returnCodes error -match glob -result {*does not hold 5 fields}
-
-test tank-span {a span that does not match its crossings fails} -body {
-    loop::read_tank_timings [file join $cases loop_freq_tank_span.txt] 24
-} -returnCodes error -match glob -result {*fine 141 spans 3000000.000 fs between other crossings}
-
-test tank-digits {six-digit spans hold a 490.4 ppm step to 1 ppm, six-digit crossings read 479.7} -body {
-    set points [loop::read_tank_timings [file join $cases loop_freq_tank_digits.txt] 24]
-    format %.1f [expr {([lindex $points 1 2] - [lindex $points 0 2]) / 7.68e9 * 1e6}]
-} -result -489.4
-
-test tank-missing {a missing file fails} -body {
-    loop::read_tank_timings [file join $cases loop_freq_tank_absent.txt] 24
-} -returnCodes error -match glob -result {couldn't open*}
-
-# -----------------------------------------------------------------------------
 # Fine step, start offset and plan
 # -----------------------------------------------------------------------------
 
-set fine_tank [loop::read_tank_timings [file join $cases loop_freq_tank_fine.txt] 24]
+# timings at coarse 27 and both neighbours, and of 15 codes either way
+set tank {{27 126 7.680e9} {27 62 7.696e9} {27 158 7.670e9} {26 158 7.689e9} {28 158 7.652e9}}
+set fine_tank {{27 126 7680000000.0} {27 141 7676233000.0} {27 111 7683766000.0}}
 
 test offset-fine {15 codes up from 126 slow the tank by 3.77 MHz, -490 ppm} -body {
     format %.1f [loop::fine_step_ppm $fine_tank 27 126 15 7.68e9]
-} -result -490.4
+} -result -490.5
+
+test step-points {step timings moved to the alignment's frequency at the locked code} -body {
+    set points [loop::step_points {{27 126 7.6832e9 0.1e6} {27 141 7.6794e9 0.1e6}} 7.68e9]
+    list [lindex $points 0 2] [format %.0f [lindex $points 1 2]]
+} -result {7680000000.0 7676200000}
 
 test offset-down {15 codes down from 126 speed it by as much} -body {
     format %.1f [loop::fine_step_ppm $fine_tank 27 126 -15 7.68e9]
