@@ -86,45 +86,51 @@ with its cause and fix.
 =========
 
 The figures below come from the sign-off benches in the whole sign-off run
-of ``.ci/run`` of 22 December (commit 27bf0c8) on a clean clone (schematic,
+of ``.ci/run`` of 23 December (commit 4daa739) on a clean clone (schematic,
 kit models of the corner: typ is tt, 1.20 V, 27 C; slow is ss, 1.14 V, 120
 C; fast is ff, 1.26 V, -20 C). TDC figures are the worst of 236, 240 and 244
 MHz at the corner, and the DNL is the worst of ten mismatch samples at
 typical. A row that is not met stands in ``signoff/pending`` with its
-reason. That run ended SIGNOFF OPEN after 46 minutes (section 7).
+reason. That run took 63 minutes (section 7) and ended SIGNOFF FAIL only
+because three pending rows, agree_phase_step, lock_typical_freq and
+lock_typical_freq_start, were met in it; they are now off the list.
 
-==================  =================  ==========  ==========  ==========  =========
-Row                 Limit              typ         slow        fast        State
-==================  =================  ==========  ==========  ==========  =========
-dco_low             at most 7.49 GHz   6.967       6.634       7.351       met
-dco_high            at least 7.87 GHz  8.388       8.026       8.794       met
-dco_overlap         at least 30 %      65.3        64.7        65.5        met
-div_ratio_low       exactly 32         32          32          32          met
-div_ratio_high      exactly 32         32          32          32          met
-tdc_step            +-10 %             1.989       0.780       2.695       met
-tdc_range           at least 150 ps    194.1       190.8       193.6       met
-tdc_reach_early     at most -75 ps     -94.13      -91.73      -96.29      met
-tdc_reach_late      at least 75 ps     99.98       99.06       97.28       met
-tdc_reg_margin      at least 50 mV     149.9       58.22       281.4       met
-tdc_dnl             at most 0.5 LSB    3.95        n/a         n/a         pending
-logic_reset         0 unknown          0           n/a         n/a         met
-lock_typical        at most 1 LSB      1.0         n/a         n/a         met
-lock_typical_start  at least 3 LSB     3.0         n/a         n/a         met
-agree_phase_step    at most 20 %       10.75       n/a         n/a         met
-lock_settle         at most 1 LSB      1.0         1.0         1.0         met
-lock_settle_start   at least 3 LSB     4.0         4.0         4.0         met
-lock_count          exactly 32         32          32          32          met
-lock_sign           +1                 +1          +1          +1          met
-bandwidth           1.5 to 2.5 MHz     2.130       1.812       2.165       met
-phase_margin        at least 50 deg    76.6        77.3        77.2        met
-jitter              at most 1.5 ps     n/a         0.254       n/a         met
-relock              at most 64 cycles  40          41          42          met
-spur_ref            at most -40 dBc    -106.4      -111.4      -96.3       met
-spur_half_ref       at most -40 dBc    -142.8      -129.9      -120.3      met
-==================  =================  ==========  ==========  ==========  =========
+=======================  =================  ==========  ==========  ==========  =========
+Row                      Limit              typ         slow        fast        State
+=======================  =================  ==========  ==========  ==========  =========
+dco_low                  at most 7.49 GHz   6.967       6.634       7.351       met
+dco_high                 at least 7.87 GHz  8.388       8.026       8.794       met
+dco_overlap              at least 30 %      65.3        64.7        65.5        met
+div_ratio_low            exactly 32         32          32          32          met
+div_ratio_high           exactly 32         32          32          32          met
+tdc_step                 +-10 %             1.989       0.780       2.695       met
+tdc_range                at least 150 ps    194.1       190.8       193.6       met
+tdc_reach_early          at most -75 ps     -94.13      -91.73      -96.29      met
+tdc_reach_late           at least 75 ps     99.98       99.06       97.28       met
+tdc_reg_margin           at least 50 mV     149.9       58.22       281.4       met
+tdc_dnl                  at most 0.5 LSB    3.95        n/a         n/a         pending
+logic_reset              0 unknown          0           n/a         n/a         met
+lock_typical             at most 1 LSB      1.0         n/a         n/a         met
+lock_typical_start       at least 3 LSB     4.0         n/a         n/a         met
+agree_phase_step         at most 20 %       10.87       n/a         n/a         met
+lock_typical_freq        at most 1 LSB      1.0         n/a         n/a         met
+lock_typical_freq_start  at least 300 ppm   483         n/a         n/a         met
+agree_freq_step          at most 20 %       68.75       n/a         n/a         pending
+lock_settle              at most 1 LSB      1.0         1.0         1.0         met
+lock_settle_start        at least 3 LSB     4.0         4.0         3.0         met
+lock_count               exactly 32         32          32          32          met
+lock_sign                +1                 +1          +1          +1          met
+bandwidth                1.5 to 2.5 MHz     2.130       1.812       2.165       met
+phase_margin             at least 50 deg    76.6        77.3        77.2        met
+jitter                   at most 1.5 ps     n/a         0.254       n/a         met
+relock                   at most 64 cycles  40          41          42          met
+spur_ref                 at most -40 dBc    -106.4      -111.4      -96.3       met
+spur_half_ref            at most -40 dBc    -142.8      -129.9      -120.3      met
+=======================  =================  ==========  ==========  ==========  =========
 
-The loop figures come from four benches. The whole transistor loop
-(loop_phase) runs at the typical corner only. At every corner the settling
+The loop figures come from five benches. The whole transistor loop runs at
+the typical corner only, from a phase step (loop_phase) and from a frequency
+step (loop_freq). At every corner the settling
 run (settle) holds the DCO and the dividers as a behavioural phase
 integrator, fitted in the same run to the transistor clock path of that
 corner, with the TDC, the replica, the bias and the logic as in the whole
@@ -132,9 +138,10 @@ loop, and the ten-cycle run (lock10) holds every block as transistors,
 started in lock. The bandwidth, phase margin, jitter, relock and spur rows
 come from the phase-domain model (``model/``), run by the model bench on
 block figures that the same bench measures at the corner (schematic). The
-frequency-step rows (lock_typical_freq, lock_typical_freq_start and
-agree_freq_step) have no figure in CI. Their run took 135 minutes and stays
-outside it, and it meets all three (section 6).
+frequency-step run (loop_freq) is the whole transistor loop at typical
+after a step of 15 fine codes from lock. Every loop bench finds its coarse and
+fine presets by a band search at its own corner and REF, and starts its lock
+pass from the node voltages of a replica pass (section 6).
 
 In lock the mid-rise TDC reads only +1 and -1 and acts as a bang-bang
 detector whose gain is set by the rms lag at its input. The bandwidth rows
@@ -373,93 +380,101 @@ code overlaps its neighbour by more than half of its fine range.
 6 Lock transient
 ================
 
+Every loop bench starts the same way at its corner and REF. Six runs of the
+DCO and divider deck halve the coarse range at fine code 128, as the
+sequencer's band search does, and one more run times the locked code at a
+second fine code (the settling run takes 64, 128, 192 and both neighbours),
+which gives the fine preset and the fine gain, and from it the loop gains
+(note on the loop's presets from the bench's tuning). The alignment pass then
+times the tank in a deck of the clock path alone and trims the fine preset by
+its offset, at most 8 codes, so that the phase-step run starts with no
+frequency error. That is an idealised calibration, which the sequencer's fine
+acquisition will replace. It also places REF so that REF edge 0 meets the
+divider's first DIV rise and the first word's DIV rise lags by the aimed
+steps. A replica pass of the replica and the TDC alone, 24 REF cycles long,
+gives the node voltages of both, which start the lock pass, so that the rings
+keep their phase to REF and the line rails their running levels, and the
+lock pass continues its REF and DIV cycles without a gap (note on the loop's
+start from a settled replica).
+
 The whole transistor loop (1235 MOS, 2 HBT, 84 resistors, 241 capacitors
 and 4 isolation diodes: every analog block as transistors, the logic in
-``d_cosim``) starts from the preset codes and replica voltages with DIV
-lagging REF by 6.5 TDC steps at the TDC's pins. The logic is started from
-its presets by the bench's own wrapper, and its first word is the conversion
-of REF edge 6, 25.6 ns in. The figure shows the loop_phase run of the
-sign-off run of commit c749478 at the typical corner, drawn from its run
-folder by ``bench/loop/plot_lock.py``; the run of 27bf0c8 read the same
-figures (first word +5, settled at word 17, agreement 10.75 %).
+``d_cosim``) then starts from the preset codes with DIV lagging REF by 4.5
+TDC steps at the TDC's pins. The logic is started from its presets by the
+bench's own wrapper, and its first word is the conversion of REF edge 4,
+because the divider's delay settles by about 25 ps over its first cycles
+after the release. The figure shows the loop_phase run of the sign-off run
+of 4daa739 at the typical corner, drawn from its run folder by
+``bench/loop/plot_lock.py``, with the model's run from the same first word
+and codes.
 
 .. image:: plots/lock_typical.png
 
-The alignment pass trimmed the fine preset by -57 codes (the clock path ran
-at 7.6656 GHz at the DCO bench's preset) and moved the divider release by
--2 DCO periods. At the first word VREG_F stood 4.92 mV and VREG_S 0.99 mV
-above their presets, which moves the TDC's zero by about 1.9 steps, so the
-first word read +5, which is 2 to 3 LSB, and meets the start row with no
-margin (note on the loop's start from reset presets). The word rose to +9
-at word 3 while the rail came back, and in the acquisition gear, 8 updates
-at three times kp, the fine code stepped from 69 to 28 and back up. The word
-came down to +1 by word 17 and then held +-1, the fine code ending at 69 and
-the coarse code at 27 throughout. No word had a bubble.
+The band search locked coarse code 26 at fine 155 (251.1 kHz a code), and
+the alignment pass trimmed it by 1 code. The first four words read +9, the
+aimed 4.5 steps, and in the acquisition gear, 8 updates at three times kp,
+the fine code stepped from 156 to 111 and back up. The word came down to +1
+by word 11 and then held +-1, the fine code ending at 155 and the coarse
+code at 26 throughout. Both line rails moved by less than 0.06 mV over the
+run. The model, started in the middle of the +9 bin with the run's codes,
+settled by word 12, and its fine codes stayed within 5 codes of the
+transistors' over an excursion of 46 (agree_pct 10.87 %, the figure of the
+model's section 5). No word had a bubble.
 
 ==========================  ==========  ====================================
 Figure                      Value       Note
 ==========================  ==========  ====================================
-start_error_lsb             3.0         first word +5; the row asks 3 LSB
+start_error_lsb             4.0         first word +9, the bottom of its bin
 error_lsb                   1.0         last 32 words in +-1
-settle_words                17          first word of the closing run in +-1
+settle_words                11          model 12
+agree_pct                   10.87       5 codes at word 8 over 46
+fine_trim                   1           codes added to the preset of 155
+vreg_s_drift_mv             -0.03       first word to last
+vreg_f_drift_mv             -0.05       first word to last
 bubbles                     0
-fine_trim                   -57         codes added to the preset of 126
-release_periods             -2          DCO periods
-start_vreg_f_mv             4.92        VREG_F above its preset at word 0
-start_vreg_s_mv             0.99        VREG_S above its preset at word 0
 ==========================  ==========  ====================================
 
-The written start, with the first word at edge 10 and 4.5 steps at the
-pins, read +7 first and settled by word 14 (run of 21 December). Its longer start
-cost 16.7 ns more in the lock pass and 17 ns more in the alignment pass.
-
-The model's step run under the same presets, gains and gear word is drawn
-beside the transistors' words. It starts from the lag that the TDC reads at
-the first word, 4.64 steps: the 6.5 steps at the pins less the zero's
-offset that the two rails' excess sets at 5.4 and 2.6 ps a mV. It starts at
-+9 and settles by word 12. The agreement figure (the larger relative
-difference of the signed sum and of the sum of ``|w|`` over the words before
-the later settling word) is 10.75 %: over the first 17 words the
-transistors' words sum to 93 and the model's to 83. The zero's drift after
-the first word, while the fast rail recovers, is not in the model, and the
-transistors' words reach +5, +3 and +1 two to five words after the model's. Started at the 6.5 steps at the pins, the model agreed only
-within 20.5 % in a trial run of the same start.
-
-The frequency-step run of the whole transistor loop ran once outside CI
-(``make lock-freq``, typical corner, schematic), because it needs 110 words
-and took 135 minutes. It starts in lock 0.5 step late and steps the coarse
-code by -1 at the update that takes word 1, -21.81 MHz or 2840 ppm in its
-tank timing pass. The acquisition gear of 4 kp and 16 ki holds for 39
-updates, and the last 32 words are judged in the tracking gear. The words
-peaked at -13 (7.0 LSB), settled to +-1 by word 51 and stayed there, and
-the model under the same schedule peaked at -13 and settled by word 52.
-The three frequency-step rows are met by this run but have no figure in CI,
-so they stay in the pending list (note on the frequency-step run's budget).
+The frequency-step run (loop_freq) starts in lock half a step late and steps
+the fine code by +15 codes after word 1, through a fine preset write that the
+logic takes as an offset at its next update. The gear of 3 kp and 16 ki holds
+for 19 updates, and the 32-word window follows in the tracking gear, 70 words
+in all. In the sign-off run the step measured 483 ppm (3.709 MHz) in the
+timing of both codes, the words peaked at +3, settled to +-1 by word 20 and
+held there, and the model settled by word 18. The transistors' words stayed
+at +1 until word 11 and the model's rose to +3 at word 9, so the fine codes
+differ by 11 codes at word 14 over an excursion of only 16, and the agreement
+row is missed (note on the frequency-step run's budget).
 
 .. image:: plots/lock_freq_typical.png
 
 ==========================  ==========  ====================================
-Figure (make lock-freq)     Value       Row
+Figure (loop_freq)          Value       Row
 ==========================  ==========  ====================================
 error_lsb                   1.0         lock_typical_freq, at most 1 LSB
-start_offset_ppm            2840        lock_typical_freq_start, at least 300
-agree_pct                   3.75        agree_freq_step, at most 20 %
-peak_error_lsb              7.0
-settle_words                51          model 52
+start_offset_ppm            483         lock_typical_freq_start, at least 300
+agree_pct                   68.75       agree_freq_step, at most 20 %
+peak_error_lsb              2.0
+settle_words                20          model 18
 bubbles                     0
 ==========================  ==========  ====================================
 
 The settling runs at each corner are drawn below from the sign-off runs of
 the settle bench (``bench/loop/plot_lock.py``). Each starts its logic from
-the presets with its first word at REF edge 8 and DIV 5.5 steps late, reads
-+7 first and settles by word 16, 15 and 17 at typ, slow and fast, with the
-coarse code unchanged.
+the presets with its first word at REF edge 2 and DIV 4.5 steps late, reads
++9 first at typ and slow and +7 at fast, and settles by word 12, 12 and 14.
+The coarse code did not change.
 
 .. image:: plots/settle_typ.png
 
 .. image:: plots/settle_slow.png
 
 .. image:: plots/settle_fast.png
+
+The ten-cycle run counted 32 DCO cycles in every cycle at every corner and
+corrected a DIV 2.5 steps late the right way, with first words of +5. A
+ten-cycle run at typical from a checkout whose path has capital letters
+(``signoff sim`` from a copy of the project under ``CapitalPath/ImatraLock``,
+code of this change) loaded its logic and read the same figures.
 
 The settling run was also run once at the ends of the reference range, at
 236 and 244 MHz at the slow and fast corners, with ``signoff sim
@@ -496,58 +511,54 @@ iteration. With seven other ngspice runs sharing the machine the same
 quantity rose to 12 us per device and iteration (loop probe, 15 ns).
 
 The whole sign-off run of ``.ci/run`` on a clean clone with an empty HOME,
-for commit 27bf0c8 on 22 December, took 2784 s (46 minutes) and ended
-SIGNOFF OPEN with the figures of section 3. The build and the project's own
-tests took 0.6 minutes, the rows 2364 s and the planted DCO fault 249 s
-after them. signoff ran eight runs at a time on the machine's eight cores,
-and nothing else ran beside them. The loop_phase, lock10, model and first
-settle runs started 0.6 minutes in, and eight runs shared the machine until
-32 minutes in. After that, loop_phase ran alone for its last 8 minutes. The
-lock comparison reported not applicable, because the clone had no shared
-lock folder beside it; ``signoff lock`` in the project passed. The wall time
-of each run against the budget of the plan's CPU time table is listed
+for commit 4daa739 on 23 December, took 3784 s (63 minutes). The build and
+the project's own tests took 0.9 minutes, the rows 3512 s and the planted DCO
+fault 218 s after them. signoff ran eight runs at a time on the machine's
+eight cores. For its first 20 minutes a frequency-step trial and the
+project's tests ran beside it, so the loop runs of that time, lock10 among
+them, ran slower than they would alone. The lock comparison reported not
+applicable, because the clone had no shared lock folder beside it. The wall
+time of each run against the budget of the plan's CPU time table is listed
 below.
 
 =================  ==========  =====================  ===========================================
 Bench              Budget      Wall time of one run   Conditions
 =================  ==========  =====================  ===========================================
-loop_phase         60 min      2362 s (39 min)        started at 0.6 min; alignment pass 116 s
-                                                      (28.1 ns), lock pass 2245 s (234.2 ns,
-                                                      9.59 s per ns)
-lock10             12 min      566 to 612 s           started at 0.6 min, three corners; preset
-                               (9.4 to 10.2 min)      start, first word at REF edge 2, lock pass
-                                                      492 to 534 s (51.2 ns)
-model              12 min      566 to 643 s           started at 0.6 min, three corners; TDC part
-                               (9.4 to 10.7 min)      284 s at typ
-settle             18 min      635 to 665 s           fit 126 to 135 s, lock pass 481 to 518 s
-                               (11 min)               (242.5 ns); typ at 0.6 min, slow and fast at
-                                                      10 min
-tdc                10 min      336 to 419 s           nine corner and REF runs from 10 to 24
-                               (5.6 to 7.0 min)       minutes in; 32 to 44 cycles each
-tdc_dnl            7 min       238 to 335 s           ten samples from 18 to 31 minutes in; 61 to
-                               (4.0 to 5.6 min)       74 conversions each
-dco                8 min       154 to 243 s           three corners
-divider            1 min       34 to 35 s             three corners
+loop_freq          60 min      3509 s (58.5 min)      started at 0.9 min; tuning 142 s, alignment
+                                                      124 s, replica 121 s, lock pass 2936 s
+                                                      (310.8 ns, 9.45 s per ns), tank timing 187 s
+loop_phase         60 min      2563 s (43 min)        started at 0.9 min; tuning 143 s, alignment
+                                                      120 s, replica 123 s, lock pass 2177 s
+                                                      (227.5 ns, 9.57 s per ns)
+lock10             12 min      884 to 955 s           started at 0.9 min, three corners; tuning
+                               (14.7 to 15.9 min)     143 to 163 s, alignment 80 s, replica 90 to
+                                                      111 s, lock pass 560 to 602 s (48.6 ns)
+model              12 min      668 to 735 s           started at 0.9 min, three corners
+                               (11.1 to 12.3 min)
+settle             18 min      774 to 809 s           fit 205 to 231 s, replica 95 to 117 s, lock
+                               (12.9 to 13.5 min)     pass 453 to 469 s (219 ns); from 12 minutes in
+tdc                10 min      340 to 390 s           nine corner and REF runs
+                               (5.7 to 6.5 min)
+tdc_dnl            7 min       226 to 283 s           ten samples
+                               (3.8 to 4.7 min)
+dco                8 min       122 to 225 s           three corners
+divider            1 min       28 to 30 s             three corners
 logic              3 min       under 1 s              Icarus reset test
-faults             24 min      249 s                  planted DCO fault, three corners
+faults             24 min      218 s                  planted DCO fault, three corners
 =================  ==========  =====================  ===========================================
 
-Every bench kept its budget on this machine. lock10 now starts its logic
-from the presets and takes its first word at REF edge 2. In the run of
-c749478 it had written four registers and taken its first word at edge 8,
-and it took 953 to 1063 s a corner. The tdc and tdc_dnl benches bracket each
-transition about its expected place (section 3). In this run they took 329
-cycles and 670 conversions in all, against 356 and 697 in the run of
-c749478. The whole run misses the specification's 30-minute aim, which
-stands in ``signoff/pending``. loop_phase alone takes 39 minutes.
+lock10 missed its budget of 12 minutes by about a quarter. The band search,
+the alignment pass and the replica pass that every loop bench now runs
+take about 5.5 minutes of it, on top of its 48.6 ns lock pass, and the miss
+stands in ``signoff/pending``. The model bench's fast run took 12.3
+minutes with the trial beside it, against 9.4 to 10.7 minutes in the run of
+27bf0c8 with the same code. loop_freq now times its step in three points of
+the tuning deck, which take about 15 s each in the band search, in place of
+the tank timing pass of 187 s. The whole run misses the specification's 30-minute aim, which
+stands in ``signoff/pending``.
 
 Earlier whole runs ran on a machine that was about 1.5 to 1.7 times slower
-a run. The run of commit c50b6cc took 126 minutes with its rows started
-shortest first and a second planted fault, and the run of the next landing
-attempt, with the rows started longest first and the written start,
-stopped loop_phase at its 75-minute limit and ended SIGNOFF FAIL after
-4928 s. On that machine the loop ran at 13.9 to 14.9 s per simulated ns
-against 9.7 here. The frequency-step run of the whole transistor loop took
-135 minutes (tank timing 438 s, alignment 276 s, lock pass 7402 s for
-500.9 ns) and stays outside CI (note on the frequency-step run's budget),
-and the DCO tuning sweep (``make tuning``) takes about 10 minutes.
+a run, and the run of 27bf0c8 on this machine took 46 minutes without
+loop_freq, which then ran outside CI with a coarse step for 135 minutes. The
+DCO tuning sweep (``make tuning``) takes about 10 minutes.
+

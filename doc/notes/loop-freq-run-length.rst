@@ -61,13 +61,12 @@ follows in the tracking gear, 70 words in all. The phase peak is then one
 to two steps (+3), and the fine code's excursion of 17 codes is what the
 agreement compares.
 
-With its first word at REF edge 10, the lock pass simulates 334.2 ns, which
-at 9 to 10 s a simulated ns with eight runs on the machine is 50 to 56
-minutes. The alignment pass adds about 3 minutes, and the tank timing pass,
-which times the locked fine code and one step either way after the lock
-pass, 46 ns of the clock path, about 3 minutes. The start offset is taken
-from the spans of that timing, because ngspice echoes a crossing to six
-digits, 0.1 ps at 25 ns, which holds the offset only to about 60 ppm.
+With the start of the other loop benches, its first word at REF edge 4
+after a band search, an alignment pass and a replica pass, the lock pass
+simulates 310.8 ns. The step is timed after it at the locked fine code and
+15 codes either way, in three points of the tuning deck, each from its own
+operating point. The tank still rings up there, which moves every code
+alike, so the offset is the difference of two timings.
 
 Trial run
 ---------
@@ -109,5 +108,22 @@ the TDC does not resolve, more than on the loop.
 
 The trial took 3739 s, 62 minutes, against the 60-minute budget. The lock
 pass alone took 56 minutes.
+
+Sign-off run
+------------
+
+The sign-off run of 4daa739 ran the plan with the start of the other loop
+benches and a tank timing pass in the alignment deck (schematic, typical).
+Its first words read +1 as aimed, it met lock_typical_freq (1.0 LSB, settled
+by word 20) and lock_typical_freq_start (483 ppm, 3.709 MHz), and it took
+3509 s: tuning 142 s, alignment 124 s, replica pass 121 s, lock pass 2936 s
+for 310.8 ns and tank timing 187 s. The agreement read 68.75 %. The
+transistors' words stayed at +1 until word 11 and rose to +3 at word 12,
+while the model's rose at word 9, and the fine codes differ by 11 codes at
+word 14 over an excursion of only 16. The row stays pending with this
+figure (attempt 2). The tank timing pass has since given way to the step
+timing in the tuning deck.
+
+The plot is the sign-off run's.
 
 .. image:: ../plots/lock_freq_typical.png

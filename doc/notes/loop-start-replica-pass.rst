@@ -44,21 +44,22 @@ Fix and results
 ---------------
 
 The replica pass and the start that continues its cycles remove both. The
-figures below are from single runs at the typical corner and 240 MHz
-(schematic, ``signoff sim``, seven to eight runs sharing the machine). The
-rails are given at the first and the last word.
+figures below are from the sign-off run of 4daa739 (schematic, eight runs
+sharing the machine). The rails are given at the first and the last word.
 
-============  ============================  ===================  =================
-Bench         Words                         VREG_S, VREG_F       drift over run
-============  ============================  ===================  =================
-settle        +9 +9 +9 +9 +7 +7 +5 ... ,    687.55, 710.56 mV    -0.14, -0.16 mV
-              settled by word 12
-lock10        +5 +3 +3 +3 +3 +3 +3 +3 +3    687.55, 710.46 mV    -0.17, -0.09 mV
-============  ============================  ===================  =================
+==================  =====================  ===================  ================
+Bench               First words            VREG_S, VREG_F       drift over run
+==================  =====================  ===================  ================
+loop_phase, typ     +9 +9 +9 +9 +7 +7 +5   687.49, 710.46 mV    -0.03, -0.05 mV
+loop_freq, typ      +1 +1 +1 +1 +1 +1 +1   687.53, 710.43 mV    -0.07, -0.01 mV
+settle, typ         +9 +9 +9 +9 +7 +7      VREG_F start +0.65   VREG_F -0.12 mV
+lock10, typ         +5 +5 +3 +3 +3 +3      VREG_F start +0.55   VREG_F -0.11 mV
+==================  =====================  ===================  ================
 
-In the settling run the first four words read the aimed 4.5 steps, a word of
-+9, before the loop's first corrections arrive, where the start from typed
-levels read +7 and then drifted.
+The first words read the aimed lag before the loop's first corrections
+arrive, where the start from typed levels read it several steps short and
+then drifted. The replica pass's own rails still moved by 0.17 to 0.19 mV
+over its last eight cycles at typical.
 
 The divider after its release
 -----------------------------
@@ -71,7 +72,11 @@ waveforms at typical showed the cause: the tank held its period within 15 ppm
 of 32 REF over the cycles before the first update, but DIV's lag fell from
 49.0 ps at REF edge 1 to 33.4, 27.2 and 24.4 ps at edges 2 to 4. The divider's
 delay from the tank to DIV shrinks after its release, with a time constant
-near 5 ns, and about 2 ps of it is left at edge 4. loop_phase and loop_freq
-therefore take their first word at edge 4. That run met lock_typical (1.0
-LSB, settled by word 10) and the start row (first word +9, 4.0 LSB), but its
-agreement read 25 % (10 codes at word 6 over an excursion of 40).
+near 5 ns, and about 2 ps of it is left at edge 4. That trial met
+lock_typical (1.0 LSB, settled by word 10) and the start row (first word +9,
+4.0 LSB), but its agreement read 25 % (10 codes at word 6 over an excursion
+of 40). loop_phase and loop_freq therefore take their first word at edge 4,
+and in the sign-off run loop_phase read +9 for its first four words and
+agreed with the model within 10.87 %. lock10 and settle keep edge 2: the
+ten-cycle run needs no step response, and the settling run's behavioural
+divider has no such delay.

@@ -28,7 +28,7 @@ bias: beta multiplier, mirrors to DCO, dividers, buffer, CP and followers   (LS:
 
 ## Results
 
-The table gives the sign-off rows measured so far. Every circuit figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads, and nothing is drawn or extracted yet. The bandwidth, phase margin, jitter, relock and spur rows come from the phase-domain model (`model/`), run on block figures that its bench measures on the schematic at the same corner. Every figure is from the whole sign-off run of `.ci/run` on a clean clone with an empty HOME, on 22 December (commit 27bf0c8; TDC figures the worst of 236, 240 and 244 MHz, the DNL the worst of ten mismatch samples at typical), which ended SIGNOFF OPEN after 46 minutes. The lock figures at typical are from its loop_phase run: the whole transistor loop (1235 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim` started from its presets), started with DIV 6.5 TDC steps late at the TDC's pins, which read +5 first, settled to +-1 by word 17 of 50 and agreed with the model within 10.75 %, in 2362 s. At every corner the settling run (behavioural DCO and dividers fitted at the corner, every other block as transistors) and the ten-cycle run (every block as transistors, started in lock from the logic's presets) hold the loop. The frequency-step run of the whole transistor loop took 135 minutes and stays outside CI (`make lock-freq`); it met its three rows (1.0 LSB over its last 32 words after a coarse step of 2840 ppm, model agreement 3.75 %), which stay in `signoff/pending` because CI has no figure for them. The datasheet (`doc/datasheet.rst`) has the details, the plots, the crossings and the run cost.
+The table gives the sign-off rows measured so far. Every circuit figure is from a transistor-level schematic run in ngspice 45 at the corner named (typ: tt, 1.20 V, 27 C; slow: ss, 1.14 V, 120 C; fast: ff, 1.26 V, -20 C), with the kit's junction areas and estimated wire loads, and nothing is drawn or extracted yet. The bandwidth, phase margin, jitter, relock and spur rows come from the phase-domain model (`model/`), run on block figures that its bench measures on the schematic at the same corner. Every figure is from the whole sign-off run of `.ci/run` on a clean clone with an empty HOME, on 23 December (commit 4daa739; TDC figures the worst of 236, 240 and 244 MHz, the DNL the worst of ten mismatch samples at typical), which took 63 minutes. That run ended SIGNOFF FAIL only because three pending rows were met in it, and they are now off the list. Every loop bench finds its coarse and fine presets by a band search at its corner and REF and starts its lock pass from the state of a replica pass. The lock figures at typical are from its loop_phase run: the whole transistor loop (1235 MOS, 2 HBT, every analog block as transistors, the logic in `d_cosim` started from its presets), started with DIV 4.5 TDC steps late at the TDC's pins, which read +9 first, settled to +-1 by word 11 of 50 and agreed with the model within 10.87 % on the fine-code trajectory, in 2563 s. Its frequency-step run (loop_freq) stepped the fine code by 15 codes from lock, 483 ppm, held +-1 over its last 32 words, but its fine codes differed from the model's by 68.75 % of their excursion, which stays pending. At every corner the settling run (behavioural DCO and dividers fitted at the corner, every other block as transistors) and the ten-cycle run (every block as transistors, started in lock from the logic's presets) hold the loop. The datasheet (`doc/datasheet.rst`) has the details, the plots, the crossings and the run cost.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
@@ -43,10 +43,13 @@ The table gives the sign-off rows measured so far. Every circuit figure is from 
 | TDC DNL under mismatch, worst of ten samples | at most 0.5 LSB | 3.95 | | | pending |
 | Logic outputs unknown after reset | 0 | 0 | | | met |
 | Whole transistor loop, error over the last 32 words | at most 1 LSB | 1.0 | | | met |
-| Whole transistor loop, error at the start | at least 3 LSB | 3.0 | | | met |
-| Model against transistors, phase step | at most 20 % | 10.75 | | | met |
+| Whole transistor loop, error at the start | at least 3 LSB | 4.0 | | | met |
+| Model against transistors, phase step | at most 20 % | 10.87 | | | met |
+| Whole transistor loop after a frequency step, error | at most 1 LSB | 1.0 | | | met |
+| Frequency step at the start | at least 300 ppm | 483 | | | met |
+| Model against transistors, frequency step | at most 20 % | 68.75 | | | pending |
 | Settling run, error over the last 32 words | at most 1 LSB | 1.0 | 1.0 | 1.0 | met |
-| Settling run, error at the start | at least 3 LSB | 4.0 | 4.0 | 4.0 | met |
+| Settling run, error at the start | at least 3 LSB | 4.0 | 4.0 | 3.0 | met |
 | Ten-cycle run, DCO cycles per reference cycle | exactly 32 | 32 | 32 | 32 | met |
 | Ten-cycle run, correction sign | +1 | +1 | +1 | +1 | met |
 | Bandwidth in lock (model) | 1.5 to 2.5 MHz | 2.130 | 1.812 | 2.165 | met |
@@ -56,17 +59,17 @@ The table gives the sign-off rows measured so far. Every circuit figure is from 
 | Spur at REF (model) | at most -40 dBc | -106.4 | -111.4 | -96.3 | met |
 | Spur at REF/2 (model) | at most -40 dBc | -142.8 | -129.9 | -120.3 | met |
 
-The lock transient is `doc/plots/lock_typical.png` and the typical tuning curves `doc/plots/dco_tuning_typical.png`. Every row not yet met in CI and every part not yet built (calibration, standby and wake in the logic, the replica control, the register block, the logic's bench and flow, power, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints, together with the cases of the plan that the first cut still misses. The frequency-step run's transient is `doc/plots/lock_freq_typical.png`.
+The lock transient is `doc/plots/lock_typical.png` and the typical tuning curves `doc/plots/dco_tuning_typical.png`. Every row not yet met in CI and every part not yet built (calibration, standby and wake in the logic, the replica control, the register block, the logic's bench and flow, power, the layout of the Vernier lines) is listed in `signoff/pending`, which CI prints, together with the cases of the plan that the first cut still misses. The frequency-step run's transient, from the same sign-off run, is `doc/plots/lock_freq_typical.png`.
 
 ## Running
 
-The main job locks the whole transistor loop at the typical corner and draws its lock transient (`doc/plots/lock_typical.png`). It takes about 40 minutes (2362 s in the last sign-off run, with seven other runs sharing the machine for its first 31 minutes; 2404 s in the sign-off run before it) and prints its progress every minute:
+The main job locks the whole transistor loop at the typical corner and draws its lock transient (`doc/plots/lock_typical.png`). It takes about 43 minutes (2563 s in the last sign-off run, with seven other runs sharing the machine) and prints its progress every minute:
 
 ```
 make lock
 ```
 
-The frequency-step run of the whole transistor loop, a one-code coarse step from lock, runs outside CI because it takes about 135 minutes, and draws `doc/plots/lock_freq_typical.png`:
+The frequency-step run of the whole transistor loop, a step of 15 fine codes from lock, is also part of the sign-off. It takes about an hour (3509 s in the last sign-off run) and draws `doc/plots/lock_freq_typical.png`:
 
 ```
 make lock-freq
