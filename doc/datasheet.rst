@@ -557,6 +557,15 @@ the tuning deck, which take about 15 s each in the band search, in place of
 the tank timing pass of 187 s. The whole run misses the specification's 30-minute aim, which
 stands in ``signoff/pending``.
 
+The run of the next commit, 4603a72, which changed only documents, the
+step timing of loop_freq and the pending list, took 69 minutes with nothing
+else on the machine and ended SIGNOFF OPEN with the same row figures, but
+start_offset_ppm read 491 ppm in the new step timing. Its loop runs took
+longer a simulated ns: loop_freq 3757 s (lock pass 3394 s, 10.92 s per ns,
+step timing 68 s), over its 60-minute budget, and loop_phase 2760 s. lock10
+took 749 to 800 s, settle 880 to 992 s. Both budget misses stand in
+``signoff/pending``.
+
 Earlier whole runs ran on a machine that was about 1.5 to 1.7 times slower
 a run, and the run of 27bf0c8 on this machine took 46 minutes without
 loop_freq, which then ran outside CI with a coarse step for 135 minutes. The
