@@ -563,7 +563,10 @@ else on the machine and ended SIGNOFF OPEN with the same row figures, but
 start_offset_ppm read 491 ppm in the new step timing. Its loop runs took
 longer a simulated ns: loop_freq 3757 s (lock pass 3394 s, 10.92 s per ns,
 step timing 68 s), over its 60-minute budget, and loop_phase 2760 s. lock10
-took 749 to 800 s, settle 880 to 992 s. Both budget misses stand in
+took 749 to 800 s, over its 12 minutes, and settle 880 to 992 s. The other
+benches kept their budgets: model 515 to 588 s, tdc 391 to 478 s, tdc_dnl
+256 to 334 s, dco 151 to 238 s, divider 33 to 38 s, and the planted DCO
+fault 330 s after the rows, which took 3760 s. Both budget misses stand in
 ``signoff/pending``.
 
 Earlier whole runs ran on a machine that was about 1.5 to 1.7 times slower
